@@ -1,0 +1,46 @@
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all test unit signoff pending transmit testmode-fit clean
+
+all: test
+
+$(PYTHON):
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check numpy==2.4.6 pytest==9.2.0
+
+include tables/tables.mk
+
+# CHECKS
+test: unit signoff pending
+
+unit: $(PYTHON)
+	$(PYTHON) -m pytest -q
+
+signoff: $(PYTHON)
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+# MAIN JOB
+transmit: $(PYTHON)
+	signoff sim signoff/jewpa.toml transmit --corner tt --samples 0
+
+# TEST-MODE CURVE
+# The sim's own verdict is ignored, because before the fit its rows judge the old curve. The fit
+# reads every run folder and fails on any run that left no waveform. The cell voltages reach past
+# its range so that the curve spans the power of every corner.
+FIT_VOLTS := 1.0,1.1,1.2,1.3,1.4,1.5,1.6
+testmode-fit: $(PYTHON)
+	-signoff sim signoff/jewpa.toml testmode --corner tt --samples 0 --at vbat=$(FIT_VOLTS) --out build/testmode-fit
+	$(PYTHON) -m jewpa.testmode fit build/testmode-fit/spec/testmode/*
+
+clean:
+	rm -rf build

@@ -1,0 +1,126 @@
+* Jewpa enable and device-stress bench
+.include fixture.spice
+
+* TIMING
+* Times in LO periods, so that every window holds whole periods.
+.param trail=5n
+.param lo_periods=16
+.param en_periods=32
+.param test_periods=332
+.param off_periods=372
+.param stop_periods=380
+.param tstep=10p
+
+* STATE OF EACH RUN
+.param cell_ramp=0
+.param rail_initial=0
+.param force_drain=0
+.param drain_level=0
+.param force_bias=0
+
+* SUPPLIES
+Vcell CELL 0 PWL(0 {vbat*(1-cell_ramp)} 10n {vbat*(1-cell_ramp)} 1.01u {vbat})
+Rcell CELL CELLR 2
+Vmeter_vbat CELLR VBAT 0
+Vrail RAIL 0 PWL(0 {vdd*rail_initial} {trail} {vdd*rail_initial} {trail+10n} {vdd})
+Rrail RAIL RAILR 5
+Vmeter_vdd RAILR VDD 0
+Vmeter_vdrv RAILR VDRV 0
+
+* INPUTS FOLLOW THE RAIL
+.param lo_start={lo_periods*tlo}
+Vdev_i SRC_DI 0 PWL(0 {vdd*rail_initial} {trail} {vdd*rail_initial} {trail+10n} {vdd})
+Vdev_q SRC_DQ 0 0
+Vtx SRC_TX 0 PWL(0 {vdd*rail_initial} {trail} {vdd*rail_initial} {trail+10n} {vdd})
+Ven SRC_EN 0 PWL(0 0 {en_periods*tlo} 0 {en_periods*tlo+0.2n} {vdd} {off_periods*tlo} {vdd} {off_periods*tlo+0.2n} 0)
+Vtest SRC_TEST 0 PWL(0 0 {test_periods*tlo} 0 {test_periods*tlo+0.2n} {vdd} {off_periods*tlo} {vdd} {off_periods*tlo+0.2n} 0)
+
+* FORCING, ONLY IN THE RUNS THAT ASK FOR IT
+* The drain node is held at a leakage extreme through sleep and rail rise. The reference run holds
+* the cascode and clamp gates at their divider values with large capacitors, as in a long run.
+Rforce_drain xdut.xcore.drain FORCE_DRAIN {force_drain ? 1 : 1e12}
+Vforce_drain FORCE_DRAIN 0 {drain_level*vbat}
+Cforce_vcasn xdut.vcasn 0 {force_bias ? 1u : 1f}
+Cforce_vcasp xdut.vcasp 0 {force_bias ? 1u : 1f}
+Cforce_vclamp xdut.vclamp 0 {force_bias ? 1u : 1f}
+
+.save v(rfout) v(vbat) v(en) v(xdut.vcasn) v(xdut.vcasp) v(xdut.vclamp) v(xdut.xcore.pgate) v(xdut.xcore.xp)
++ v(xdut.xcore.drain) v(xdut.xcore.xn) v(xdut.xcore.ngate) v(xdut.xcore.divc) v(xdut.xcore.divs)
++ v(xdut.xdet.gdet) v(xdut.xdet.sdet) v(xdut.xdet.ddet) v(xdut.xdet.gref) v(xdut.xdet.sref) v(xdut.xdet.dref)
+
+.csparam tlo={tlo}
+.csparam tstep={tstep}
+.csparam stop_periods={stop_periods}
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* CELL CONNECTION: the cell rises from 0 in 1 us with the rail off
+alterparam cell_ramp=1
+alterparam rail_initial=0
+alterparam trail=2u
+alterparam lo_periods=2000
+alterparam en_periods=2000
+alterparam test_periods=2100
+alterparam off_periods=2200
+reset
+tran 1n 1.1u
+wrdata connect.dat v(rfout) v(vbat) v(en) v(xdut.vcasn) v(xdut.vcasp) v(xdut.vclamp) v(xdut.xcore.pgate) v(xdut.xcore.xp) v(xdut.xcore.drain) v(xdut.xcore.xn) v(xdut.xcore.ngate) v(xdut.xcore.divc) v(xdut.xcore.divs) v(xdut.xdet.gdet) v(xdut.xdet.sdet) v(xdut.xdet.ddet) v(xdut.xdet.gref) v(xdut.xdet.sref) v(xdut.xdet.dref)
+
+* RAIL RISE WITH THE DRAIN NODE HELD LOW, THEN HIGH
+alterparam cell_ramp=0
+alterparam trail=5n
+alterparam force_drain=1
+alterparam drain_level=0
+reset
+tran $&tstep 30n
+wrdata rise_low.dat v(rfout) v(vbat) v(en) v(xdut.vcasn) v(xdut.vcasp) v(xdut.vclamp) v(xdut.xcore.pgate) v(xdut.xcore.xp) v(xdut.xcore.drain) v(xdut.xcore.xn) v(xdut.xcore.ngate) v(xdut.xcore.divc) v(xdut.xcore.divs) v(xdut.xdet.gdet) v(xdut.xdet.sdet) v(xdut.xdet.ddet) v(xdut.xdet.gref) v(xdut.xdet.sref) v(xdut.xdet.dref)
+alterparam drain_level=1
+reset
+tran $&tstep 30n
+wrdata rise_high.dat v(rfout) v(vbat) v(en) v(xdut.vcasn) v(xdut.vcasp) v(xdut.vclamp) v(xdut.xcore.pgate) v(xdut.xcore.xp) v(xdut.xcore.drain) v(xdut.xcore.xn) v(xdut.xcore.ngate) v(xdut.xcore.divc) v(xdut.xcore.divs) v(xdut.xdet.gdet) v(xdut.xdet.sdet) v(xdut.xdet.ddet) v(xdut.xdet.gref) v(xdut.xdet.sref) v(xdut.xdet.dref)
+
+* SETTLED REFERENCE: rail up from the start, biases held, EN at period 8
+alterparam force_drain=0
+alterparam force_bias=1
+alterparam rail_initial=1
+alterparam lo_periods=0
+alterparam en_periods=8
+reset
+let run_end = 72*tlo + 0.2e-9
+tran $&tstep $&run_end
+wrdata reference.dat v(rfout)
+
+* MAIN RUN: sleep, rail rise, EN, transmission, TEST, EN falling
+alterparam force_bias=0
+alterparam rail_initial=0
+alterparam lo_periods=16
+alterparam en_periods=32
+alterparam test_periods=332
+alterparam off_periods=372
+reset
+let run_end = stop_periods*tlo + 0.2e-9
+tran $&tstep $&run_end
+wrdata enable.dat v(rfout) v(vbat) v(en) v(xdut.vcasn) v(xdut.vcasp) v(xdut.vclamp) v(xdut.xcore.pgate) v(xdut.xcore.xp) v(xdut.xcore.drain) v(xdut.xcore.xn) v(xdut.xcore.ngate) v(xdut.xcore.divc) v(xdut.xcore.divs) v(xdut.xdet.gdet) v(xdut.xdet.sdet) v(xdut.xdet.ddet) v(xdut.xdet.gref) v(xdut.xdet.sref) v(xdut.xdet.dref)
+
+let edge = 32*tlo + 0.1e-9
+let settle_end = 332*tlo
+echo "lo_hz 915e6" > enable.timing
+echo "load_ohm 50" >> enable.timing
+echo "enable $&edge $&settle_end" >> enable.timing
+echo "reference reference.dat 56 72" >> enable.timing
+echo "stress connect.dat" >> enable.timing
+echo "stress rise_low.dat" >> enable.timing
+echo "stress rise_high.dat" >> enable.timing
+echo "device xmp1 v(xdut.xcore.xp) v(xdut.xcore.pgate) v(vbat) v(vbat)" >> enable.timing
+echo "device xmp2 v(xdut.xcore.drain) v(xdut.vcasp) v(xdut.xcore.xp) v(vbat)" >> enable.timing
+echo "device xmn2 v(xdut.xcore.drain) v(xdut.vcasn) v(xdut.xcore.xn) 0" >> enable.timing
+echo "device xmn1 v(xdut.xcore.xn) v(xdut.xcore.ngate) 0 0" >> enable.timing
+echo "device xmclamp v(vbat) v(xdut.vclamp) v(xdut.xcore.pgate) v(vbat)" >> enable.timing
+echo "device xmcascode v(xdut.xcore.divc) v(xdut.vcasn) v(xdut.xcore.divs) 0" >> enable.timing
+echo "device xmswitch v(xdut.xcore.divs) v(en) 0 0" >> enable.timing
+echo "device xmfollower_det v(xdut.xdet.ddet) v(xdut.xdet.gdet) v(xdut.xdet.sdet) 0" >> enable.timing
+echo "device xmfollower_ref v(xdut.xdet.dref) v(xdut.xdet.gref) v(xdut.xdet.sref) 0" >> enable.timing
+.endc
+.end
