@@ -9,6 +9,8 @@
 .param test_periods=332
 .param off_periods=372
 .param stop_periods=380
+* ngspice never steps further than tstep. 10 ps holds the step at 10 ps or less around every
+* edge of the rail and EN, so the stress peaks are resolved.
 .param tstep=10p
 
 * STATE OF EACH RUN

@@ -33,6 +33,8 @@ Vtest SRC_TEST 0 0
 .csparam first={first}
 .csparam block={block}
 .csparam tsim={tstop+0.2n}
+* ngspice never steps further than tstep, so tstep only caps the step; the truncation error
+* sets it below that.
 .param tstep=10p
 .csparam tstep={tstep}
 

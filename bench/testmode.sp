@@ -8,6 +8,8 @@
 .param test_periods=24
 .param start_periods=104
 .param stop_periods=136
+* ngspice never steps further than tstep, so tstep only caps the step; the truncation error
+* sets it below that.
 .param tstep=20p
 
 * SUPPLIES

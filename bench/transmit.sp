@@ -39,7 +39,9 @@ Vtest SRC_TEST 0 0
 .csparam first_periods={first_periods}
 .csparam quad_periods={quad_periods}
 .csparam tsim={tstop+0.2n}
-.param tstep=2p
+* ngspice never steps further than tstep, so tstep only caps the step; the truncation error
+* sets it below that.
+.param tstep=20p
 .csparam tstep={tstep}
 .csparam cell_volts={vbat}
 .csparam rail_volts={vdd}

@@ -16,7 +16,7 @@ XCC PGATE PDRV cap_cmim w=57.7u l=57.7u                      ; 5.0 pF at 1.508 f
 XRUP VBAT PGATE VSS rppd w=0.5u l=29u                        ; 58 squares, 15 kohm at 264 ohm/sq
 XRLOW PGATE DIVC VSS rppd w=0.5u l=48u                       ; 96 squares, 25 kohm
 XMCAS DIVC VCASN DIVS VSS sg13_lv_nmos w=2u l=0.13u          ; 40 uA at 340 ohm, negligible drop
-XMSW DIVS EN VSS VSS sg13_lv_nmos w=2u l=0.13u
+XMSW DIVS EN VSS VSS sg13_lv_nmos w=2u l=0.13u          ; as XMCAS
 
 * GATE CLAMP
 * Gate at VBAT less 0.25 V, so that it conducts from about VBAT + 0.1 V and takes the 0.6 mA
@@ -34,7 +34,7 @@ XMN1S XN NGATE VSS VSS sg13_lv_nmos w=54u l=0.13u ng=6         ; 13 ohm at 1.2 V
 * OUTPUT
 XRS DRAIN RSO VSS rppd w=40u l=1u                              ; 8 ohm with its heads
 XCB1 RFOUT RSO cap_cmim w=57.7u l=57.7u                        ; two 5 pF units, 10 pF
-XCB2 RFOUT RSO cap_cmim w=57.7u l=57.7u
+XCB2 RFOUT RSO cap_cmim w=57.7u l=57.7u                 ; second unit, 3330 um2 each
 
 * WIRES
 Cw_ngate NGATE VSS 20f

@@ -1,0 +1,180 @@
+Design notes
+============
+
+These notes keep what we changed against the plan, why, and each failure met on the way with its
+cause and fix. Every figure names the run that made it; all of them come from the schematic
+netlists at tt unless the note says otherwise. Runs named ``scratch`` were made outside signoff
+with the same decks and the kit's models at reltol 1e-3 unless the note says otherwise, and are
+not part of CI.
+
+Modulator
+---------
+
+**The XOR is a selecting inverter.** The first cut used a static ten-transistor XOR with a local
+inverter on the LO line. With the deviation bit low the LO edge went through two stages, with it
+high through one, so two of the four quadrants lagged by an inverter delay. The function bench at
+tt gave steps of 78.6, 87.2, -107.0 and -87.2 deg (step error 17.0 deg, scratch run ``fn_tt``).
+The XOR is now two tristate inverters, one on its own LO line and one on the complementary line,
+selected by the deviation bit and its complement. The LO edge passes one inverting stage in every
+quadrant, and each latch edge still starts from a rising pin edge. The same bench then gave
++90.01 and -89.97 deg with a step error of 0.09 deg (scratch run ``fn_tt2``).
+
+**Latch edges and parity.** Set and reset both start from rising pin edges, so the path that ends in
+a falling output edge needs one inversion more than the one that ends in a rising edge. A latch of
+equal depth in both paths, as the plan asked for, cannot exist with static CMOS. The reset path has
+one small inverter more, and the output devices are sized so that the pad duty is 50 % at tt.
+The duty is sensitive to this sizing: a pull-down of 2, 2.5 and 3 um gave 51.4, 50.2 and 49.5 %
+at the drain node (scratch runs ``diag_tt``, ``diag_v3``, ``diag_v1``). Tracking over the skewed
+corners is for the corner work.
+
+**Stack position in the latch NANDs.** In a plain NAND3 the set edge comes from A in two quadrants
+and from BB in the other two, at different places in the NMOS stack. Each NAND is now two half
+stacks in opposite order.
+
+**Parked lines.** With EN low the four LO lines are parked low, and then A, A', B and B' all follow
+the deviation bits, so set and reset are both true whenever DI and DQ' are both high. EN now holds
+both latch NANDs off as well.
+
+Output stage
+------------
+
+**Driver chains.** The first cut had an inverter, a NOR and an inverter in the P chain, against an
+inverter, a NAND and an inverter in the N chain. Alone, driven by an ideal 50 % square, the stage
+gave H2 of -30.7, -22.8, -24.4 and -26.4 dBc at tt, ss_cold, fs_cold and sf_hot (scratch block
+runs ``st_*``). The P chain is now a NAND and two inverters, so both chains carry the same mix of
+NMOS and PMOS transitions. With the last drivers skewed so that each switch turns off before the
+other turns on, and the stack widened, the block gave -33.8, -32.5, -28.9 and -35.0 dBc (scratch
+block runs ``e4_*``).
+
+**Source resistance.** We swept stack width and R_S against efficiency. Efficiency rose all the way
+to the widest stack tried, because the stage's current falls less than its power rises while the
+driver current grows slowly. We stopped at MP1 210 um, MP2 200 um, MN2 57 um, MN1 54 um and R_S of
+8 ohm. Static up and down resistances are then 33.6 and 36.4 ohm at tt (devices 25.3 and 28.1 ohm
+at a load current of VBAT/170, scratch run ``rs_tt``), within 10 % of each other but under the
+plan's 45 ohm. The pad power is +4.4 dBm at tt and 1.5 V and the efficiency 34.8 % (scratch run
+``tx_tt3``), against +2.8 dBm and 29.3 % for the first cut with about 45 ohm (scratch run
+``tx_tt2``). A narrower stack leaves ss_cold close to the power limit: the first cut gave -3.2 dBm
+there at a 1.2 V cell, against the specification's -4 dBm.
+
+**Rail-rise kick.** With the drain node held at 0 through sleep and rail rise, the first clamp (8 um,
+gate at 0.83 VBAT) let MP1's gate reach 2.07 V while X_P sat at 0.66 V, so MP1 saw 1.41 V from gate
+to drain (enable bench at tt, run ``rise_low``, scratch run ``en_tt``). The clamp must take the
+0.6 mA that C_C couples in during a 10 ns rail ramp. A 100 um clamp with its gate 0.25 V under the
+cell holds MP1 at 1.21 V at tt and 1.20 and 1.22 V at ff_hot and sf_hot (scratch block runs
+``d25w100``). In transmission at ff_hot it lowers the pad swing by 0.4 %, because it stays in weak
+inversion while the gate is under the cell (scratch block runs ``op_ff_hot_*``). A wider clamp with a lower gate bias (200 um, 0.35 V) pulled
+the mean gate up by 57 mV at ff_hot and cost 1.7 % of the output swing.
+
+**Enable settling.** The P drive parks high in idle, so C_C already holds its running voltage and the
+stage starts at its final levels. The enable bench at tt settles in 2.2 ns (scratch run
+``en_tt3``). Its power rises by a further 0.04 dB over the next 300 ns while MP1's mean gate
+settles through its divider (time constant about 50 ns) and ends 0.03 dB under the reference run,
+whose cascode gates are held at their divider values. The cascode gates dip by 10 mV (VCASN) and
+3 mV (VCASP) when the stage starts switching and recover with the divider's 2 us, which is the
+slow tail that the reference run exists to catch.
+
+Corners
+-------
+
+The first whole signoff run (2026-12-19, reltol 1e-3, schematic netlists) met every row that it
+measured except two, which each missed at one corner:
+
+- H2 was -24.1 dBc at ss_cold. The drain duty is 50.2 % at tt, 46.9 % at ss_cold, 48.2 % at
+  fs_cold, 51.9 % at sf_hot and 50.8 % at ff_hot (scratch runs ``diag_*``), while the latch output
+  stays within 50.2 to 51.5 %. Driven by an ideal square, the output stage alone gives -40.7 dBc at
+  ss_cold (scratch block run ``base_ss_cold``), so the corner shift comes from how the latch output
+  edge meets the two driver chains. A first attempt gave both chains one shared first NAND, so
+  that the latch edge crosses one threshold only, and a NAND with a tied input in the P chain for
+  symmetry. Untuned, it gave drain duties of 48.3 to 52.7 % (scratch runs ``vs_*``), no better, and
+  was not kept.
+- The stress was 1.326 V at fs_cold, on MN1's gate. The last N driver couples the rising edge of
+  its input into its output before it pulls down, so MN1's gate rises 26 to 30 mV above the 1.3 V
+  rail. A second attempt added 48 and 72 um of NMOS gate capacitance on MN1's gate. It lowered the
+  peak by 10 and 13 mV only and moved the P and N timing enough to cost 10 dB of H2 at tt (scratch
+  block runs ``cap48_*`` and ``cap72_*``), so it was not kept either.
+
+Both rows stand in ``signoff/pending`` with these figures.
+
+Detector
+--------
+
+The detector is an NMOS follower peak detector on RFOUT, read against an identical replica that sees
+no RF. The pad reaches the follower gate through a cap_cmim divider of 0.6, on a DC bias of 0.6 VDD
+from one rppd divider shared with the replica through 10 kohm each. Those resistors carry no DC, so
+their mismatch gives no offset. A capacitor across the upper leg compensates the divider, so the
+bias is right as soon as TEST rises. The block puts 0.10 to 0.12 pF on RFOUT and draws only
+leakage with TEST low.
+
+- With a PMOS switch on the follower drain, the drain reached VDD within a nanosecond of TEST rising
+  while the gate bias was still near VSS, and gate to drain reached 1.46 V at tt. The drain is now
+  fed by an NMOS pull-up, so it stops a threshold under VDD.
+- Released together with the pull-ups, the drain pull-downs kicked the drain 14 mV under VSS at
+  ff_hot. They are now released by a third inverter after the pull-ups are on.
+- On its block bench (``bench/blocks/detector_block.sp``), one curve of pad amplitude against
+  reading fitted at tt predicts the amplitude within 0.97 dB at every corner for 0.31 to 0.62 V
+  peak. The error follows temperature more than process: the follower conducts for a short part of
+  each cycle, and the loss below the peak grows with absolute temperature, so the hot corners read
+  low. A replica follower a quarter as wide cancels most of this (worst 0.48 dB), at the cost of a
+  replica that is no longer identical. We kept the identical replica for now.
+
+Simulation
+----------
+
+**Tolerance.** H2 and the phase steps were run once more at tt with reltol ten times tighter than
+the configuration's. At the first configuration, reltol 1e-3, H2 moved from -37.97 to -39.28 dBc
+(1.31 dB) at 1e-4, more than the 1 dB allowed (scratch runs ``cpu_transmit`` and
+``tight_transmit``); the steps moved by less than 0.01 deg. The configuration therefore runs at
+reltol 3e-4. At 3e-4 and 3e-5 H2 reads -39.06 and -39.32 dBc (0.26 dB apart) and the worst step
+error 0.045 and 0.046 deg, with the mean steps within 0.01 deg (scratch runs ``h2_b``, ``h2_d``,
+``c3_function`` and ``c4_function``).
+
+**Quadrant order.** The transmit bench at tt with its quadrant order rotated by two (``rot=2``) gave
+quadrant powers from 4.357 to 4.367 dBm, 0.010 dB apart, against 0.012 dB in the plain order, and
+each quadrant state within 0.01 dB of itself across the two runs (scratch runs ``rot_transmit`` and
+``cpu_transmit``, reltol 1e-3).
+
+**CPU time.** Measured for one run of each bench at tt, alone, at reltol 3e-4 (scratch runs
+``h2_b``, ``c3_function``, ``c3_enable`` and ``c3_testmode``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Simulated
+     - Planned CPU
+     - Measured CPU
+   * - transmit
+     - 101 ns
+     - 3 min
+     - 1.7 min
+   * - function
+     - 114 ns
+     - 4 min
+     - 2.1 min
+   * - enable
+     - 1.1 us quiet, 60 ns of rail rise, 79 ns reference, 415 ns main run
+     - 5 min
+     - 7.5 min
+   * - testmode
+     - 149 ns
+     - 4 min
+     - 2.8 min
+
+The enable bench is 1.5 times its plan, because its main run now transmits for 328 ns after EN
+to show that nothing settles slowly. It could be shortened by about a tenth by raising TEST in the
+reference run instead of after the settling window of the main run; we kept TEST in the main run,
+where the follower sees the stage's whole history. A whole signoff run holds 26 transmit, 9
+enable, 13 testmode and 5 function runs and one planted fault, about 180 CPU minutes, so about 23
+minutes on eight cores if perfectly packed.
+
+- ngspice never steps further than the tstep of ``tran``. With 2 ps the transmit run stepped at 1.9
+  ps everywhere and took 227 s of CPU; with 20 ps the truncation error sets the step and the run
+  takes 50 s (scratch runs ``tx_tt`` and ``tx_tt3``).
+- ngspice's ``echo`` writes six significant digits, which puts a window bound up to 0.5 ps off at
+  100 ns. Windows and intervals are therefore written in whole LO periods.
+- A ``.csparam`` vector named like a saved node is hidden by that node after the analysis
+  (``vbat`` read back the cell's waveform). The decks name such vectors ``cell_volts`` and
+  ``rail_volts``.
+- The kit's rppd model prints OSDI warnings about vmax on resistors whose ends sit more than a
+  volt from the substrate. The model card sets no vmax, so these come from the r3_cmc default;
+  they do not stop a run.

@@ -1,0 +1,121 @@
+Design review
+=============
+
+The plan was reviewed twice before and during the first cut, by reading the specification and the
+plan and working concrete cases by hand. The table below keeps every finding in our own terms, with
+its failing case, how bad it was, what we changed and the test or run that covers it. Rows, benches
+and runs are named as in ``signoff/jewpa.toml`` and ``bench/``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 10 33 33
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - TX high gave f_LO - f at tt: the deviation line was DEV_Q xor TX, which inverts DEV_Q when
+       TX is high, so every step came out -90 deg against the wanted +90 deg.
+     - Blocks function
+     - ``dev_buffer`` makes DQ' = DEV_Q xnor TX; LO_Q lags LO_I and DEV_Q lags DEV_I in every bench.
+     - Rows ``function_typical`` and ``function``; the unit tests of the step measurement with known
+       +90 and -90 deg steps and a swapped sideband; the planted fault ``sideband_slip``.
+   * - Sleep with the rail at 0: a bias switch cascode with its gate on the rail had the whole cell
+       across it, and the parked P drive rising with the rail kicked MP1's gate to about 2.5 V.
+     - Blocks device_voltage
+     - Every cascode gate (stack and divider switch) comes from the always-on divider of
+       ``pa_bias``; a PMOS clamp limits MP1's gate (see the second review for its bias).
+     - Row ``device_voltage``: the enable bench starts in sleep, raises the rail in 10 ns and steps
+       at 10 ps or less.
+   * - MP2 carried the whole cell at EN rise while its gate relaxed from VBAT.
+     - Blocks device_voltage
+     - VCASP is valid whenever the cell is present, so nothing relaxes at EN.
+     - Row ``device_voltage`` at every corner; the bench prints the device and instant.
+   * - A drain-node keeper lost to leakage of a wide MN1 in idle at ff_hot.
+     - Blocks device_voltage
+     - No keeper. With both cascode gates valid, every stack device stays under the limit for any
+       drain voltage from 0 to VBAT.
+     - Enable bench runs ``rise_low`` and ``rise_high``: sleep and idle with the drain held at 0 and
+       at VBAT.
+   * - Duty at sf_hot and fs_cold: latch edges from the rising and falling edges of one LO line moved
+       by the input threshold shift, about 12 ps.
+     - Blocks harmonic2
+     - Set and reset both start from rising pin edges of separately buffered lines (four XORs).
+     - Rows ``harmonic2`` and ``harmonic2_mismatch``.
+   * - The efficiency budget left out the switched charge of MP1's gate, the drain, X_P, X_N and the
+       pad.
+     - May block efficiency
+     - MP1 sized for its on-resistance and the coupling ratio taken from its gate capacitance; the
+       transmit bench prints the VBAT, VDRV and VDD currents beside supply_ma.
+     - Row ``efficiency``.
+   * - A bench starting from a DC operating point begins with C_C far from its running voltage, so
+       the first quadrant's power read low.
+     - Wrong measurement
+     - Every bench starts in sleep or idle and raises EN; windows start after settling.
+     - The transmit bench with its quadrant order rotated (``rot``), quadrant powers within 0.1 dB.
+   * - CI time: the planned per-run CPU was three to five times too low.
+     - Risks the CI limit
+     - Windows cut to what each figure needs; the CPU of every bench is measured and tabled in the
+       design notes.
+     - The CPU table in the design notes; the reltol check of H2 and the phase steps.
+   * - Function intervals of 54.9 LO periods add -36 deg to every step.
+     - Wrong measurement
+     - Intervals of whole LO periods, written in periods, phases referred to absolute time.
+     - Unit tests of the timing file, which refuse a window or interval that is not whole periods.
+   * - A gate driven from a 1.3 V rail sees 1.30 V at ff_hot and fs_cold.
+     - Margin
+     - VCASN at or under 1.21 V; the driver gates are outside the VBAT-referred list.
+     - Row ``device_voltage``.
+   * - C_B of 10 pF is larger than the largest MIM device.
+     - Layout
+     - Two 5 pF units in parallel.
+     - ``circuit/pa_core.spice``.
+   * - The detector's pass gates had a dead band near mid-rail at ss_cold.
+     - Blocks testmode
+     - Pass gates sized to pass 0.3 to 0.9 V at ss_cold (NMOS 10 um, PMOS 20 um).
+     - Rows ``testmode`` and ``testmode_mismatch``.
+   * - The N and P paths park through different gates, so their alignment moves at the skewed
+       corners.
+     - Blocks harmonic2
+     - Both chains now hold one NAND and two inverters, with EN on a NAND in each.
+     - Row ``harmonic2`` at sf_hot and fs_cold.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 10 33 33
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The enable run was shorter than the 300 ns limit and took its own end as final power, so a
+       slow recovery of the cascode gates would read as a fast enable.
+     - Wrong measurement
+     - The main enable run transmits 328 ns after EN. The final power comes from a separate run
+       whose cascode and clamp gates are held at their divider values, and a run whose last window
+       is still more than 1 dB from it is an error, not a figure.
+     - Row ``enable``; unit tests of the settled reference and of an unsettled run.
+   * - MP1's gate reaches about 1.9 V at rail rise with the drain node low, which puts over 1.32 V
+       from gate to drain.
+     - Blocks device_voltage (1.41 V simulated at tt with the first clamp)
+     - Clamp gate at 0.83 VBAT, about 0.25 V under the cell, and the clamp 100 um wide, so it takes
+       the 0.6 mA that C_C couples in.
+     - Enable bench runs ``rise_low`` and ``rise_high`` with the drain held at 0 and at VBAT.
+   * - Connecting the cell: the cascode gates of a 1 uA divider with capacitors to VSS would take
+       microseconds to rise while MP1's gate is held low by C_C.
+     - Blocks device_voltage
+     - Each divider tap has capacitance to VBAT and to VSS in the divider ratio, so the taps follow
+       the cell at once.
+     - Enable bench run ``connect``: the cell rises from 0 in 1 us with the rail off.
+   * - Stress was never measured with TEST high, where the detector's follower gate rides the pad.
+     - Blocks device_voltage
+     - The pad reaches the follower gate through a 0.6 capacitive divider, matched in the replica,
+       and the follower is in the stress list.
+     - The main enable run raises TEST for its last 40 LO periods; the testmode bench raises TEST
+       after the stage has settled and prints the follower stress.

@@ -1,0 +1,96 @@
+# Jewpa
+
+Jewpa is an inductorless 915 MHz binary-FSK transmit macro in IHP SG13G2 for a wireless sensor node
+on a 1.55 V silver-oxide cell. A digital single-sideband modulator turns a quadrature LO and a
+quadrature 190 kHz deviation tone into one 50 % duty square wave at f_LO + f (TX high) or
+f_LO - f (TX low). A cascoded push-pull stage on the cell drives the pad through a DC block with a
+source resistance of about 35 ohm, so the pad swings about half the cell into 50 ohm with no
+inductor. For production test, a peak detector read against a replica gives a DC reading of the
+output power.
+
+```
+LO_IP LO_IN LO_QP LO_QN                          VBAT --[pa_bias]-- VCASN, VCASP, VCLAMP
+  |     |     |     |                                                   |
+[lo_buffer x4]--lines--+                                                v
+                       v
+DEV_I DEV_Q TX --[dev_buffer]--DI,DIB,DQP,DQPB-->[xor_rf x4]--A,AB,B,BB-->[setreset_latch]--Y-->[pa_driver]--NPRE,PPRE-->[pa_core]--> RFOUT
+                                                                                                                       |
+EN gates lo_buffer, the latch, pa_driver and MP1's gate divider      TEST: [detector] and replica on RFOUT --> TDET, TREF
+```
+
+The circuit is hand-written SPICE in `circuit/`, one block a file, on sg13_lv_nmos, sg13_lv_pmos,
+rppd and cap_cmim only. Device sizes come from the project's own tables in `tables/`. The design
+choices and every failure met on the way are in `doc/design_notes.rst`, and the review of the plan
+in `doc/design_review.rst`.
+
+## Results
+
+All figures come from the schematic netlists (every block as transistors, with estimated wire
+loads), from the signoff run of 2026-12-19 (`signoff run signoff/jewpa.toml`, kind models). The
+output stage is not drawn yet, so no figure is extracted. The corners are those of
+`signoff/jewpa.limits.toml`, and mismatch rows use the kit's mismatch models with fixed seeds.
+
+| Row | Limit | Result | Where | Status |
+|---|---|---|---|---|
+| power | at least -4 dBm, 1.2 V cell | -0.29 dBm | ss_cold | met |
+| power_mismatch | at least -4 dBm, 1.2 V cell | 1.29 dBm | tt, 4 samples | met |
+| harmonic2 | at most -25 dBc | -24.1 dBc | ss_cold (tt -38.0) | missed |
+| harmonic2_mismatch | at most -25 dBc | -26.4 dBc | tt, 12 samples | met |
+| efficiency | at least 25 % | 34.9 % | tt, 1.5 V cell | met |
+| efficiency_stretch | at least 32 % (stretch) | 34.9 % | tt, 1.5 V cell | met |
+| supply | at most 10 mA | 5.95 mA | tt, 1.5 V cell | met |
+| enable | at most 300 ns | 26.2 ns | ss_cold | met |
+| enable_mismatch | at most 300 ns | 2.2 ns | tt, 4 samples | met |
+| device_voltage | at most 1.32 V | 1.326 V | fs_cold, MN1 gate | missed |
+| testmode | at most 2 dB | 0.80 dB | ss_cold | met |
+| testmode_mismatch | at most 2 dB | 0.13 dB | tt, 8 samples | met |
+| function_typical | at most 30 deg | 0.05 deg | tt | met |
+| function | at most 30 deg | 0.17 deg | ss_cold | met |
+| model_agreement | at most 0.5 dB | not built | | pending |
+| image | at most -20 dBc (stretch) | not built | | pending |
+
+At tt with a 1.5 V cell the pad power is +4.36 dBm, H2 -38.0 dBc, and the currents are 4.32 mA
+from the cell, 1.12 mA on VDRV and 0.52 mA on VDD (same run).
+
+The rows still unmet, and the parts not built yet, are listed with their reasons in
+`signoff/pending`, which CI prints.
+
+## Use
+
+| Port | Dir | Description |
+|---|---|---|
+| LO_IP, LO_IN, LO_QP, LO_QN | in | 915 MHz quadrature LO, rail to rail on VDD, LO_Q lagging LO_I by 90 deg |
+| DEV_I, DEV_Q | in | 190 kHz quadrature deviation tone, DEV_Q lagging DEV_I by 90 deg |
+| TX | in | data: high selects f_LO + f |
+| EN | in | transmit enable |
+| TEST | in | routes the detector and its replica to TDET and TREF |
+| RFOUT | out | into 50 ohm, AC coupled inside |
+| TDET, TREF | out | the reading is V(TDET) - V(TREF) |
+| VBAT | supply | cell, 1.2 to 1.55 V, stack and its bias |
+| VDRV | supply | internal rail, 1.1 to 1.3 V, output drivers only |
+| VDD | supply | internal rail, 1.1 to 1.3 V, buffers, modulator and detector |
+| VSS | ground | |
+
+The macro has no synthesised logic. The modulator's gates sit in the RF path and are timed to a
+few picoseconds, so they are transistor circuits, and the logic checks of a digital block (a reset
+test in Icarus, the OpenROAD flow, a logic fault) do not apply.
+
+## Set-up
+
+The project needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under `$PDK_ROOT`,
+Python 3.11 and `signoff`, the sign-off command installed on the machine. Only the last line
+`SIGNOFF PASS` of `signoff run` is signed off; `SIGNOFF OPEN` means that every failing item is on
+the pending list.
+
+The main job runs the transmit bench at tt and prints the output power, the second harmonic, the
+efficiency and the currents:
+
+    make transmit
+
+The tests are the unit tests of the measurement code, `signoff run` on every configuration in
+`signoff/`, and a print of `signoff/pending`:
+
+    make test
+
+`.ci/run` installs what these use and then runs `make test`. Other targets are `make tables` (the
+device tables) and `make testmode-fit` (the test-mode curve, `tables/testmode_curve.csv`).
