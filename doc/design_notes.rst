@@ -93,7 +93,8 @@ measured except two, which each missed at one corner:
   peak by 10 and 13 mV only and moved the P and N timing enough to cost 10 dB of H2 at tt (scratch
   block runs ``cap48_*`` and ``cap72_*``), so it was not kept either.
 
-Both rows stand in ``signoff/pending`` with these figures.
+The run of ``.ci/run`` at reltol 3e-4 gave -24.2 dBc and 1.329 V for the same two rows. Both stand
+in ``signoff/pending`` with these figures.
 
 Detector
 --------

@@ -26,7 +26,8 @@ in `doc/design_review.rst`.
 ## Results
 
 All figures come from the schematic netlists (every block as transistors, with estimated wire
-loads), from the signoff run of 2026-12-19 (`signoff run signoff/jewpa.toml`, kind models). The
+loads), from the signoff run of 2026-12-19 at reltol 3e-4 made by `.ci/run` on a clean clone
+(`signoff run signoff/jewpa.toml`, kind models). The
 output stage is not drawn yet, so no figure is extracted. The corners are those of
 `signoff/jewpa.limits.toml`, and mismatch rows use the kit's mismatch models with fixed seeds.
 
@@ -34,23 +35,23 @@ output stage is not drawn yet, so no figure is extracted. The corners are those 
 |---|---|---|---|---|
 | power | at least -4 dBm, 1.2 V cell | -0.29 dBm | ss_cold | met |
 | power_mismatch | at least -4 dBm, 1.2 V cell | 1.29 dBm | tt, 4 samples | met |
-| harmonic2 | at most -25 dBc | -24.1 dBc | ss_cold (tt -38.0) | missed |
-| harmonic2_mismatch | at most -25 dBc | -26.4 dBc | tt, 12 samples | met |
+| harmonic2 | at most -25 dBc | -24.2 dBc | ss_cold (tt -39.1) | missed, pending |
+| harmonic2_mismatch | at most -25 dBc | -26.9 dBc | tt, 12 samples | met |
 | efficiency | at least 25 % | 34.9 % | tt, 1.5 V cell | met |
 | efficiency_stretch | at least 32 % (stretch) | 34.9 % | tt, 1.5 V cell | met |
-| supply | at most 10 mA | 5.95 mA | tt, 1.5 V cell | met |
+| supply | at most 10 mA | 5.96 mA | tt, 1.5 V cell | met |
 | enable | at most 300 ns | 26.2 ns | ss_cold | met |
 | enable_mismatch | at most 300 ns | 2.2 ns | tt, 4 samples | met |
-| device_voltage | at most 1.32 V | 1.326 V | fs_cold, MN1 gate | missed |
-| testmode | at most 2 dB | 0.80 dB | ss_cold | met |
-| testmode_mismatch | at most 2 dB | 0.13 dB | tt, 8 samples | met |
-| function_typical | at most 30 deg | 0.05 deg | tt | met |
-| function | at most 30 deg | 0.17 deg | ss_cold | met |
+| device_voltage | at most 1.32 V | 1.329 V | fs_cold, MN1 gate | missed, pending |
+| testmode | at most 2 dB | 0.81 dB | ss_cold | met |
+| testmode_mismatch | at most 2 dB | 0.14 dB | tt, 8 samples | met |
+| function_typical | at most 30 deg | 0.04 deg | tt | met |
+| function | at most 30 deg | 0.19 deg | fs_cold | met |
 | model_agreement | at most 0.5 dB | not built | | pending |
 | image | at most -20 dBc (stretch) | not built | | pending |
 
-At tt with a 1.5 V cell the pad power is +4.36 dBm, H2 -38.0 dBc, and the currents are 4.32 mA
-from the cell, 1.12 mA on VDRV and 0.52 mA on VDD (same run).
+At tt with a 1.5 V cell the pad power is +4.36 dBm, H2 -39.1 dBc, and the currents are 4.33 mA
+from the cell, 1.12 mA on VDRV and 0.51 mA on VDD (same run).
 
 The rows still unmet, and the parts not built yet, are listed with their reasons in
 `signoff/pending`, which CI prints.
