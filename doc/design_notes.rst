@@ -166,7 +166,8 @@ to show that nothing settles slowly. It could be shortened by about a tenth by r
 reference run instead of after the settling window of the main run; we kept TEST in the main run,
 where the follower sees the stage's whole history. A whole signoff run holds 26 transmit, 9
 enable, 13 testmode and 5 function runs and one planted fault, about 180 CPU minutes, so about 23
-minutes on eight cores if perfectly packed.
+minutes on eight cores if perfectly packed. The whole ``.ci/run`` on a clean clone took 25.2
+minutes of wall time and 176 CPU minutes (2026-12-19).
 
 - ngspice never steps further than the tstep of ``tran``. With 2 ps the transmit run stepped at 1.9
   ps everywhere and took 227 s of CPU; with 20 ps the truncation error sets the step and the run
