@@ -111,7 +111,8 @@ leakage with TEST low.
   fed by an NMOS pull-up, so it stops a threshold under VDD.
 - Released together with the pull-ups, the drain pull-downs kicked the drain 14 mV under VSS at
   ff_hot. They are now released by a third inverter after the pull-ups are on.
-- On its block bench (``bench/blocks/detector_block.sp``), one curve of pad amplitude against
+- On its block bench (``bench/blocks/detector_block.sp``, run outside CI at the five corners on the
+  schematic), one curve of pad amplitude against
   reading fitted at tt predicts the amplitude within 0.97 dB at every corner for 0.31 to 0.62 V
   peak. The error follows temperature more than process: the follower conducts for a short part of
   each cycle, and the loss below the peak grows with absolute temperature, so the hot corners read

@@ -103,7 +103,8 @@ Second review
      - Row ``enable``; unit tests of the settled reference and of an unsettled run.
    * - MP1's gate reaches about 1.9 V at rail rise with the drain node low, which puts over 1.32 V
        from gate to drain.
-     - Blocks device_voltage (1.41 V simulated at tt with the first clamp)
+     - Blocks device_voltage (1.41 V at tt with the first clamp, schematic, enable bench run
+       ``rise_low`` in the scratch run ``en_tt`` of the design notes)
      - Clamp gate at 0.83 VBAT, about 0.25 V under the cell, and the clamp 100 um wide, so it takes
        the 0.6 mA that C_C couples in.
      - Enable bench runs ``rise_low`` and ``rise_high`` with the drain held at 0 and at VBAT.

@@ -4,7 +4,7 @@ Jewpa is an inductorless 915 MHz binary-FSK transmit macro in IHP SG13G2 for a w
 on a 1.55 V silver-oxide cell. A digital single-sideband modulator turns a quadrature LO and a
 quadrature 190 kHz deviation tone into one 50 % duty square wave at f_LO + f (TX high) or
 f_LO - f (TX low). A cascoded push-pull stage on the cell drives the pad through a DC block with a
-source resistance of about 35 ohm, so the pad swings about half the cell into 50 ohm with no
+source resistance of about 35 ohm (static, at tt, schematic; see the design notes), so the pad swings about half the cell into 50 ohm with no
 inductor. For production test, a peak detector read against a replica gives a DC reading of the
 output power.
 
