@@ -40,7 +40,7 @@ transmit: $(PYTHON)
 FIT_VOLTS := 1.0,1.1,1.2,1.3,1.4,1.5,1.6
 testmode-fit: $(PYTHON)
 	-signoff sim signoff/jewpa.toml testmode --corner tt --samples 0 --at vbat=$(FIT_VOLTS) --out build/testmode-fit
-	$(PYTHON) -m jewpa.testmode fit build/testmode-fit/spec/testmode/*
+	$(PYTHON) -m jewpa.testmode_fit fit build/testmode-fit/spec/testmode/*
 
 clean:
 	rm -rf build

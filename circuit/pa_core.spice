@@ -3,10 +3,10 @@
 * LAST DRIVERS
 * Skewed so that each switch turns off before the other turns on (PMOS 2047 and NMOS 679 ohm um,
 * mos_switch.csv): the N drive falls fast and rises slowly, the P drive the opposite way.
-XMP1 NGATE NPRE VDRV VDRV sg13_lv_pmos w=10u l=0.13u ng=2    ; 205 ohm, slow MN1 turn-on
-XMN1 NGATE NPRE VSS VSS sg13_lv_nmos w=18u l=0.13u ng=2      ; 38 ohm into 140 fF, 12 ps
-XMP2 PDRV PPRE VDRV VDRV sg13_lv_pmos w=96u l=0.13u ng=8     ; 21 ohm into 0.4 pF, fast MP1 turn-off
-XMN2 PDRV PPRE VSS VSS sg13_lv_nmos w=18u l=0.13u ng=2       ; 38 ohm, slow MP1 turn-on
+XMP_NGATE NGATE NPRE VDRV VDRV sg13_lv_pmos w=10u l=0.13u ng=2 ; 205 ohm, slow MN1 turn-on
+XMN_NGATE NGATE NPRE VSS VSS sg13_lv_nmos w=18u l=0.13u ng=2      ; 38 ohm into 140 fF, 12 ps
+XMP_PDRV PDRV PPRE VDRV VDRV sg13_lv_pmos w=96u l=0.13u ng=8     ; 21 ohm into 0.4 pF, fast MP1 turn-off
+XMN_PDRV PDRV PPRE VSS VSS sg13_lv_nmos w=18u l=0.13u ng=2       ; 38 ohm, slow MP1 turn-on
 
 * GATE COUPLING
 XCC PGATE PDRV cap_cmim w=57.7u l=57.7u                      ; 5.0 pF at 1.508 fF/um2, passives.csv
@@ -26,10 +26,10 @@ XMCL VBAT VCLAMP PGATE VBAT sg13_lv_pmos w=100u l=0.13u ng=10   ; 4 uA/um at 0.5
 * STACK
 * Ron times width at full drive 2047 (P) and 679 (N) ohm um, mos_switch.csv; the P side is
 * wider for equal up and down resistance with its gate driven by the coupled swing only.
-XMP1S XP PGATE VBAT VBAT sg13_lv_pmos w=210u l=0.13u ng=21     ; 10 ohm at 1.1 V drive
-XMP2S DRAIN VCASP XP VBAT sg13_lv_pmos w=200u l=0.13u ng=20    ; 10 ohm at 1.17 V drive
-XMN2S DRAIN VCASN XN VSS sg13_lv_nmos w=57u l=0.13u ng=6       ; 12 ohm at 1.17 V drive
-XMN1S XN NGATE VSS VSS sg13_lv_nmos w=54u l=0.13u ng=6         ; 13 ohm at 1.2 V drive
+XMP1 XP PGATE VBAT VBAT sg13_lv_pmos w=210u l=0.13u ng=21     ; 10 ohm at 1.1 V drive
+XMP2 DRAIN VCASP XP VBAT sg13_lv_pmos w=200u l=0.13u ng=20    ; 10 ohm at 1.17 V drive
+XMN2 DRAIN VCASN XN VSS sg13_lv_nmos w=57u l=0.13u ng=6       ; 12 ohm at 1.17 V drive
+XMN1 XN NGATE VSS VSS sg13_lv_nmos w=54u l=0.13u ng=6         ; 13 ohm at 1.2 V drive
 
 * OUTPUT
 XRS DRAIN RSO VSS rppd w=40u l=1u                              ; 8 ohm with its heads

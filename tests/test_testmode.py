@@ -83,7 +83,7 @@ def test_load_refuses_missing_curve(tmp_path):
 
 
 def run_fit(*arguments):
-    return subprocess.run([sys.executable, "-m", "jewpa.testmode", "fit", *map(str, arguments)], cwd=ROOT,
+    return subprocess.run([sys.executable, "-m", "jewpa.testmode_fit", "fit", *map(str, arguments)], cwd=ROOT,
                           env=dict(os.environ, PYTHONPATH=str(ROOT)), capture_output=True, text=True, timeout=60)
 
 
