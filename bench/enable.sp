@@ -6,9 +6,9 @@
 .param trail=5n
 .param lo_periods=16
 .param en_periods=32
-.param test_periods=332
-.param off_periods=372
-.param stop_periods=380
+.param test_periods=286
+.param off_periods=310
+.param stop_periods=318
 * ngspice never steps further than tstep. 10 ps holds the step at 10 ps or less around every
 * edge of the rail and EN, so the stress peaks are resolved.
 .param tstep=10p
@@ -84,34 +84,39 @@ tran $&tstep 30n
 wrdata rise_high.dat v(rfout) v(vbat) v(en) v(xdut.vcasn) v(xdut.vcasp) v(xdut.vclamp) v(xdut.xcore.pgate) v(xdut.xcore.xp) v(xdut.xcore.drain) v(xdut.xcore.xn) v(xdut.xcore.ngate) v(xdut.xcore.divc) v(xdut.xcore.divs) v(xdut.xdet.gdet) v(xdut.xdet.sdet) v(xdut.xdet.ddet) v(xdut.xdet.gref) v(xdut.xdet.sref) v(xdut.xdet.dref)
 
 * SETTLED REFERENCE: rail up from the start, biases held, EN at period 8
+* The window is 24 to 40 periods after EN, where MP1's mean gate is still settling through its
+* divider; that is worth a few thousandths of a dB.
 alterparam force_drain=0
 alterparam force_bias=1
 alterparam rail_initial=1
 alterparam lo_periods=0
 alterparam en_periods=8
 reset
-let run_end = 72*tlo + 0.2e-9
+let run_end = 48*tlo + 0.2e-9
 tran $&tstep $&run_end
 wrdata reference.dat v(rfout)
 
 * MAIN RUN: sleep, rail rise, EN, transmission, TEST, EN falling
+* The settling window ends 278 periods (302 ns) after EN, just past the 300 ns limit. TEST rises
+* 24 periods before its end, where the follower's gate is within 5 mV of its peak, so the detector
+* is stressed while any disturbance it gives the pad still counts against settling.
 alterparam force_bias=0
 alterparam rail_initial=0
 alterparam lo_periods=16
 alterparam en_periods=32
-alterparam test_periods=332
-alterparam off_periods=372
+alterparam test_periods=286
+alterparam off_periods=310
 reset
 let run_end = stop_periods*tlo + 0.2e-9
 tran $&tstep $&run_end
 wrdata enable.dat v(rfout) v(vbat) v(en) v(xdut.vcasn) v(xdut.vcasp) v(xdut.vclamp) v(xdut.xcore.pgate) v(xdut.xcore.xp) v(xdut.xcore.drain) v(xdut.xcore.xn) v(xdut.xcore.ngate) v(xdut.xcore.divc) v(xdut.xcore.divs) v(xdut.xdet.gdet) v(xdut.xdet.sdet) v(xdut.xdet.ddet) v(xdut.xdet.gref) v(xdut.xdet.sref) v(xdut.xdet.dref)
 
 let edge = 32*tlo + 0.1e-9
-let settle_end = 332*tlo
+let settle_end = 310*tlo
 echo "lo_hz 915e6" > enable.timing
 echo "load_ohm 50" >> enable.timing
 echo "enable $&edge $&settle_end" >> enable.timing
-echo "reference reference.dat 56 72" >> enable.timing
+echo "reference reference.dat 32 48" >> enable.timing
 echo "stress connect.dat" >> enable.timing
 echo "stress rise_low.dat" >> enable.timing
 echo "stress rise_high.dat" >> enable.timing
