@@ -77,11 +77,13 @@ class Timing:
     stress_files: list = dataclasses.field(default_factory=list)  # more waveform files for the stress
     reference: tuple = None  # (file, start, stop in s) of the settled power
     readings: list = dataclasses.field(default_factory=list)  # (det, ref, start, stop)
+    resistances: dict = dataclasses.field(default_factory=dict)  # name: (start, stop in s, high, low, current)
 
 
 FIELDS = {  # n name, v vector, f number
     "lo_hz": "f", "load_ohm": "f", "window": "nff", "current": "nvff", "interval": "nfff",
     "step": "nnf", "enable": "ff", "device": "nvvvv", "reading": "vvff", "stress": "v", "reference": "vff",
+    "resistance": "nvvffv",
 }
 
 
@@ -112,7 +114,7 @@ def read_timing(path):
         raise MeasureError(f"{path}: no lo_hz line")
     if not timing.load_ohm:
         raise MeasureError(f"{path}: no load_ohm line")
-    for kind, table in (("window", timing.windows), ("interval", timing.intervals)):
+    for kind, table in (("window", timing.windows), ("interval", timing.intervals), ("resistance", timing.resistances)):
         for name, (start, stop, *rest) in table.items():
             table[name] = (*_seconds(start, stop, timing.lo_hz, f"{path}: {kind} {name}"), *rest)
     if timing.reference:
@@ -202,6 +204,10 @@ def _store(timing, kind, values, where):
     elif kind == "reading":
         det, ref, start, stop = values
         timing.readings.append((det, ref, *_span(start, stop, where)))
+    elif kind == "resistance":
+        name, high, low, start, stop, current = values[0].lower(), *values[1:]
+        once(timing.resistances, name)
+        timing.resistances[name] = (*_span(start, stop, where), high, low, current)
 
 
 def _span(start, stop, where):

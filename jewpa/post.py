@@ -10,7 +10,7 @@ from jewpa.measure import (CURRENT_NAMES, MeasureError, dbm, mean, phasor, read_
                            stress, whole_periods, wrap_degrees)
 
 RFOUT = "v(rfout)"
-BENCHES = ("transmit", "function", "enable", "testmode")
+BENCHES = ("transmit", "function", "enable", "testmode", "stage")
 
 
 # TRANSMIT
@@ -28,15 +28,20 @@ def window_phasors(waves, timing):
     return found
 
 
-def transmit_figures(waves, timing, currents_required=True):
-    phasors = window_phasors(waves, timing)
-    watts = {name: abs(first) ** 2 / (2 * timing.load_ohm) for name, (first, _, _) in phasors.items()}
-    powers = {name: dbm(value) for name, value in watts.items()}
+def harmonic_figures(phasors, load_ohm):
+    """({window: watts}, figures): the lowest power and the worst harmonics over the windows."""
+    watts = {name: abs(first) ** 2 / (2 * load_ohm) for name, (first, _, _) in phasors.items()}
     figures = [
-        ("power_dbm", min(powers.values())),
+        ("power_dbm", dbm(min(watts.values()))),
         ("harmonic2_dbc", max(20 * math.log10(abs(second) / abs(first)) for first, second, _ in phasors.values())),
         ("harmonic3_dbc", max(20 * math.log10(abs(third) / abs(first)) for first, _, third in phasors.values())),
     ]
+    return watts, figures
+
+
+def transmit_figures(waves, timing, currents_required=True):
+    watts, figures = harmonic_figures(window_phasors(waves, timing), timing.load_ohm)
+    powers = {name: dbm(value) for name, value in watts.items()}
 
     if timing.currents or currents_required:
         figures += supply_figures(waves, timing, watts)
@@ -66,6 +71,23 @@ def supply_figures(waves, timing, watts):
     figures = [("supply_ma", 1e3 * max(sum(each.values()) for each in amps.values()))]
     figures += [(f"current_{name}_ma", 1e3 * max(each[name] for each in amps.values())) for name in CURRENT_NAMES]
     figures.append(("efficiency_pct", min(100 * watts[window] / drawn[window] for window in amps)))
+    return figures
+
+
+# OUTPUT STAGE
+
+def stage_figures(waves, timing):
+    """Pad power and harmonics, and each static source resistance: the mean drop from high to low over the mean
+    current that flows that way."""
+    _, figures = harmonic_figures(window_phasors(waves, timing), timing.load_ohm)
+    for name, (start, stop, high, low, current) in timing.resistances.items():
+        whole_periods(start, stop, timing.lo_hz, f"resistance {name}")
+        volts = mean(waves.time, waves[high] - waves[low], start, stop)
+        amps = mean(waves.time, waves[current], start, stop)
+        if volts <= 0 or amps <= 0:
+            raise MeasureError(f"resistance {name}: drop {volts:.4g} V and current {amps:.4g} A, but both must be "
+                               f"positive from {high} to {low}")
+        figures.append((f"resistance_{name}_ohm", volts / amps))
     return figures
 
 
@@ -180,6 +202,8 @@ def run(bench, folder, curve_path=testmode.DEFAULT_PATH):
         figures, lines = enable_figures(waves, timing)
     elif bench == "testmode":
         figures, lines = testmode_figures(waves, timing, curve_path)
+    elif bench == "stage":
+        figures = stage_figures(waves, timing)
     else:
         raise MeasureError(f"unknown bench {bench}")
 

@@ -210,6 +210,13 @@ def test_read_timing(tmp_path):
     assert timing.devices["xmn2"] == {"d": "v(d)", "g": "v(g)", "s": "0", "b": "0"}
 
 
+def test_read_timing_resistance(tmp_path):
+    path = tmp_path / "run.timing"
+    write_timing(path, ["lo_hz 915e6", "load_ohm 50", "resistance Up v(vbat) v(rso) 40 41 out_amps"])
+    timing = read_timing(path)
+    assert timing.resistances == {"up": (40 / 915e6, 41 / 915e6, "v(vbat)", "v(rso)", "out_amps")}
+
+
 @pytest.mark.parametrize("line, message", [
     ("windows q1 0 1e-8", "unknown entry"),
     ("window q1 0", "takes 3 fields"),
@@ -220,6 +227,9 @@ def test_read_timing(tmp_path):
     ("current vbat i(vmeter_vbat) 2 1.5", "sign must be"),
     ("current vcc i(vmeter_vbat) 1 1.5", "not one of"),
     ("step a b 85", "90 or -90"),
+    ("resistance up v(vbat) v(rso) 41 40 out_amps", "empty or negative"),
+    ("resistance up v(vbat) v(rso) 40 41.5 out_amps", "not a whole number"),
+    ("resistance up v(vbat) v(rso) 40 41", "takes 6 fields"),
     ("lo_hz 900e6", "appears twice"),
 ])
 def test_read_timing_refuses_garbled_lines(tmp_path, line, message):

@@ -117,6 +117,73 @@ def test_transmit_refuses_bad_windows(tmp_path, edits, message):
         post.run("transmit", tmp_path)
 
 
+# OUTPUT STAGE
+
+HOLD = 40 * PERIOD  # Y stops high here, and low 8 periods later
+
+
+def write_stage_case(folder, up_ohm=37.0, down_ohm=41.0, lines=None):
+    time, rfout = square_wave(0, HOLD, 0.35, duty=0.48)
+    hold = np.linspace(HOLD, HOLD + 16 * PERIOD, 400)[1:]
+    time = np.r_[time, hold]
+    high = time < HOLD + 8 * PERIOD
+    held = time >= HOLD
+    amps = np.where(held, 2e-3 + 1e-4 * np.exp(-(time - HOLD) / 1e-9), 0)
+    rso = np.where(high, 1.2 - up_ohm * amps, down_ohm * amps)
+    write_dat(folder / "stage.dat", {
+        "time": time,
+        "v(rfout)": np.r_[rfout, np.zeros_like(hold)],
+        "v(vbat)": np.full_like(time, 1.2),
+        "v(xcore.rso)": np.where(held, rso, 0.6),
+        "out_amps": np.where(high, amps, -amps),
+        "in_amps": np.where(high, -amps, amps),
+    })
+    lines = lines or ["lo_hz 915e6", "load_ohm 50", "window settled 16 32",
+                      "resistance up v(vbat) v(xcore.rso) 44 45 out_amps",
+                      "resistance down v(xcore.rso) 0 52 53 in_amps"]
+    write_timing(folder / "stage.timing", lines)
+    return lines
+
+
+@pytest.mark.parametrize("up_ohm, down_ohm", [(37.0, 41.0), (41.0, 37.0)])
+def test_stage_figures(tmp_path, up_ohm, down_ohm):
+    write_stage_case(tmp_path, up_ohm, down_ohm)
+    found = figures(post.run("stage", tmp_path))
+    assert found["power_dbm"] == pytest.approx(dbm(square_watts(0.35, 0.48)), abs=0.01)
+    assert found["harmonic2_dbc"] == pytest.approx(20 * math.log10(math.cos(0.48 * math.pi)), abs=0.05)
+    assert found["resistance_up_ohm"] == pytest.approx(up_ohm, rel=1e-3)
+    assert found["resistance_down_ohm"] == pytest.approx(down_ohm, rel=1e-3)
+
+
+@pytest.mark.parametrize("edits, message", [
+    ([("resistance down v(xcore.rso) 0 52 53 in_amps", "resistance down v(xcore.rso) 0 52 53 out_amps")],
+     "both must be positive"),
+    ([("resistance up v(vbat) v(xcore.rso) 44 45 out_amps", "resistance up v(xcore.rso) v(vbat) 44 45 out_amps")],
+     "both must be positive"),
+    ([("resistance up v(vbat) v(xcore.rso) 44 45 out_amps", "resistance up v(vbat) v(xcore.rso) 44 45.5 out_amps")],
+     "not a whole number"),
+    ([("resistance up v(vbat) v(xcore.rso) 44 45 out_amps", "resistance up v(vbat) v(xcore.rso) 44 45 i(vmeter_pad)")],
+     "no vector i\\(vmeter_pad\\)"),
+    ([("resistance up v(vbat) v(xcore.rso) 44 45 out_amps", "resistance up v(vbat) v(xcore.rso) 44 45")],
+     "takes 6 fields"),
+    ([("resistance down v(xcore.rso) 0 52 53 in_amps", "resistance up v(xcore.rso) 0 52 53 in_amps")],
+     "resistance up appears twice"),
+    ([("window settled 16 32", "")], "no window lines"),
+])
+def test_stage_refuses_bad_timing(tmp_path, edits, message):
+    lines = write_stage_case(tmp_path)
+    write_timing(tmp_path / "stage.timing", edit(lines, edits))
+    with pytest.raises(MeasureError, match=message):
+        post.run("stage", tmp_path)
+
+
+def test_stage_command_fails_without_waveforms(tmp_path):
+    write_stage_case(tmp_path)
+    (tmp_path / "stage.dat").unlink()
+    done = run_post(tmp_path, "stage")
+    assert done.returncode != 0 and "stage.dat: No such file" in done.stderr
+
+
 # FUNCTION
 
 INTERVALS = [("h1", 1, 170), ("h2", 1, 258), ("h3", 1, 353), ("l1", 0, 20), ("l2", 0, -66), ("l3", 0, -158)]
