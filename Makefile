@@ -2,7 +2,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all test unit signoff pending transmit testmode-fit clean
+.PHONY: all test unit signoff pending transmit testmode-fit layout layout-png clean
 
 all: test
 
@@ -12,13 +12,30 @@ $(PYTHON):
 
 include tables/tables.mk
 
+# LAYOUT
+# The kit's cells run in KLayout's own Python, so the layout venv is made from it and keeps its
+# site packages.
+PYTHON_EXE ?= $(error PYTHON_EXE must name the Python that holds the klayout module)
+LAYOUT_VENV := build/layout-venv
+LAYOUT_PYTHON := $(LAYOUT_VENV)/bin/python
+
+$(LAYOUT_PYTHON):
+	$(PYTHON_EXE) -m venv --system-site-packages $(LAYOUT_VENV)
+	$(LAYOUT_PYTHON) -m pip install --quiet --disable-pip-version-check gdstk==1.0.2
+
+layout: $(LAYOUT_PYTHON)
+	$(LAYOUT_PYTHON) layout/pa_core.py
+
+layout-png: layout
+	$(PYTHON_EXE) layout/png.py build/gds/pa_core.gds doc/pa_core_layout.png
+
 # CHECKS
 test: unit signoff pending
 
 unit: $(PYTHON)
 	$(PYTHON) -m pytest -q
 
-signoff: $(PYTHON)
+signoff: $(PYTHON) layout
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "signoff run $$config"; \

@@ -35,10 +35,4 @@ XMN1 XN NGATE VSS VSS sg13_lv_nmos w=54u l=0.13u ng=6         ; 13 ohm at 1.2 V 
 XRS DRAIN RSO VSS rppd w=40u l=1u                              ; 8 ohm with its heads
 XCB1 RFOUT RSO cap_cmim w=57.7u l=57.7u                        ; two 5 pF units, 10 pF
 XCB2 RFOUT RSO cap_cmim w=57.7u l=57.7u                 ; second unit, 3330 um2 each
-
-* WIRES
-Cw_ngate NGATE VSS 20f
-Cw_pdrv PDRV VSS 20f
-Cw_pgate PGATE VSS 10f
-Cw_drain DRAIN VSS 40f
 .ends pa_core
