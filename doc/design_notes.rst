@@ -119,6 +119,88 @@ leakage with TEST low.
   low. A replica follower a quarter as wide cancels most of this (worst 0.48 dB), at the cost of a
   replica that is no longer identical. We kept the identical replica for now.
 
+Output stage layout
+-------------------
+
+pa_core is drawn by ``layout/pa_core.py`` as one flat cell of 120.9 x 120.9 um. The kit's cells
+give every device, and the script places and wires them. The three MIM units of 57.7 um fill three
+quarters of a grid at a 62 um pitch: C_C at the top left, and C_B1 and C_B2 on the right, where
+they share one Metal5 bottom plate (RSO) and one TopMetal1 top plate (RFOUT). The active devices
+fill the lower left quarter.
+
+- The stack is a column at x = 40 um: MN1, MN2, the drain plate, MP2 and MP1 from the bottom up.
+  Every gate bar faces away from the drain, so the two halves mirror each other about the drain
+  plate. The clamp shares MP1's well, to its left.
+- R_S stands on end right of the stack, centred on the drain plate. Its drain head is strapped in
+  Metal2 and Metal3 over its whole 40 um, and its RSO head is taken up to the Metal5 plate of C_B.
+- XRLOW stands left of the clamp with XMCAS and XMSW at its DIVC end, next to MN2's gate. XRUP lies
+  above the well. A Metal3 spine and a Metal4 bus join PGATE from the clamp, both resistors, MP1's
+  gate and the top plate of C_C.
+- The last drivers come from the ``DRIVERS`` table at the top of the script. Each device is a
+  column, PMOS in a VDRV well above a channel of Metal4 tracks and NMOS below it, in table order
+  (the P driver, then the N driver), and each terminal drops a Metal3 stub onto its net's track.
+  NGATE runs from its track to MN1's gate bar, and PDRV rises in Metal5 to the bottom plate of C_C.
+  NPRE, PPRE and VDRV are pins at the left edge, VSS is a rail along the bottom and VBAT a Metal4
+  strap over MP1.
+
+The schematic lost its four estimated wire loads; no size had to change, since every kit cell
+draws the schematic's widths exactly. ``signoff run signoff/pa_core.toml`` passes DRC (10 to 30 s
+on one thread), LVS (2 s) and extraction (2 s), with 382 fF of extracted wiring. The bench
+``stage`` drives the drawn stage from its own ``pa_driver`` and ``pa_bias``. At a 1.2 V cell
+(scratch runs ``stage_ext``, extracted, and ``stage_sch``, schematic without wire loads):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, extracted
+     - tt, schematic
+     - ss_cold, extracted
+     - ss_cold, schematic
+   * - Pad power
+     - 1.37 dBm
+     - 1.43 dBm
+     - -0.19 dBm
+     - -0.09 dBm
+   * - Static up / down resistance
+     - 37.5 / 37.4 ohm
+     - 37.6 / 37.4 ohm
+     - 47.2 / 41.8 ohm
+     - 47.4 / 41.8 ohm
+   * - H2 of the stage alone
+     - -26.7 dBc
+     - -32.4 dBc
+     - -28.7 dBc
+     - -42.7 dBc
+
+With the old estimated wire loads back in the schematic, the power is 1.39 and -0.16 dBm and H2
+-29.0 and -31.7 dBc (scratch runs ``cw_tt`` and ``cw_ss_cold``), so the drawn wiring costs about
+0.03 dB against the estimate. H2 is another matter. At ss_cold 20 fF on NGATE alone takes the
+stage from -42.7 to -29.4 dBc (scratch runs ``sens``), so the driver chains must be tuned on the
+extracted netlist, or at least with NGATE's 20 fF. The resistances are read with a 2 mA test
+current six LO periods after Y stops, counting the pad current through C_B that still flows then.
+At tt and a 1.5 V cell they are 31.4 and 31.1 ohm (scratch run ``stage_ext15``, extracted), lower
+than the 33.6 and 36.4 ohm above because of the smaller current.
+
+Signoff extracts capacitance only. A scratch extraction with ``parasitics = "rc"`` (run ``st_rc3``,
+tt, 1.2 V cell) gives 1.00 dBm with 39.9 and 42.2 ohm, so the wiring and the devices' own strips
+and vias add 2.4 ohm up and 4.8 ohm down. Shorting each group of finger terminals, the drain net
+adds 1.0 ohm from MP2 and 1.5 ohm from MN2 to R_S, RSO 0.9 ohm, XN 1.3 ohm and the VSS return
+0.9 ohm. Most of that is the Metal1 strips and single via columns of the six 9 um fingers of MN1
+and MN2, and the point terminals that the extractor gives the 40 um heads of R_S.
+
+- The first tap strips overlapped the tap rows, and the overlapping contact arrays merged into bars
+  (CntB.a, CntB.b2, M1.c1). The strips now stop 0.3 um short of the rows and join them in Metal1.
+- The first VSS pin sat at the left end of the driver channel, so MN1's source returned through
+  the 0.6 um Metal1 tap row and single vias, about 32 ohm. Capacitance-only extraction could not
+  show it, but the rc scratch extraction gave a down resistance of 78.6 ohm and -2.37 dBm at tt
+  (run ``st_rc``). VSS is now a rail of Metal2 to Metal4 along the bottom, pinned below the stack,
+  and MN1's source strap reaches it in Metal2.
+- The first static resistances were read four periods after Y stopped, with the test current
+  alone, while C_B was still recharging through the load. The down resistance came out 40.3 ohm
+  against 37.4 ohm now (scratch runs ``st_tt`` and ``st_tt4``). The pad current is now metered and
+  added to the test current.
+
 Simulation
 ----------
 

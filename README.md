@@ -27,8 +27,8 @@ in `doc/design_review.rst`.
 
 All figures come from the schematic netlists (every block as transistors, with estimated wire
 loads), from the signoff run of 2026-12-19 at reltol 3e-4 made by `.ci/run` on a clean clone
-(`signoff run signoff/jewpa.toml`, kind models). The
-output stage is not drawn yet, so no figure is extracted. The corners are those of
+(`signoff run signoff/jewpa.toml`, kind models). That run came before the output stage was drawn,
+so no figure in this table is extracted. The corners are those of
 `signoff/jewpa.limits.toml`, and mismatch rows use the kit's mismatch models with fixed seeds.
 
 | Row | Limit | Result | Where | Status |
@@ -55,6 +55,28 @@ from the cell, 1.12 mA on VDRV and 0.51 mA on VDD (same run).
 
 The rows still unmet, and the parts not built yet, are listed with their reasons in
 `signoff/pending`, which CI prints.
+
+## Layout
+
+![pa_core layout](doc/pa_core_layout.png)
+
+The output stage, `pa_core`, is drawn by `layout/pa_core.py` from the kit's cells (120.9 x 120.9
+um). C_C sits at the top left and the two units of C_B on the right; the stack, R_S, the gate
+divider, the clamp and the last drivers share the lower left quarter. The stack is mirrored about
+its drain plate, and the last drivers are drawn from a table at the top of the script. The design
+notes describe the floorplan and what the drawn wiring costs.
+
+Its own configuration, `signoff/pa_core.toml`, checks DRC, LVS and one row on the extracted stage,
+fed by its own driver chains and bias (bench `stage`). At a 1.2 V cell, from `signoff run
+signoff/pa_core.toml` (worst corner) and the scratch run `stage_ext` of the same bench:
+
+| Figure | tt, extracted | ss_cold, extracted | Limit |
+|---|---|---|---|
+| stage_power | 1.37 dBm | -0.19 dBm (worst corner) | at least -4 dBm |
+| Static up / down resistance | 37.5 / 37.4 ohm | 47.2 / 41.8 ohm | |
+
+The resistances are taken with a 2 mA test current at the R_S end while the driver input is held
+high, then low. At tt and a 1.5 V cell they are 31.4 and 31.1 ohm, extracted.
 
 ## Use
 
@@ -94,4 +116,7 @@ The tests are the unit tests of the measurement code, `signoff run` on every con
     make test
 
 `.ci/run` installs what these use and then runs `make test`. Other targets are `make tables` (the
-device tables) and `make testmode-fit` (the test-mode curve, `tables/testmode_curve.csv`).
+device tables), `make testmode-fit` (the test-mode curve, `tables/testmode_curve.csv`), `make
+layout` (`build/gds/pa_core.gds`) and `make layout-png` (`doc/pa_core_layout.png`). The layout is
+built in a venv made from `$PYTHON_EXE`, the Python that holds KLayout's module, with gdstk from
+PyPI.
