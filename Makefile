@@ -35,12 +35,24 @@ test: unit signoff pending
 unit: $(PYTHON)
 	$(PYTHON) -m pytest -q
 
+# The block configurations run beside the whole macro, each into its own log, which is printed
+# when the macro's run ends.
+MACRO_CONFIG := signoff/jewpa.toml
 signoff: $(PYTHON) layout
-	@for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue ;; esac; \
-	  echo "signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	@mkdir -p build/logs; pids=""; \
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml|$(MACRO_CONFIG)) continue ;; esac; \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config > build/logs/signoff-$$name.log 2>&1 & pids="$$pids $$!:$$name"; \
+	done; \
+	status=0; \
+	echo "signoff run $(MACRO_CONFIG)"; signoff run $(MACRO_CONFIG) || status=1; \
+	for entry in $$pids; do \
+	  name=$${entry#*:}; \
+	  wait $${entry%%:*} || status=1; \
+	  echo "signoff run signoff/$$name.toml"; cat build/logs/signoff-$$name.log; \
+	done; \
+	exit $$status
 
 pending:
 	@echo "signoff/pending:"
