@@ -9,8 +9,8 @@ import gdstk
 
 # LAST DRIVERS
 # One row each: name, type, total width (um), fingers, drain, gate, source. Devices are placed left
-# to right in this order, PMOS in the VDRV well above the channel and NMOS below it, and every
-# terminal is tied to its net's track in the channel.
+# to right in this order, PMOS in the VDRV well above the channel and NMOS below it. Gates and
+# drains are tied to their net's track in the channel, and sources to the VSS or VDRV rail.
 DRIVERS = [
     ("XMP_PDRV", "pmos", 96, 8, "PDRV", "PPRE", "VDRV"),
     ("XMN_PDRV", "nmos", 18, 2, "PDRV", "PPRE", "VSS"),
@@ -22,14 +22,23 @@ LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
     "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0), "via3": (49, 0),
     "m4": (50, 0), "via4": (66, 0), "m5": (67, 0), "topvia1": (125, 0), "tm1": (126, 0),
+    "salblock": (28, 0), "extblock": (111, 0),
 }
 METALS = ["m1", "m2", "m3", "m4", "m5", "tm1"]
-CUTS = {  # between METALS[i] and METALS[i + 1]: size, space, enclosure
-    "via1": (0.19, 0.29, 0.05), "via2": (0.19, 0.29, 0.05), "via3": (0.19, 0.29, 0.05),
-    "via4": (0.19, 0.29, 0.05), "topvia1": (0.42, 0.42, 0.42),
-}
 GRID = 0.005
 PITCH = 0.51  # finger pitch of the kit's MOS cells
+# Magic merges cuts closer than 0.23 um into one contact with a single node at its centre, and
+# then charges the current of a whole strip or strap to the metal that leads there. Cuts are kept
+# this far apart, so that the extractor spreads them as the metal does. Where the spreading hardly
+# matters (the heads of R_S, the plates and the P row's many DRAIN fingers), joined columns cut
+# the extracted resistors by three quarters.
+APART = 0.23
+JOINED = (0.29, 0.22)
+CUTS = {  # between METALS[i] and METALS[i + 1]: size, space across and along, enclosure
+    "via1": (0.19, (0.29, APART), 0.05), "via2": (0.19, (0.29, APART), 0.05),
+    "via3": (0.19, (0.29, APART), 0.05), "via4": (0.19, (0.29, APART), 0.05),
+    "topvia1": (0.42, 0.42, 0.42),
+}
 
 OUTPUT = Path("build/gds/pa_core.gds")
 cell = gdstk.Cell("pa_core")
@@ -93,14 +102,15 @@ def rect(layer, x0, y0, x1, y1):
 
 
 def cuts(layer, x0, y0, x1, y1, size, space):
-    """Fill the box with cuts, centred, as many as fit."""
-    columns = max(1, math.floor((x1 - x0 + space) / (size + space) + 1e-9))
-    rows = max(1, math.floor((y1 - y0 + space) / (size + space) + 1e-9))
-    left = (x0 + x1 - columns * size - (columns - 1) * space) / 2
-    bottom = (y0 + y1 - rows * size - (rows - 1) * space) / 2
+    """Fill the box with cuts, centred, as many as fit; space may be a pair (across, along)."""
+    across, along = space if isinstance(space, tuple) else (space, space)
+    columns = max(1, math.floor((x1 - x0 + across) / (size + across) + 1e-9))
+    rows = max(1, math.floor((y1 - y0 + along) / (size + along) + 1e-9))
+    left = (x0 + x1 - columns * size - (columns - 1) * across) / 2
+    bottom = (y0 + y1 - rows * size - (rows - 1) * along) / 2
     for i in range(columns):
         for j in range(rows):
-            x, y = snap(left + i * (size + space)), snap(bottom + j * (size + space))
+            x, y = snap(left + i * (size + across)), snap(bottom + j * (size + along))
             rect(layer, x, y, x + size, y + size)
 
 
@@ -151,12 +161,11 @@ class Mos:
         half = (self.finger - 0.8) / 2
         self.low = (self.y0 + 0.1, self.y0 + 0.1 + half)
         self.high = (self.y1 - 0.1 - half, self.y1 - 0.1)
-        # Each strip has a single column of vias, so the wider spacing of via arrays does not apply.
         for strip in range(fingers + 1):
             middle = x + 0.15 + PITCH * strip
-            rect("m1", middle - 0.105, self.y0, middle + 0.105, self.y1)
+            rect("m1", middle - 0.15, self.y0, middle + 0.15, self.y1)
             bottom, top = self.high if (strip + flip) % 2 else self.low
-            cuts("via1", middle - 0.095, bottom + 0.05, middle + 0.095, top - 0.05, 0.19, 0.22)
+            cuts("via1", middle - 0.095, bottom + 0.05, middle + 0.095, top - 0.05, 0.19, APART)
 
         gates = [x + 0.34 + PITCH * k for k in range(fingers)]
         if gate == "top":
@@ -181,9 +190,137 @@ class Mos:
         """Metal1 of the gate bar, carried out to x0 and x1."""
         rect("m1", min(x0, self.gate[0]), self.bar[0], max(x1, self.gate[1]), self.bar[1])
 
-    def gate_pad(self, x0, x1):
-        """A via stack from the gate bar up to Metal3, over x0 to x1."""
-        stack("m1", "m3", x0, self.bar[0], x1, self.bar[1])
+
+class Row:
+    """Single-finger kit cells side by side, in islands of diffusion 0.3 um apart.
+
+    Each island is (width, strips, gates), naming the net of every strip and every gate; within an
+    island the cells stand at the finger pitch, so that neighbours share one strip. The series net
+    (quiet) carries no current out of the row, because each of its strips lies between the two
+    devices that it joins. Its strips keep only the contacts at the window end, where a Metal1 bar
+    ties them together, and leave their neighbours room for wide Metal1. Strips in full keep all
+    their contacts. Main strips of one net that face each other across a gap share their metal.
+    Gates join in a poly bar above (top) or below the row.
+    """
+
+    def __init__(self, kind, x, y, islands, quiet, window, top_gates, full=(), reach=0.4):
+        self.x0, self.y0, self.quiet, self.reach = x, y, quiet, reach
+        self.contacts = set()
+        self.strips = []  # net, centre, top
+        gate_list = []  # net, left edge, top
+        left = x
+        for width, strips, gates in islands:
+            for k, net in enumerate(strips):
+                self.strips.append((net, left + 0.15 + PITCH * k, y + width))
+            for k, net in enumerate(gates):
+                gate_list.append((net, left + 0.34 + PITCH * k, y + width))
+                self.place(kind, width, left + PITCH * k, y)
+            left += 0.3 + PITCH * len(gates) + 0.3
+        self.x1 = left - 0.3
+        self.y1 = y + max(width for width, _, _ in islands)
+        self.full = set(full)
+        if window == "bottom":
+            self.window = (y, y + 0.3)
+        else:
+            self.window = (self.y1 - 0.3, self.y1)
+
+        for left, bottom in sorted(self.contacts):
+            strip = min(range(len(self.strips)), key=lambda k: abs(self.strips[k][1] - left - 0.08))
+            net = self.strips[strip][0]
+            if strip in self.full:
+                keep = True
+            elif net == quiet:
+                keep = bottom >= self.window[0] - 1e-6 and bottom + 0.16 <= self.window[1] + 1e-6
+            else:
+                low, high = self.metal(strip)
+                keep = bottom >= low + 0.05 - 1e-6 and bottom + 0.16 <= high - 0.05 + 1e-6
+            if keep:
+                rect("cont", left, bottom, left + 0.16, bottom + 0.16)
+
+        # full strips, and a Metal1 bridge between two that face each other
+        for k in sorted(self.full):
+            centre = self.strips[k][1]
+            rect("m1", centre - 0.13, y, centre + 0.13, self.strips[k][2])
+            if k + 1 in self.full and self.strips[k + 1][0] == self.strips[k][0]:
+                rect("m1", centre, y, self.strips[k + 1][1], min(self.strips[k][2], self.strips[k + 1][2]))
+
+        # main strips: wide Metal1 with via columns and a Metal2 finger, shared across a gap
+        self.groups = []  # net, (left, right) of the Metal2, (bottom, top)
+        k = 0
+        while k < len(self.strips):
+            net = self.strips[k][0]
+            if net == quiet or k in self.full:
+                k += 1
+                continue
+            last = k
+            if k + 1 < len(self.strips) and self.strips[k + 1][0] == net and k + 1 not in self.full:
+                last = k + 1
+            lo, hi = self.strips[k][1] - self.room(k, -1), self.strips[last][1] + self.room(last, 1)
+            low, high = self.metal(k)
+            high = min(high, self.metal(last)[1])
+            rect("m1", lo, low, hi, high)
+            cuts("via1", lo + 0.06, low + 0.05, hi - 0.06, high - 0.05, 0.19, APART)
+            # Metal2 wider than 0.39 um keeps 0.24 um from its neighbours (M2.e).
+            half = min(reach, 0.39)
+            extent = (max(lo, self.strips[k][1] - half), min(hi, self.strips[last][1] + half))
+            rect("m2", extent[0], low, extent[1], high)
+            self.groups.append((net, extent, (low, high)))
+            k = last + 1
+
+        # gates
+        self.bars = {}
+        for side in ("top", "bottom"):
+            chosen = [(left, top) for net, left, top in gate_list if (net in top_gates) == (side == "top")]
+            if not chosen:
+                continue
+            bar = (self.y1 + 0.4, self.y1 + 0.8) if side == "top" else (y - 0.8, y - 0.4)
+            for left, top in chosen:
+                if side == "top":
+                    rect("poly", left, top, left + 0.13, bar[1])
+                else:
+                    rect("poly", left, bar[0], left + 0.13, y)
+                cuts("cont", left - 0.015, bar[0] + 0.12, left + 0.145, bar[1] - 0.12, 0.16, 0.2)
+            span = (chosen[0][0] - 0.1, chosen[-1][0] + 0.23)
+            rect("poly", span[0], bar[0], span[1], bar[1])
+            rect("m1", span[0], bar[0], span[1], bar[1])
+            self.bars[side] = (span, bar)
+
+    def place(self, kind, width, x, y):
+        """One kit cell without its Metal1; its contacts are kept for the choice above."""
+        for layer, datatype, points in pcell(kind, w=f"{width}u", l="0.13u", ng=1):
+            if layer == LAYERS["m1"][0]:
+                continue
+            if (layer, datatype) == LAYERS["cont"]:
+                self.contacts.add((snap(min(p[0] for p in points) + x), snap(min(p[1] for p in points) + y)))
+                continue
+            place([(layer, datatype, points)], x, y)
+
+    def metal(self, strip):
+        """Bottom and top of a main strip's Metal1, 0.22 um clear of the window bar (M1.e)."""
+        top = self.strips[strip][2]
+        if self.window[0] == self.y0:
+            return self.y0 + 0.52, top
+        return self.y0, top - 0.52
+
+    def room(self, strip, step):
+        """How far the Metal1 of a main strip may reach towards its neighbour on one side.
+
+        Metal1 wider than 0.3 um keeps 0.22 um from its neighbours (M1.e).
+        """
+        other = strip + step
+        if other < 0 or other >= len(self.strips):
+            return self.reach
+        if other in self.full:
+            return 0.16
+        return self.reach if self.strips[other][0] == self.quiet else 0.145
+
+    def fingers(self, net):
+        """The Metal2 fingers of a net: (left, right) and (bottom, top)."""
+        return [(extent, ends) for name, extent, ends in self.groups if name == net]
+
+    def bar(self, x0, x1):
+        """The Metal1 bar over the window, carried out to x0 and x1."""
+        rect("m1", min(x0, self.x0), self.window[0], max(x1, self.x1), self.window[1])
 
 
 def mim(x, y):
@@ -202,70 +339,103 @@ mim(STEP, STEP)
 rect("m5", STEP, 0, STEP + UNIT, STEP + UNIT)
 rect("tm1", STEP + 1.1, 1.1, STEP + UNIT - 1.1, STEP + UNIT - 1.1)
 label("tm1", "RFOUT", STEP + UNIT / 2, STEP)
-label("m5", "RSO", STEP + UNIT / 2, 1.0)
 
 # substrate ties and the VSS rail along the bottom
 ptap(0.6, 0.3, 44.0, 0.9)
 cuts("via1", 3.05, 0.35, 43.95, 0.85, 0.19, 0.29)
 stack("m2", "m4", 3.0, 0.3, 44.0, 1.8)
-label("m4", "VSS", 40.0, 1.05)
 
 
 # STACK
-# MP2 and MN2 face each other across the drain plate, MP1 and MN1 lie outside them, and every
-# gate bar faces away from the drain.
-centre = 40.0
-mn1 = Mos("nmos", 54, 6, centre - (0.3 + PITCH * 6) / 2, 3.0, gate="bottom")
-mn2 = Mos("nmos", 57, 6, centre - (0.3 + PITCH * 6) / 2, 13.2, gate="bottom")
-mp2 = Mos("pmos", 200, 20, centre - (0.3 + PITCH * 20) / 2, 24.0, gate="top", flip=True)
-mp1 = Mos("pmos", 210, 21, centre - (0.3 + PITCH * 21) / 2, 35.2, gate="top")
+# MN1 and MN2 share their diffusion, and so do MP1 and MP2, mirrored about the drain. Every XN
+# (XP) strip lies between an MN1 (MP1) finger and an MN2 (MP2) finger, so the stack current crosses
+# it in the diffusion. The cascode gates are barred on the drain side and the switch gates on the
+# far side, beyond the window of the series net.
+# The N row is cut into islands of one MN1 and one MN2 finger, so that every finger has a VSS or
+# DRAIN strip of its own, with its own contacts, rather than one shared with its neighbour. MN1
+# has 54 um against MN2's 57 um, so five of its fingers are 9.5 um like MN2's and the sixth (6.5 um)
+# stands alone at the right end, its XN strip bridged to that of MN2's sixth finger.
+PAIR = (9.5, ["VSS", "XN", "DRAIN"], ["NGATE", "VCASN"])
+MIRRORED = (9.5, ["DRAIN", "XN", "VSS"], ["VCASN", "NGATE"])
+N_ISLANDS = [PAIR, MIRRORED, PAIR, MIRRORED, PAIR,
+             (9.5, ["DRAIN", "XN"], ["VCASN"]), (6.5, ["XN", "VSS"], ["NGATE"])]
+P_ISLAND = (10.0, ["VBAT", "XP", "DRAIN", "XP"] * 10 + ["VBAT", "XP"],
+            ["PGATE", "VCASP", "VCASP", "PGATE"] * 10 + ["PGATE"])
+mn = Row("nmos", 36.1, 3.6, N_ISLANDS, "XN", "bottom", top_gates=["VCASN"], full=[16, 17])
+mp = Row("pmos", 29.0, mn.y1 + 2.02, [P_ISLAND], "XP", "top", top_gates=["PGATE"], full=[41], reach=0.25)
+centre = (mp.x0 + mp.x1) / 2
+DRAIN_RIGHT = 50.6  # where the plate meets the strap of R_S
 
-# VSS, XN, DRAIN and XP straps
-rect("m2", mn1.x0, 0.3, 43.6, mn1.low[1])
-stack("m2", "m3", mn1.x0, mn1.high[0], mn1.x1, mn2.low[1])
-stack("m2", "m3", mp2.x0, mn2.high[0], 47.6, mp2.low[1])
-rect("m2", 47.6, mn2.high[0], 48.0, mp2.low[1])
-rect("m3", 47.6, mn2.high[0], 48.0, mp2.low[1])
-rect("m2", mp1.x0, mp2.high[0], mp1.x1, mp1.low[1])
-label("m2", "XN", centre, (mn1.high[0] + mn2.low[1]) / 2)
-label("m2", "DRAIN", centre, (mn2.high[0] + mp2.low[1]) / 2)
-label("m2", "XP", centre, (mp2.high[0] + mp1.low[1]) / 2)
+# series nets
+mn.bar(mn.x0, mn.x1)
+mp.bar(mp.x0, mp.x1)
+label("m1", "XN", mn.x0 + 1.0, sum(mn.window) / 2)
+label("m1", "XP", centre, sum(mp.window) / 2)
 
-# substrate tie beside the NMOS
-ptap(43.0, 1.2, 43.6, 22.0)
-rect("psd", 42.97, 0.27, 43.63, 1.23)
-rect("m1", 43.0, 0.9, 43.6, 1.2)
-cuts("via1", 43.05, mn1.low[0] + 0.05, 43.55, mn1.low[1] - 0.05, 0.19, 0.29)
+# VSS fingers down to a sheet on the rail, VBAT fingers up to a rail over the well tie
+rect("m2", mn.x0 - 0.3, 1.5, mn.x1 + 0.3, mn.y0 + 0.2)
+for (left, right), (bottom, _) in mn.fingers("VSS"):
+    rect("m2", left, mn.y0, right, bottom)
+label("m2", "VSS", (mn.x0 + mn.x1) / 2, 1.05)
+ntap(mp.x0, mp.y1 + 1.3, mp.x1, mp.y1 + 1.9)
+cuts("via1", mp.x0 + 0.05, mp.y1 + 1.35, mp.x1 - 0.05, mp.y1 + 1.85, 0.19, 0.29)
+stack("m2", "m4", 28.4, mp.y1 + 1.2, mp.x1, mp.y1 + 3.2)
+for (left, right), (_, top) in mp.fingers("VBAT"):
+    rect("m2", left, top, right, mp.y1 + 1.2)
+rect("nwell", 28.09, mp.y0 - 0.31, mp.x1 + 0.31, mp.y1 + 3.9)
+label("m2", "VBAT", centre, mp.y1 + 2.2)
 
-# well tie beside the PMOS and along the top
-ntap(46.0, 24.0, 46.6, 46.2)
-ntap(27.6, 46.5, 46.6, 47.1)
-rect("m1", 46.0, 46.2, 46.6, 46.5)
-rect("nwell", 33.9, 23.5, 47.1, 47.6)
-rect("nwell", 27.1, 34.7, 33.9, 47.6)
+# DRAIN: the fingers of both rows, a Metal2 sheet between the rows, a Metal3 plate over the N row
+# and the sheet and a Metal4 plate over both rows, joined by vias along every finger. The P row's
+# fingers are narrower, and its DRAIN fingers reach the Metal4 plate through Metal3 of their own, to
+# keep DRAIN's coupling to VBAT down; its many fingers share the current, so this costs little.
+gap = (mn.y1 + 0.25, mp.y0 - 0.25)
+rect("m2", mp.x0, gap[0], DRAIN_RIGHT, gap[1])
+for (left, right), (bottom, top) in mn.fingers("DRAIN"):
+    rect("m2", left, top, right, gap[0] + 0.1)
+    cuts("via2", left + 0.05, bottom + 0.05, right - 0.05, top - 0.05, 0.19, (0.29, APART))
+for (left, right), (bottom, top) in mp.fingers("DRAIN"):
+    rect("m2", left, gap[1] - 0.1, right, bottom)
+    rect("m3", left, mp.y0 - 0.5, right, top)
+    for cut in ("via2", "via3"):
+        cuts(cut, left + 0.05, bottom + 0.05, right - 0.05, top - 0.05, 0.19, JOINED)
+cuts("via2", mp.x0 + 0.1, gap[0] + 0.41, DRAIN_RIGHT - 0.3, gap[1] - 0.05, 0.19, JOINED)
+# The plate keeps 0.24 um clear of NGATE's riser and track at the lower left (M3.e, M4.e).
+plate_split = mn.y1 + 0.66
+for x0, y0, y1 in ((mn.x0 - 0.3, mn.y0 + 0.3, plate_split), (mp.x0 - 0.3, plate_split, mp.y0)):
+    rect("m3", x0, y0, DRAIN_RIGHT, y1)
+    rect("m4", x0, y0, DRAIN_RIGHT, y1)
+    cuts("via3", x0 + 0.15, y0 + 0.15, DRAIN_RIGHT - 0.3, y1 - 0.15, 0.19, JOINED)
+rect("m4", mp.x0 - 0.3, mp.y0, DRAIN_RIGHT, mp.y1 - 0.52)
+label("m2", "DRAIN", centre, sum(gap) / 2)
 
-# gates
-mn1.gate_bar(32.0, mn1.x1)
-mn2.gate_bar(27.5, mn2.x1)
-mp2.gate_bar(mp2.x0, mp2.x1)
-label("m1", "VCASN", 35.0, sum(mn2.bar) / 2)
-label("m1", "VCASP", centre, sum(mp2.bar) / 2)
+# gates: NGATE from its riser at the left, VCASN from XMCAS below
+nbar, vcasn = mn.bars["bottom"], mn.bars["top"]
+rect("m1", 32.0, nbar[1][0], nbar[0][1], nbar[1][1])
+rect("m1", 35.0, 12.5, 35.4, vcasn[1][1])
+rect("m1", 35.0, vcasn[1][0], vcasn[0][0], vcasn[1][1])
+label("m1", "VCASN", mn.x0 + 1.0, sum(vcasn[1]) / 2)
+label("m1", "VCASP", centre, sum(mp.bars["bottom"][1]) / 2)
+
+# PGATE: a via stack to a Metal3 strap over the gate bar in each gap between the VBAT fingers
+pgate_bar = mp.bars["top"]
+for (left, right), _ in mp.fingers("DRAIN"):
+    middle = (left + right) / 2
+    stack("m1", "m3", middle - 0.25, pgate_bar[1][0], middle + 0.25, pgate_bar[1][1])
+rect("m3", 25.4, pgate_bar[1][0] - 0.1, pgate_bar[0][1], pgate_bar[1][1] + 0.1)
 
 
 # CLAMP
-clamp = Mos("pmos", 100, 10, 27.6, 35.2, gate="top")
-rect("m2", 25.5, clamp.low[0], clamp.x1, clamp.low[1])
-rect("m2", clamp.x0, clamp.high[0], mp1.x1, clamp.high[1])
-rect("m2", mp1.x0 - 1.2, clamp.high[1] - 0.5, mp1.x0 - 0.1, 47.1)
-cuts("via1", mp1.x0 - 1.15, 46.55, mp1.x0 - 0.15, 47.05, 0.19, 0.29)
+# The clamp stands over the VBAT rail in the same well.
+clamp = Mos("pmos", 100, 10, 28.4, mp.y1 + 3.8, gate="top")
+rect("m2", clamp.x0, mp.y1 + 3.2, clamp.x1, clamp.low[1])
+rect("m2", 25.5, clamp.high[0], clamp.x1, clamp.high[1])
 label("m1", "VCLAMP", (clamp.x0 + clamp.x1) / 2, sum(clamp.bar) / 2)
-stack("m2", "m4", 28.5, clamp.high[0], mp1.x1, clamp.high[1])
-label("m4", "VBAT", centre, sum(mp1.high) / 2)
 
 
 # GATE DIVIDER
-# XRLOW stands at the left of the clamp with its DIVC end at the bottom, next to XMCAS. XRUP lies
-# above the well with its VBAT end at the right.
+# XRLOW stands at the left of the stack with its DIVC end at the bottom, next to XMCAS. XRUP lies
+# above the clamp with its VBAT end at the right.
 place(pcell("rppd", w="0.5u", l="48u", b=0), 25.5, 12.0)
 place(pcell("rppd", w="0.5u", l="29u", b=0), 57.0, 48.75, turn=1)
 xmsw = Mos("nmos", 2, 1, 27.5, 7.5, gate="bottom")
@@ -276,28 +446,27 @@ cuts("via1", 25.655, 11.625, 25.845, 11.815, 0.19, 0.29)
 rect("m2", xmsw.x0, xmsw.low[0], 29.8, xmsw.low[1])
 rect("m2", 29.2, 0.3, 29.8, xmsw.low[1])
 xmsw.gate_bar(24.0, xmsw.x1)
-xmcas.gate_bar(xmcas.x0, mn2.x0)
+xmcas.gate_bar(xmcas.x0, 35.4)
 label("m1", "EN", 24.2, sum(xmsw.bar) / 2)
 label("m2", "DIVS", 27.9, (xmsw.high[0] + xmcas.low[1]) / 2)
 label("m2", "DIVC", 26.5, sum(xmcas.high) / 2)
 
-# VBAT end of XRUP, from the well tie
-rect("m1", 46.0, 47.1, 57.43, 47.7)
+# VBAT end of XRUP, from the rail past the top of R_S
+rect("m2", 49.3, mp.y1 + 3.2, 50.2, 47.7)
+rect("m2", 49.3, 47.1, 57.43, 47.7)
+cuts("via1", 57.1, 47.25, 57.3, 47.55, 0.19, 0.29)
 rect("m1", 56.97, 47.1, 57.43, 49.0)
 
 
 # PGATE
-# A Metal3 spine left of the clamp collects the clamp, both resistors and, through a Metal4 bus,
-# MP1's gate and the top plate of C_C.
-rect("m3", 25.4, clamp.low[0], 28.0, 60.45)
-stack("m2", "m3", 25.5, clamp.low[0], 26.9, clamp.low[1])
+# A Metal3 spine left of the stack collects the gate strap of MP1, the clamp, both resistors and,
+# through a Metal4 bus, the top plate of C_C.
+rect("m3", 25.4, pgate_bar[1][0] - 0.1, 28.0, 60.45)
+stack("m2", "m3", 25.5, clamp.high[0], 26.9, clamp.high[1])
 stack("m1", "m3", 25.45, 60.13, 26.05, 60.55)
 stack("m1", "m3", 27.4, 48.77, 27.87, 49.23)
-mp1.gate_pad(mp1.gate[0], mp1.gate[1])
-rect("m3", 39.5, mp1.bar[0], 40.5, 54.5)
-rect("m4", 25.4, 52.5, 40.5, 54.5)
+rect("m4", 25.4, 52.5, 33.0, 54.5)
 cuts("via3", 25.45, 52.55, 27.95, 54.45, 0.19, 0.29)
-cuts("via3", 39.55, 52.55, 40.45, 54.45, 0.19, 0.29)
 rect("m5", 29.0, 52.5, 33.0, 60.8)
 cuts("via4", 29.05, 52.55, 32.95, 54.45, 0.19, 0.29)
 rect("tm1", 29.0, 55.5, 33.0, STEP + 1.1)
@@ -306,33 +475,47 @@ label("m3", "PGATE", 26.7, 45.0)
 
 
 # OUTPUT RESISTOR
-# R_S stands beside the drain plate. Both heads are strapped over their whole length, the DRAIN
-# head in Metal2 and Metal3 and the RSO head up to the shared Metal5 plate of C_B.
-drain_line = (mn2.y1 + mp2.y0) / 2
-rs_bottom = drain_line - 20.0
-place(pcell("rppd", w="40u", l="1u", b=0), 51.43, rs_bottom, turn=1)
-stack("m2", "m3", 48.0, rs_bottom, 50.3, rs_bottom + 40.0)
-cuts("via1", 50.055, rs_bottom + 0.1, 50.245, rs_bottom + 39.9, 0.19, 0.29)
-rect("m1", 51.56, rs_bottom, 51.86, rs_bottom + 40.0)
-rect("m2", 51.56, rs_bottom, 53.6, rs_bottom + 40.0)
-cuts("via1", 51.615, rs_bottom + 0.1, 51.805, rs_bottom + 39.9, 0.19, 0.29)
-stack("m2", "m5", 51.9, rs_bottom, 53.6, rs_bottom + 40.0)
-rect("m5", 51.9, rs_bottom, STEP, rs_bottom + 40.0)
+# R_S stands right of the stack. Magic joins each head of an rppd at one point in its middle, and
+# the current that spreads from there along a 40 um head costs 0.2 ohm, so R_S is drawn as four
+# 10 um pieces in parallel, which LVS adds up. The DRAIN heads are strapped up to the plate, and
+# the RSO heads through every metal up to the shared Metal5 plate of C_B, with wide Metal1 and
+# via columns joined over each piece.
+RS_PIECES, RS_GAP = 4, 0.6
+rs_x, rs_bottom = 54.23, 0.5
+rs_top = rs_bottom + 40.0 + (RS_PIECES - 1) * RS_GAP
+for piece in range(RS_PIECES):
+    bottom = rs_bottom + piece * (40 / RS_PIECES + RS_GAP)
+    top = bottom + 40 / RS_PIECES
+    place(pcell("rppd", w=f"{40 / RS_PIECES}u", l="1u", b=0), rs_x, bottom, turn=1)
+    cuts("via1", DRAIN_RIGHT + 0.06, bottom + 0.06, rs_x - 1.19, top - 0.06, 0.19, JOINED)
+    for cut in ("via2", "via3"):
+        cuts(cut, DRAIN_RIGHT + 0.05, bottom + 0.05, rs_x - 1.18, top - 0.05, 0.19, JOINED)
+    for cut in ("via1", "via2", "via3", "via4"):
+        cuts(cut, rs_x + 0.19, bottom + 0.06, STEP - 0.16, top - 0.06, 0.19, JOINED)
+# implant and blocking layers run on across the gaps (pSD.b, EXTB.b, Sal.b)
+rect("psd", rs_x - 1.61, rs_bottom, rs_x + 0.61, rs_top)
+rect("extblock", rs_x - 1.61, rs_bottom, rs_x + 0.61, rs_top)
+rect("salblock", rs_x - 1.0, rs_bottom, rs_x, rs_top)
+for metal in ("m1", "m2", "m3", "m4"):
+    rect(metal, DRAIN_RIGHT, rs_bottom, rs_x - 1.13, rs_top)
+for metal in ("m1", "m2", "m3", "m4", "m5"):
+    rect(metal, rs_x + 0.13, rs_bottom, STEP - (0.1 if metal == "m1" else 0), rs_top)
+label("m5", "RSO", STEP - 0.3, (rs_bottom + rs_top) / 2)
 
 
 # DRIVER CHANNEL
-# Every driver terminal drops a Metal3 stub onto its net's Metal4 track between the two rows. The
-# first two stubs tie the VSS rail and the VDRV well tie to their tracks, and the tracks run on to
-# the left edge, where the inputs are taken.
+# Every driver gate and drain drops a Metal3 stub onto its net's Metal4 track between the two
+# rows, and the tracks run on to the left edge, where the inputs are taken. NGATE takes the lowest
+# track, so that its riser to MN1's gate stays clear of the drain plate. The sources join the VSS
+# rail below the NMOS and a VDRV rail over the well tie above the PMOS.
 LEFT = 3.0
-SLOTS = ((0.15, 0.4), (0.85, 0.9), (2.05, 0.9))  # gate, drain and source stubs: offset, width
+SLOTS = ((0.15, 0.4), (0.85, 0.9), (2.05, 0.9))  # gate, drain and source: offset, width
 TRACK = 1.0
+RAILS = ("VSS", "VDRV")
 nets = []
 for _, _, _, _, *terminals in DRIVERS:
-    nets += [net for net in terminals if net not in nets]
-for net in ("VSS", "VDRV"):
-    if net not in nets:
-        nets.append(net)
+    nets += [net for net in terminals if net not in nets and net not in RAILS]
+nets.sort(key=lambda net: net != "NGATE")
 
 n_row = [row for row in DRIVERS if row[1] == "nmos"]
 p_row = [row for row in DRIVERS if row[1] == "pmos"]
@@ -341,10 +524,11 @@ channel = (n_top + 1.2, n_top + 1.2 + (TRACK + 0.6) * len(nets))
 track = {net: channel[0] + 0.3 + (TRACK + 0.6) * index for index, net in enumerate(nets)}
 p_bottom = channel[1] + 1.0
 p_top = p_bottom + max(width / fingers for _, _, width, fingers, *_ in p_row)
+vdrv = (p_top + 0.7, p_top + 2.7)
+if track["NGATE"] + TRACK + 0.24 > plate_split:
+    raise SystemExit(f"NGATE's track reaches y = {track['NGATE'] + TRACK:.2f} um, into the drain plate")
 
 stubs = {net: [] for net in nets}
-stubs["VSS"].append((LEFT, 0.9, 0.3))
-stubs["VDRV"].append((LEFT + 1.2, 0.9, p_top + 1.3))
 x = LEFT + 2.8
 for name, kind, width, fingers, drain, gate_net, source in DRIVERS:
     finger = width / fingers
@@ -360,8 +544,13 @@ for name, kind, width, fingers, drain, gate_net, source in DRIVERS:
     terminals = ((gate_net, device.bar), (drain, ends["drain"]), (source, ends["source"]))
     for (offset, wide), (net, (bottom, top)) in zip(SLOTS, terminals):
         left = x + offset
-        stack("m2" if offset > SLOTS[0][0] else "m1", "m3", left, bottom, left + wide, top)
-        stubs[net].append((left, wide, bottom if kind == "pmos" else top))
+        if net == "VSS":
+            rect("m2", x, 0.3, x + span, top)
+        elif net == "VDRV":
+            rect("m2", x, bottom, x + span, vdrv[0] + 0.5)
+        else:
+            stack("m2" if offset > SLOTS[0][0] else "m1", "m3", left, bottom, left + wide, top)
+            stubs[net].append((left, wide, bottom if kind == "pmos" else top))
     x += span + 0.8
 drivers_right = x
 if drivers_right > 24.0:
@@ -369,22 +558,23 @@ if drivers_right > 24.0:
 
 ntap(LEFT + 1.2, p_top + 0.9, drivers_right, p_top + 1.5)
 rect("nwell", LEFT + 0.7, p_bottom - 0.5, drivers_right + 0.5, p_top + 1.75)
-stack("m1", "m3", LEFT + 1.2, p_top + 0.9, LEFT + 2.1, p_top + 1.5)
+cuts("via1", LEFT + 1.25, p_top + 0.95, drivers_right - 0.05, p_top + 1.45, 0.19, 0.29)
+stack("m2", "m4", 0.3, vdrv[0], drivers_right, vdrv[1])
+label("m4", "VDRV", 0.6, sum(vdrv) / 2)
 
 for net, points in stubs.items():
     level = track[net]
     right = 33.2 if net == "NGATE" else max(left + wide for left, wide, _ in points)
     rect("m4", 0.3, level, right, level + TRACK)
-    if net != "VSS":
-        label("m4", net, 0.6, level + TRACK / 2)
+    label("m4", net, 0.6, level + TRACK / 2)
     for left, wide, end in points:
         rect("m3", left, min(end, level), left + wide, max(end, level + TRACK))
         cuts("via3", left + 0.05, level + 0.05, left + wide - 0.05, level + TRACK - 0.05, 0.19, 0.29)
 
 # NGATE leaves the channel to MN1's gate, PDRV rises to the bottom plate of C_C
-rect("m3", 32.0, 2.1, 33.2, track["NGATE"] + 1.0)
+rect("m3", 32.0, nbar[1][0], 33.2, track["NGATE"] + 1.0)
 cuts("via3", 32.05, track["NGATE"] + 0.05, 33.15, track["NGATE"] + 0.95, 0.19, 0.29)
-stack("m1", "m3", 32.0, 2.1, 33.2, 2.9)
+stack("m1", "m3", 32.0, nbar[1][0], 33.2, nbar[1][1])
 pdrv = min(left for left, _, _ in stubs["PDRV"])
 rect("m5", pdrv, track["PDRV"], pdrv + 3.0, STEP + 1.0)
 cuts("via4", pdrv + 0.05, track["PDRV"] + 0.05, pdrv + 2.95, track["PDRV"] + TRACK - 0.05, 0.19, 0.29)
