@@ -128,66 +128,154 @@ quarters of a grid at a 62 um pitch: C_C at the top left, and C_B1 and C_B2 on t
 they share one Metal5 bottom plate (RSO) and one TopMetal1 top plate (RFOUT). The active devices
 fill the lower left quarter.
 
-- The stack is a column at x = 40 um: MN1, MN2, the drain plate, MP2 and MP1 from the bottom up.
-  Every gate bar faces away from the drain, so the two halves mirror each other about the drain
-  plate. The clamp shares MP1's well, to its left.
-- R_S stands on end right of the stack, centred on the drain plate. Its drain head is strapped in
-  Metal2 and Metal3 over its whole 40 um, and its RSO head is taken up to the Metal5 plate of C_B.
-- XRLOW stands left of the clamp with XMCAS and XMSW at its DIVC end, next to MN2's gate. XRUP lies
-  above the well. A Metal3 spine and a Metal4 bus join PGATE from the clamp, both resistors, MP1's
-  gate and the top plate of C_C.
+- The stack is two diffusion rows mirrored about the drain, MN1 and MN2 below and MP1 and MP2
+  above, built from single-finger kit cells. Every XN (XP) strip lies between an MN1 (MP1) finger
+  and an MN2 (MP2) finger, so the stack current crosses it in the diffusion, not in metal. These
+  strips keep their contacts only in a 0.3 um window at the far end of the row, where a Metal1
+  bar joins them for LVS and the labels. The cascode gate bars face the drain, and the switch gate
+  bars lie beyond the windows.
+- The N row is cut into islands of one MN1 and one MN2 finger, so that every finger has a VSS or
+  DRAIN strip with contacts of its own. Two strips of one net that face each other across a gap
+  share 1.4 um of Metal1 and Metal2 with via columns along their length. MN1 has 54 um against
+  MN2's 57 um, so five of its fingers are 9.5 um like MN2's and the sixth (6.5 um) stands alone at
+  the end, its XN strip bridged to that of MN2's sixth finger. The P row is one island of 41
+  fingers, whose ten DRAIN strips share the current well enough with 0.5 um of Metal1 and Metal2.
+- VSS fingers run down in Metal2 to a sheet on the VSS rail under the N row, and VBAT fingers up
+  to a rail over the well tie above the P row. DRAIN fingers join a Metal2 sheet between the rows
+  and, through via columns along each finger, a Metal3 plate over the N row and a Metal4 plate
+  over both rows, which run on into the strap of R_S.
+- R_S stands right of the stack as four 10 um rppd pieces in parallel, which LVS adds up. The
+  DRAIN heads are strapped up to the plate and the RSO heads through every metal to the Metal5
+  plate of C_B, both with wide Metal1 and via columns over every piece. RSO is labelled where the
+  strap meets the plate of C_B.
+- The clamp shares the P row's well, above the VBAT rail. XRLOW stands left of the stack with
+  XMCAS and XMSW at its DIVC end, and XRUP lies above the clamp. A Metal3 spine and a Metal4 bus
+  join PGATE from MP1's gate strap, the clamp, both resistors and the top plate of C_C.
 - The last drivers come from the ``DRIVERS`` table at the top of the script. Each device is a
   column, PMOS in a VDRV well above a channel of Metal4 tracks and NMOS below it, in table order
-  (the P driver, then the N driver), and each terminal drops a Metal3 stub onto its net's track.
-  NGATE runs from its track to MN1's gate bar, and PDRV rises in Metal5 to the bottom plate of C_C.
-  NPRE, PPRE and VDRV are pins at the left edge, VSS is a rail along the bottom and VBAT a Metal4
-  strap over MP1.
+  (the P driver, then the N driver). Gates and drains drop Metal3 stubs onto their tracks, and the
+  sources join the VSS rail below and a VDRV rail of their own over the well tie above, which runs
+  to the VDRV pin at the left edge. NGATE takes the lowest track and rises to MN1's gate bar, and
+  PDRV rises in Metal5 to the bottom plate of C_C. NPRE and PPRE are pins at the left edge.
 
-The schematic lost its four estimated wire loads; no size had to change, since every kit cell
-draws the schematic's widths exactly. ``signoff run signoff/pa_core.toml`` passes DRC (10 to 30 s
-on one thread), LVS (2 s) and extraction (2 s), with 382 fF of extracted wiring. The bench
-``stage`` drives the drawn stage from its own ``pa_driver`` and ``pa_bias``. At a 1.2 V cell
-(scratch runs ``stage_ext``, extracted, and ``stage_sch``, schematic without wire loads):
+The schematic lost its four estimated wire loads and is otherwise unchanged, since every kit cell
+draws the schematic's widths exactly. ``signoff run signoff/pa_core.toml`` extracts wiring
+resistance as well as capacitance (``parasitics = "rc"``) and passes DRC, LVS and stage_power at
+every corner, with 411 fF and 849 resistors of wiring. The extracted netlist holds 88 devices: the
+79 MOS fingers as before, three rppd and three MIM units, and three more rppd pieces of R_S. The
+bench ``stage`` drives the drawn stage from its own ``pa_driver`` and ``pa_bias``. At a 1.2 V cell
+it gives, schematic without wire loads (scratch run ``stage_sch``) and extracted before and after
+the rework, with capacitance only and with resistance too (scratch runs ``old_c``, ``old_rc``,
+``new_c`` and ``new_rc``):
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - tt, extracted
-     - tt, schematic
-     - ss_cold, extracted
-     - ss_cold, schematic
-   * - Pad power
-     - 1.37 dBm
+     - Schematic
+     - Before, C
+     - Before, RC
+     - After, C
+     - After, RC
+   * - Pad power, tt
      - 1.43 dBm
-     - -0.19 dBm
-     - -0.09 dBm
-   * - Static up / down resistance
-     - 37.5 / 37.4 ohm
+     - 1.37 dBm
+     - 1.00 dBm
+     - 1.33 dBm
+     - 1.25 dBm
+   * - Up / down resistance, tt
      - 37.6 / 37.4 ohm
-     - 47.2 / 41.8 ohm
+     - 37.5 / 37.4 ohm
+     - 40.0 / 42.2 ohm
+     - 37.6 / 37.4 ohm
+     - 38.2 / 38.1 ohm
+   * - Pad power, ss_cold
+     - -0.09 dBm
+     - -0.19 dBm
+     - -0.54 dBm
+     - -0.25 dBm
+     - -0.34 dBm
+   * - Up / down resistance, ss_cold
      - 47.4 / 41.8 ohm
-   * - H2 of the stage alone
-     - -26.7 dBc
-     - -32.4 dBc
-     - -28.7 dBc
-     - -42.7 dBc
+     - 47.2 / 41.8 ohm
+     - 49.7 / 46.9 ohm
+     - 47.2 / 41.8 ohm
+     - 47.9 / 42.5 ohm
+   * - H2 of the stage alone, tt / ss_cold
+     - -32.4 / -42.7 dBc
+     - -26.7 / -28.7 dBc
+     - -29.6 / -36.0 dBc
+     - -27.7 / -31.1 dBc
+     - -27.5 / -30.8 dBc
+
+The wiring resistance thus added 2.4 ohm up and 4.8 ohm down at tt (5.1 ohm down at ss_cold)
+before, and adds 0.6 and 0.7 ohm now (0.7 and 0.7 ohm at ss_cold). The signoff run gives 1.25,
+-0.34, 1.97, 0.54 and 1.39 dBm at tt, ss_cold, ff_hot, sf_hot and fs_cold, extracted with
+resistance. At tt and a 1.5 V cell the resistances are 32.0 and 31.7 ohm (scratch run
+``new_rc15``), lower than the 33.6 and 36.4 ohm above because of the smaller current.
+
+To see where the resistance lies, we solved the extracted wiring of each net alone, with equal
+current in every finger (scratch analyses ``paths_old`` and ``paths_new`` of the extractions in
+``old_rc`` and ``new_rc``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Before
+     - After
+   * - VBAT pin to MP1
+     - 0.27 ohm
+     - 0.23 ohm
+   * - XP, MP1 to MP2
+     - 0.36 ohm
+     - 0.01 ohm
+   * - DRAIN, MP2 to R_S
+     - 1.00 ohm
+     - 0.34 ohm
+   * - DRAIN, R_S to MN2
+     - 1.49 ohm
+     - 0.40 ohm
+   * - XN, MN2 to MN1
+     - 1.38 ohm
+     - 0.04 ohm
+   * - VSS, MN1 to pin
+     - 0.94 ohm
+     - 0.26 ohm
+   * - RSO, R_S to C_B
+     - 0.96 ohm
+     - 0.23 ohm
+   * - VDRV pin to XMP_PDRV
+     - 5.16 ohm
+     - 0.69 ohm
+   * - VDRV pin to XMP_NGATE
+     - 9.26 ohm
+     - 3.81 ohm
+   * - VSS pin to the driver NMOS
+     - 8.18 ohm
+     - 0.86 ohm
+
+Most of what remains is the kit's own contacts, which Magic charges 17 ohm for each diffusion
+contact and 15 ohm for each poly contact. A 9.5 um strip costs 0.65 ohm in its contacts alone,
+and each head of R_S 0.13 ohm in its contact bar, whichever way it is strapped. Vias cost 9 ohm
+each, so the strips and fingers carry as many as fit. The 3.8 ohm to XMP_NGATE lies mostly in
+its own 5 um fingers and is 2 % of the 205 ohm that sets the slow edge of MN1's gate.
+
+The wider metal costs capacitance. DRAIN has 101 fF of wiring against 58 fF before, while XP
+falls from 66 to 16 fF and XN from 20 to 8 fF (scratch runs ``old_c`` and ``new_c``). With
+capacitance only the stage loses 0.04 dB at tt and 0.05 dB at ss_cold, and with resistance it
+gains 0.24 and 0.20 dB. The whole-macro benches still simulate pa_core with capacitance only, and
+there the transmit bench at tt and a 1.5 V cell gives 4.32 dBm, 34.3 % and H2 -34.1 dBc, against
+4.35 dBm, 34.7 % and -32.0 dBc with the layout before (scratch runs ``tx_new`` and ``tx_old``).
+One stage run at tt takes 16 s of CPU with capacitance only and 29 s with resistance, against 16
+and 24 s before (the four scratch runs above, each run alone).
 
 With the old estimated wire loads back in the schematic, the power is 1.39 and -0.16 dBm and H2
--29.0 and -31.7 dBc (scratch runs ``cw_tt`` and ``cw_ss_cold``), so the drawn wiring costs about
-0.03 dB against the estimate. H2 is another matter. At ss_cold 20 fF on NGATE alone takes the
-stage from -42.7 to -29.4 dBc (scratch runs ``sens``), so the driver chains must be tuned on the
-extracted netlist, or at least with NGATE's 20 fF. The resistances are read with a 2 mA test
-current six LO periods after Y stops, counting the pad current through C_B that still flows then.
-At tt and a 1.5 V cell they are 31.4 and 31.1 ohm (scratch run ``stage_ext15``, extracted), lower
-than the 33.6 and 36.4 ohm above because of the smaller current.
-
-Signoff extracts capacitance only. A scratch extraction with ``parasitics = "rc"`` (run ``st_rc3``,
-tt, 1.2 V cell) gives 1.00 dBm with 39.9 and 42.2 ohm, so the wiring and the devices' own strips
-and vias add 2.4 ohm up and 4.8 ohm down. Shorting each group of finger terminals, the drain net
-adds 1.0 ohm from MP2 and 1.5 ohm from MN2 to R_S, RSO 0.9 ohm, XN 1.3 ohm and the VSS return
-0.9 ohm. Most of that is the Metal1 strips and single via columns of the six 9 um fingers of MN1
-and MN2, and the point terminals that the extractor gives the 40 um heads of R_S.
+-29.0 and -31.7 dBc (scratch runs ``cw_tt`` and ``cw_ss_cold``). At ss_cold 20 fF on NGATE alone
+takes the stage from -42.7 to -29.4 dBc (scratch runs ``sens``), so the driver chains must be
+tuned on the extracted netlist, or at least with NGATE's 20 fF. The resistances are read with a
+2 mA test current six LO periods after Y stops, counting the pad current through C_B that still
+flows then.
 
 - The first tap strips overlapped the tap rows, and the overlapping contact arrays merged into bars
   (CntB.a, CntB.b2, M1.c1). The strips now stop 0.3 um short of the rows and join them in Metal1.
@@ -200,6 +288,26 @@ and MN2, and the point terminals that the extractor gives the 40 um heads of R_S
   alone, while C_B was still recharging through the load. The down resistance came out 40.3 ohm
   against 37.4 ohm now (scratch runs ``st_tt`` and ``st_tt4``). The pad current is now metered and
   added to the test current.
+- A first rework shared every strip in both rows and laid a Metal3 and Metal4 plate over both.
+  It still added 0.8 ohm up and 1.3 ohm down at tt (scratch runs ``c1_tt`` and ``rc1_tt``). Each
+  40 um head of R_S cost 0.2 ohm in spreading from the one point at which Magic joins it, and each
+  shared VSS or DRAIN strip of the N row about 1.2 ohm. Cutting R_S into four pieces and taking
+  the RSO heads through every metal left 1.0 ohm down (``c2_tt`` and ``rc2_tt``), and cutting the
+  N row into islands 0.7 ohm (``c3_tt`` and ``rc3_tt``).
+- The plate over the P row coupled 83 fF from DRAIN to VBAT and cost 0.03 dB with capacitance only
+  (scratch runs ``c3_tt`` and ``c4_tt``). The P row's fingers are now 0.5 um wide, and only its
+  DRAIN fingers reach the Metal4 plate, through Metal3 of their own, which leaves 38 fF.
+- Magic merges cuts closer than 0.23 um into one contact with one node at its centre. With every
+  cut apart, the resistance extraction held 3127 resistors, and a stage run at tt took 60 s of CPU
+  against 35 s now with 855 (scratch runs ``lay2_rc`` and ``new_rc``, run side by side). Cuts stay
+  0.23 um apart where the current spreads along a strip, and are joined (0.22 um) in columns where
+  the spreading hardly matters: the heads of R_S, which Magic joins at one point anyway, the
+  plates and the P row's DRAIN fingers.
+- Metal1 wider than 0.3 um must keep 0.22 um from its neighbours (M1.e), and Metal2 to Metal4
+  wider than 0.39 um 0.24 um (M2.e and up). The kit's deck flagged the wide Metal1 fingers only
+  next to a narrow strip, but every wide finger is now spaced by the rule.
+- The first R_S pieces stood 0.6 um apart, each with its own pSD, EXTBlock and SalBlock, which
+  failed pSD.b, EXTB.b, EXTB.c and Sal.b. These layers now run on across the gaps.
 
 Simulation
 ----------
