@@ -1,12 +1,30 @@
 .subckt pa_core NPRE PPRE EN VCASN VCASP VCLAMP RFOUT VBAT VDRV VSS
 
 * LAST DRIVERS
-* Skewed so that each switch turns off before the other turns on (PMOS 2047 and NMOS 679 ohm um,
-* mos_switch.csv): the N drive falls fast and rises slowly, the P drive the opposite way.
-XMP_NGATE NGATE NPRE VDRV VDRV sg13_lv_pmos w=10u l=0.13u ng=2 ; 205 ohm, slow MN1 turn-on
-XMN_NGATE NGATE NPRE VSS VSS sg13_lv_nmos w=18u l=0.13u ng=2      ; 38 ohm into 140 fF, 12 ps
-XMP_PDRV PDRV PPRE VDRV VDRV sg13_lv_pmos w=96u l=0.13u ng=8     ; 21 ohm into 0.4 pF, fast MP1 turn-off
-XMN_PDRV PDRV PPRE VSS VSS sg13_lv_nmos w=18u l=0.13u ng=2       ; 38 ohm, slow MP1 turn-on
+* Each last device has a pre-driver of its own. The turn-off devices switch at once. The turn-on
+* devices switch on through an rppd, which sets the dead time and the skew that the stack needs
+* without depending on the PMOS to NMOS ratio of the corner.
+XMN_NGATE NGATE_CAS NGATE_PD VSS VSS sg13_lv_nmos w=24u l=0.13u ng=4  ; 57 ohm with XMC_NGATE in series, mos_switch.csv
+XMC_NGATE NGATE VDRV NGATE_CAS VSS sg13_lv_nmos w=24u l=0.13u ng=4   ; keeps XMN_NGATE's gate charge off NGATE
+XMP_NGATE NGATE NGATE_PU VDRV VDRV sg13_lv_pmos w=24u l=0.13u ng=4   ; 85 ohm into 120 fF, MN1 on in 10 ps
+XMP_PDRV PDRV PDRV_PU VDRV VDRV sg13_lv_pmos w=72u l=0.13u ng=12     ; 28 ohm into 0.4 pF, MP1 off
+XMN_PDRV PDRV PDRV_PD VSS VSS sg13_lv_nmos w=36u l=0.13u ng=6        ; 19 ohm into 0.4 pF, MP1 on
+
+* NGATE PRE-DRIVERS
+* The pull-up pre-driver is weak on purpose: XMP_NGATE must stay on until XMN_NGATE has started
+* to pull NGATE down, or its gate charge lifts MN1's gate above VDRV.
+XMP_NGATE_PD NGATE_PD NPRE VDRV VDRV sg13_lv_pmos w=7u l=0.13u      ; fanout 2 into 24 um
+XMN_NGATE_PD NGATE_PD NPRE VSS VSS sg13_lv_nmos w=5u l=0.13u        ; P:N 1.5
+XMP_NGATE_PU NGATE_PU NPRE VDRV VDRV sg13_lv_pmos w=1.8u l=0.13u    ; a quarter of fanout 2, turns XMP_NGATE off late
+XMN_NGATE_PU NGATE_PU_R NPRE VSS VSS sg13_lv_nmos w=5u l=0.13u      ; as XMN_NGATE_PD
+XR_NGATE_PU NGATE_PU NGATE_PU_R VSS rppd w=1u l=1.5u               ; 466 ohm into 36 fF, 17 ps, passives.csv
+
+* PDRV PRE-DRIVERS
+XMP_PDRV_PU PDRV_PU PPRE VDRV VDRV sg13_lv_pmos w=22u l=0.13u ng=4  ; fanout 2 into 72 um
+XMN_PDRV_PU PDRV_PU PPRE VSS VSS sg13_lv_nmos w=14u l=0.13u ng=3    ; P:N 1.5
+XMP_PDRV_PD PDRV_PD_R PPRE VDRV VDRV sg13_lv_pmos w=11u l=0.13u ng=2 ; fanout 2 into 36 um
+XMN_PDRV_PD PDRV_PD PPRE VSS VSS sg13_lv_nmos w=7u l=0.13u          ; P:N 1.5, turns XMN_PDRV off at once
+XR_PDRV_PD PDRV_PD_R PDRV_PD VSS rppd w=1u l=2u                     ; 598 ohm into 61 fF, 37 ps
 
 * GATE COUPLING
 XCC PGATE PDRV cap_cmim w=57.7u l=57.7u                      ; 5.0 pF at 1.508 fF/um2, passives.csv

@@ -1,22 +1,32 @@
 .subckt pa_driver Y EN NPRE PPRE VDRV VSS
 
+* INPUT
+* Both chains take Y through this one inverter, so they see a single threshold whatever the
+* latch's edges look like.
+XMP0 YB Y VDRV VDRV sg13_lv_pmos w=8u l=0.13u ng=2       ; fanout 2 into both gates, inverter_delay.csv
+XMN0 YB Y VSS VSS sg13_lv_nmos w=5.5u l=0.13u           ; P:N 1.5 like every stage of both chains
+XMPE ENB EN VDRV VDRV sg13_lv_pmos w=1u l=0.13u          ; static
+XMNE ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u          ; static, minimum
+
 * N CHAIN
-* Both chains have one NAND and two inverters, so each output edge passes the same mix of
-* NMOS and PMOS transitions and the chains track at the skewed corners.
-XMP1 N1 Y VDRV VDRV sg13_lv_pmos w=4u l=0.13u       ; 2:1 for equal edges, inverter_ratio.csv
-XMN1 N1 Y VSS VSS sg13_lv_nmos w=2u l=0.13u         ; fanout 4 into the NAND, inverter_delay.csv
-XMP2 NPRE N1 VDRV VDRV sg13_lv_pmos w=6u l=0.13u    ; 340 ohm into 45 fF, mos_switch.csv
-XMP3 NPRE EN VDRV VDRV sg13_lv_pmos w=6u l=0.13u    ; parks NPRE high, so the N gate low
-XMN2 NPRE N1 NS VSS sg13_lv_nmos w=8u l=0.13u       ; two in series act as 4 um, 170 ohm
-XMN3 NS EN VSS VSS sg13_lv_nmos w=8u l=0.13u            ; static, as XMN2
+* Every stage of both chains has fanout 2 and P:N 1.5, so the rise and fall errors of one stage
+* are undone by the next at every corner. NPRE is low while EN is low.
+XMP1 N1 YB VDRV VDRV sg13_lv_pmos w=4.5u l=0.13u         ; fanout 2 into the N chain inverter
+XMP2 N1 EN VDRV VDRV sg13_lv_pmos w=0.5u l=0.13u         ; parks N1 high, minimum
+XMN1 N1 YB NS VSS sg13_lv_nmos w=4.5u l=0.13u            ; with XMN2 acts as 3 um, P:N 1.5
+XMN2 NS EN VSS VSS sg13_lv_nmos w=9u l=0.13u ng=2         ; static, twice XMN1 so it adds half its resistance
+XMP5 NPRE N1 VDRV VDRV sg13_lv_pmos w=9u l=0.13u ng=2    ; fanout 2 into the N pre-drivers
+XMN5 NPRE N1 VSS VSS sg13_lv_nmos w=6u l=0.13u           ; P:N 1.5
 
 * P CHAIN
-XMP4 P1 Y VDRV VDRV sg13_lv_pmos w=6u l=0.13u       ; as XMP2
-XMP5 P1 EN VDRV VDRV sg13_lv_pmos w=6u l=0.13u      ; parks P1 high, so the P drive high
-XMN4 P1 Y PS VSS sg13_lv_nmos w=8u l=0.13u          ; as XMN2
-XMN5 PS EN VSS VSS sg13_lv_nmos w=8u l=0.13u            ; static, as XMN4
-XMP6 PPRE P1 VDRV VDRV sg13_lv_pmos w=16u l=0.13u ng=2   ; fanout 7 into the last P inverter
-XMN6 PPRE P1 VSS VSS sg13_lv_nmos w=8u l=0.13u          ; 2:1 with XMP6, inverter_ratio.csv
+* The N chain scaled to its load, with the gating NOR in place of the NAND. PPRE is high while EN
+* is low.
+XMP3 PS ENB VDRV VDRV sg13_lv_pmos w=27u l=0.13u ng=6    ; static, twice XMP4 so it adds half its resistance
+XMP4 P1 YB PS VDRV sg13_lv_pmos w=13.5u l=0.13u ng=3     ; with XMP3 acts as 9 um, P:N 1.5
+XMN3 P1 YB VSS VSS sg13_lv_nmos w=6u l=0.13u             ; fanout 2 into the P chain inverter
+XMN4 P1 ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u          ; parks P1 low, minimum
+XMP6 PPRE P1 VDRV VDRV sg13_lv_pmos w=18u l=0.13u ng=4   ; fanout 2 into the P pre-drivers
+XMN6 PPRE P1 VSS VSS sg13_lv_nmos w=12u l=0.13u ng=2     ; P:N 1.5
 
 * WIRES
 Cw_npre NPRE VSS 10f
