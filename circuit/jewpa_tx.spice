@@ -25,7 +25,7 @@ Xxor_a LINE_IP LINE_IN DI DIB A VDD VSS xor_rf
 Xxor_ab LINE_IN LINE_IP DI DIB AB VDD VSS xor_rf
 Xxor_b LINE_QP LINE_QN DQP DQPB B VDD VSS xor_rf
 Xxor_bb LINE_QN LINE_QP DQP DQPB BB VDD VSS xor_rf
-Xlatch A BB AB B EN Y VDD VSS setreset_latch
+Xlatch A BB AB B Y VDD VSS setreset_latch
 
 * OUTPUT STAGE
 Xdrv Y EN NPRE PPRE VDRV VSS pa_driver

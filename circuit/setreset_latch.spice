@@ -1,40 +1,34 @@
-.subckt setreset_latch A BB AB B EN Y VDD VSS
+.subckt setreset_latch A BB AB B Y VDD VSS
 
 * SET NAND
-* Two half stacks in opposite order, so that A and BB see the same delay. EN holds both NANDs
-* off while the LO lines are parked, when set and reset would otherwise both be true.
-XMP1 SB A VDD VDD sg13_lv_pmos w=2u l=0.13u         ; 1 kohm into the 4 um output PMOS, 10 ps
-XMP2 SB BB VDD VDD sg13_lv_pmos w=2u l=0.13u            ; as XMP1
-XMP3 SB EN VDD VDD sg13_lv_pmos w=1u l=0.13u        ; static
-XMN1 SB A SN1 VSS sg13_lv_nmos w=1.5u l=0.13u       ; each half 1.5 um, the pair as 1.5 um
-XMN2 SN1 BB SN3 VSS sg13_lv_nmos w=1.5u l=0.13u         ; as XMN1
-XMN3 SB BB SN2 VSS sg13_lv_nmos w=1.5u l=0.13u          ; as XMN1
-XMN4 SN2 A SN3 VSS sg13_lv_nmos w=1.5u l=0.13u          ; as XMN1
-XMN5 SN3 EN VSS VSS sg13_lv_nmos w=3u l=0.13u       ; carries both halves
+* Two half stacks in opposite order, so that A and BB see the same delay.
+XMP1 SB A VDD VDD sg13_lv_pmos w=10u l=0.13u ng=3       ; 205 ohm, ends the set pulse within a quarter period
+XMP2 SB BB VDD VDD sg13_lv_pmos w=10u l=0.13u ng=3      ; as XMP1
+XMN1 SB A SN1 VSS sg13_lv_nmos w=8u l=0.13u ng=2        ; both halves act as 8 um, 85 ohm into 0.35 pF
+XMN2 SN1 BB VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2      ; as XMN1
+XMN3 SB BB SN2 VSS sg13_lv_nmos w=8u l=0.13u ng=2       ; as XMN1
+XMN4 SN2 A VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2       ; as XMN1
 
 * RESET NAND
-XMP4 RB AB VDD VDD sg13_lv_pmos w=2u l=0.13u            ; as XMP1
-XMP5 RB B VDD VDD sg13_lv_pmos w=2u l=0.13u             ; as XMP1
-XMP6 RB EN VDD VDD sg13_lv_pmos w=1u l=0.13u            ; static
-XMN6 RB AB RN1 VSS sg13_lv_nmos w=1.5u l=0.13u          ; as XMN1
-XMN7 RN1 B RN3 VSS sg13_lv_nmos w=1.5u l=0.13u          ; as XMN1
-XMN8 RB B RN2 VSS sg13_lv_nmos w=1.5u l=0.13u           ; as XMN1
-XMN9 RN2 AB RN3 VSS sg13_lv_nmos w=1.5u l=0.13u         ; as XMN1
-XMN10 RN3 EN VSS VSS sg13_lv_nmos w=3u l=0.13u          ; as XMN5
+XMP4 RB AB VDD VDD sg13_lv_pmos w=10u l=0.13u ng=3      ; as XMP1
+XMP5 RB B VDD VDD sg13_lv_pmos w=10u l=0.13u ng=3       ; as XMP1
+XMN6 RB AB RN1 VSS sg13_lv_nmos w=12u l=0.13u ng=3      ; 57 ohm into 0.15 pF of RB, faster than the set NAND
+XMN7 RN1 B VSS VSS sg13_lv_nmos w=12u l=0.13u ng=3      ; as XMN6
+XMN8 RB B RN2 VSS sg13_lv_nmos w=12u l=0.13u ng=3       ; as XMN6
+XMN9 RN2 AB VSS VSS sg13_lv_nmos w=12u l=0.13u ng=3     ; as XMN6
 
-* RESET INVERTER
-* Both latch edges start from rising LO pins, so the reset path needs one inversion more than the
-* set path. This inverter is small and fast, and the output devices are sized to match the delays.
-XMP7 R RB VDD VDD sg13_lv_pmos w=2u l=0.13u         ; fanout 1, about 12 ps, inverter_delay.csv
-XMN11 R RB VSS VSS sg13_lv_nmos w=1u l=0.13u            ; fanout 1
-
-* OUTPUT
-XMP8 Y SB VDD VDD sg13_lv_pmos w=4u l=0.13u         ; 510 ohm into 40 fF of driver input
-XMN12 Y R VSS VSS sg13_lv_nmos w=2.5u l=0.13u       ; 270 ohm, faster to make up the inverter
-
-* KEEPER
-XMP9 YK Y VDD VDD sg13_lv_pmos w=0.5u l=0.13u           ; minimum, keeper sense
-XMN13 YK Y VSS VSS sg13_lv_nmos w=0.3u l=0.13u          ; minimum width
-XMP10 Y YK VDD VDD sg13_lv_pmos w=0.3u l=0.5u       ; long and narrow, loses to either output device
-XMN14 Y YK VSS VSS sg13_lv_nmos w=0.3u l=0.5u           ; as XMP10
+* OUTPUT LATCH
+* Cross-coupled NANDs, so that Y and YB are always driven. The reset edge passes YB, one gate
+* more than the set edge, because both start from rising LO edges. The set NAND is the weaker one
+* and carries the larger gates, so that its fall lasts as long as the reset NAND's fall and the YB
+* stage together. XMP8 and the Y stack are 0.26 um long like XMP7, so that the set and reset
+* delays agree within 2 ps at every corner (modulator block bench).
+XMP8 Y SB VDD VDD sg13_lv_pmos w=72u l=0.26u ng=18      ; set edge, 57 ohm into 0.14 pF of Y with its drains
+XMP9 Y YB VDD VDD sg13_lv_pmos w=21u l=0.13u ng=6       ; holds Y high, 97 ohm
+XMN12 Y SB YM VSS sg13_lv_nmos w=35u l=0.26u ng=9       ; on top, so that the Y edge does not kick YB
+XMN13 YM YB VSS VSS sg13_lv_nmos w=35u l=0.26u ng=9     ; reset edge, pair 57 ohm as XMP8
+XMP7 YB RB VDD VDD sg13_lv_pmos w=35u l=0.26u ng=9      ; reset edge, 116 ohm into 0.18 pF of YB
+XMP10 YB Y VDD VDD sg13_lv_pmos w=6.4u l=0.13u ng=2     ; holds YB high, 320 ohm
+XMN11 YB RB XM VSS sg13_lv_nmos w=6.4u l=0.13u ng=2     ; YB fall follows Y, untimed
+XMN14 XM Y VSS VSS sg13_lv_nmos w=6.4u l=0.13u ng=2     ; as XMN11
 .ends setreset_latch

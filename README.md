@@ -15,7 +15,7 @@ LO_IP LO_IN LO_QP LO_QN                          VBAT --[pa_bias]-- VCASN, VCASP
                        v
 DEV_I DEV_Q TX --[dev_buffer]--DI,DIB,DQP,DQPB-->[xor_rf x4]--A,AB,B,BB-->[setreset_latch]--Y-->[pa_driver]--NPRE,PPRE-->[pa_core]--> RFOUT
                                                                                                                        |
-EN gates lo_buffer, the latch, pa_driver and MP1's gate divider      TEST: [detector] and replica on RFOUT --> TDET, TREF
+EN gates lo_buffer, pa_driver and MP1's gate divider                 TEST: [detector] and replica on RFOUT --> TDET, TREF
 ```
 
 The circuit is hand-written SPICE in `circuit/`, one block a file, on sg13_lv_nmos, sg13_lv_pmos,
