@@ -51,6 +51,10 @@ XMN1 XN NGATE VSS VSS sg13_lv_nmos w=54u l=0.13u ng=6         ; 13 ohm at 1.2 V 
 
 * OUTPUT
 XRS DRAIN RSO VSS rppd w=40u l=1u                              ; 8 ohm with its heads
-XCB1 RFOUT RSO cap_cmim w=57.7u l=57.7u                        ; two 5 pF units, 10 pF
-XCB2 RFOUT RSO cap_cmim w=57.7u l=57.7u                 ; second unit, 3330 um2 each
+* Four 5 pF units, 20 pF. At 10 pF the sag across C_B with unequal up and down resistance set
+* an H2 floor near -33 dBc at sf_hot and fs_cold.
+XCB1 RFOUT RSO cap_cmim w=57.7u l=57.7u                        ; 3330 um2 each, passives.csv
+XCB2 RFOUT RSO cap_cmim w=57.7u l=57.7u
+XCB3 RFOUT RSO cap_cmim w=57.7u l=57.7u
+XCB4 RFOUT RSO cap_cmim w=57.7u l=57.7u
 .ends pa_core
