@@ -31,9 +31,31 @@ corners is for the corner work.
 and from BB in the other two, at different places in the NMOS stack. Each NAND is now two half
 stacks in opposite order.
 
-**Parked lines.** With EN low the four LO lines are parked low, and then A, A', B and B' all follow
-the deviation bits, so set and reset are both true whenever DI and DQ' are both high. EN now holds
-both latch NANDs off as well.
+**Parked lines.** With EN low the four LO lines were first parked low, and then A, A', B and B' all
+followed the deviation bits, so set and reset were both true whenever DI and DQ' were both high.
+EN held both latch NANDs off as well. The LO buffer is now one NAND of the pin and EN, so EN low
+parks every line high, which holds every XOR output low and leaves the latch where it was. The
+latch has no EN input any more.
+
+**Balanced latch.** The landed latch ended in NANDs with an EN-gated keeper, and its output duty was
+50.7 % at tt and 51.1 % at ss_cold (transmit bench of the landed macro). At tt that excess
+happened to cancel the skew of the driver chains, and at ss_cold it did not. The output is
+now two cross-coupled NANDs, so Y and YB are always driven. The reset edge passes YB, one gate
+more than the set edge, so the set NAND is the weaker one and its output devices are longer and
+wider, until its fall lasts as long as the reset NAND's fall and the YB stage together. The
+devices that time the two edges are 0.26 um long, and the set and reset delays then agree within
+2 ps at every corner on the modulator block bench (``bench/blocks/modulator_block.sp``).
+
+**Mismatch of the small devices.** The kit's mismatch model gives every instance a fixed sigma of
+about 2 nm on its length, whatever its area. On a 0.13 um PMOS this moves the drive by about 1.5 %,
+which dominated the spread of the XOR's timed PMOS. At 0.26 um the same 2 nm moves the drive half
+as much. With mismatch in one block at a time (every other MOS with mm_ok=0), the worst of 12
+samples at tt had been -31.2 dBc for lo_buffer, -32.5 for pa_driver, -32.7 for the latch, -34.0
+for xor_rf and -35.5 for pa_core, so each of the four small-device blocks got longer or wider
+timed devices, not one of them alone. On the rework's scratch runs (schematic, with the driver
+chains of the first cut), the nominal H2 was -32.9, -34.0, -36.4, -31.5 and -29.7 dBc at tt,
+ss_cold, ff_hot, sf_hot and fs_cold, and all 60 mismatch samples of ``harmonic2_mismatch`` stayed
+at or under -27.6 dBc. The larger devices cost 0.3 mA of VDD (1.88 mA at tt).
 
 Output stage
 ------------
