@@ -122,11 +122,13 @@ leakage with TEST low.
 Output stage layout
 -------------------
 
-pa_core is drawn by ``layout/pa_core.py`` as one flat cell of 120.9 x 120.9 um. The kit's cells
-give every device, and the script places and wires them. The three MIM units of 57.7 um fill three
-quarters of a grid at a 62 um pitch: C_C at the top left, and C_B1 and C_B2 on the right, where
-they share one Metal5 bottom plate (RSO) and one TopMetal1 top plate (RFOUT). The active devices
-fill the lower left quarter.
+pa_core is drawn by ``layout/pa_core.py`` as one flat cell of 194.7 x 120.9 um. The kit's cells
+give every device, and the script places and wires them. The five MIM units of 57.7 um stand on a
+grid at a 62 um pitch: C_C at the top left, over the stack, and the four C_B units in a square of
+two by two on the right. The C_B units share one Metal5 bottom plate (RSO) and one TopMetal1 top
+plate (RFOUT). RFOUT is labelled at the centre of the square, and RSO enters the plate from R_S at
+the lower left unit. The stack, the clamp and the divider fill the space under C_C, and the
+drivers reach 12.4 um out to the left of it.
 
 - The stack is two diffusion rows mirrored about the drain, MN1 and MN2 below and MP1 and MP2
   above, built from single-finger kit cells. Every XN (XP) strip lies between an MN1 (MP1) finger
@@ -151,20 +153,104 @@ fill the lower left quarter.
 - The clamp shares the P row's well, above the VBAT rail. XRLOW stands left of the stack with
   XMCAS and XMSW at its DIVC end, and XRUP lies above the clamp. A Metal3 spine and a Metal4 bus
   join PGATE from MP1's gate strap, the clamp, both resistors and the top plate of C_C.
-- The last drivers come from the ``DRIVERS`` table at the top of the script. Each device is a
-  column, PMOS in a VDRV well above a channel of Metal4 tracks and NMOS below it, in table order
-  (the P driver, then the N driver). Gates and drains drop Metal3 stubs onto their tracks, and the
-  sources join the VSS rail below and a VDRV rail of their own over the well tie above, which runs
-  to the VDRV pin at the left edge. NGATE takes the lowest track and rises to MN1's gate bar, and
-  PDRV rises in Metal5 to the bottom plate of C_C. NPRE and PPRE are pins at the left edge.
+- The last drivers and their pre-drivers come from the ``DRIVERS`` table at the top of the
+  script, one row for each device with its size, terminals and column. The columns run from left
+  to right: the PDRV pre-drivers, XMP_PDRV over XMN_PDRV, XMP_NGATE over XMN_NGATE and XMC_NGATE,
+  and the NGATE pre-drivers. The PMOS stand in one VDRV well above a channel of Metal4 tracks, one
+  track for each net, and the NMOS and both rppd stand below it. Stubs come up to the tracks in
+  Metal3 and down in Metal5, so the two rows never meet. The sources join the VSS rail below and
+  a VDRV rail over the well tie above. A device added to the table gets its place, and a new net
+  its track, with no other change.
+- NGATE takes the lowest track, 2 um wide, and runs on under the stack to a Metal3 riser at MN1's
+  gate bar. PDRV rises in Metal5 from XMP_PDRV's drain, 5.6 um wide, straight to the bottom plate
+  of C_C. NGATE_CAS is joined in Metal2 between XMN_NGATE and XMC_NGATE and has no track. VDRV
+  reaches XMC_NGATE's gate through the top track, which is tied to its rail at the left end. NPRE
+  and PPRE are pins at the left edge.
 
-The schematic lost its four estimated wire loads and is otherwise unchanged, since every kit cell
-draws the schematic's widths exactly. ``signoff run signoff/pa_core.toml`` extracts wiring
-resistance as well as capacitance (``parasitics = "rc"``) and passes DRC, LVS and stage_power at
-every corner, with 411 fF and 849 resistors of wiring. The extracted netlist holds 88 devices: the
-79 MOS fingers as before, three rppd and three MIM units, and three more rppd pieces of R_S. The
+``signoff run signoff/pa_core.toml`` passes DRC, LVS, pex, stage_power at every corner and the
+fault check on this layout (run kept as ``signoff_l3``). The extraction holds 122 devices, 1170
+resistors and 579 fF of wiring. The bench ``stage`` at a 1.2 V cell gives, as schematic /
+extracted with resistance (scratch runs ``stage_sch_*`` and ``signoff_l3``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Pad power
+     - H2
+     - Up resistance
+     - Down resistance
+   * - tt
+     - 1.60 / 1.44 dBm
+     - -39.7 / -34.4 dBc
+     - 37.7 / 38.0 ohm
+     - 38.1 / 38.9 ohm
+   * - ss_cold
+     - 0.04 / -0.20 dBm
+     - -44.8 / -28.4 dBc
+     - 48.1 / 48.4 ohm
+     - 45.3 / 46.5 ohm
+   * - ff_hot
+     - 2.34 / 2.21 dBm
+     - -34.6 / -35.4 dBc
+     - 30.8 / 31.3 ohm
+     - 37.3 / 38.1 ohm
+   * - sf_hot
+     - 0.93 / 0.78 dBm
+     - -34.2 / -28.7 dBc
+     - 36.7 / 37.2 ohm
+     - 47.0 / 48.0 ohm
+   * - fs_cold
+     - 1.71 / 1.53 dBm
+     - -37.2 / -31.2 dBc
+     - 39.4 / 39.7 ohm
+     - 33.2 / 33.9 ohm
+
+With capacitance only the resistances are 37.4 and 38.1 ohm at tt and 47.7 and 45.5 ohm at
+ss_cold (scratch runs ``stage_c_tt`` and ``stage_c_ss_cold``). The wiring resistance thus adds 0.6
+ohm up and 0.75 ohm down at tt and 0.7 and 0.9 ohm at ss_cold, against 0.6 and 0.7 ohm at both
+corners on the three-unit layout below. The stack's own wiring is unchanged, and its VBAT, DRAIN
+and VSS paths solve to the same values on both extractions. H2 is lost to capacitance, not
+resistance: with capacitance only it reads -35.0 dBc at tt and -28.5 dBc at ss_cold. The driver
+nets now carry wiring of their own (NGATE 27 fF, NGATE_CAS 12 fF, NGATE_PD 13 fF, NGATE_PU 9 fF,
+PDRV 72 fF and PDRV_PU 22 fF), and NGATE had 21 fF on the three-unit layout. The driver chains
+must be tuned on the extracted netlist.
+
+Solved with every terminal at each end of a path joined (scratch analyses ``paths_l3`` of
+``signoff_l3`` and ``paths_three`` of a fresh extraction of the three-unit layout), the driver and
+output paths are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Three units
+     - Now
+   * - NGATE, last drivers to MN1's gate
+     - 19.9 ohm
+     - 17.9 ohm
+   * - PDRV, last drivers to C_C
+     - 4.3 ohm
+     - 1.1 ohm
+   * - RSO, R_S to C_B
+     - 0.20 ohm
+     - 0.21 ohm
+   * - RFOUT, C_B to pin
+     - 0.005 ohm
+     - 0.003 ohm
+
+Most of NGATE's figure is the poly contacts of MN1's gate bar (15.5 ohm in the extraction) and the
+drivers' diffusion contacts. Two of the C_B units meet RSO 0.05 ohm further from R_S than the other
+two, and all four meet the RFOUT pin within 0.005 ohm.
+
+**Wiring rework.** The first drawn layout had three MIM units (two for C_B) and the earlier
+driver chains. The schematic lost its four estimated wire loads and was otherwise unchanged,
+since every kit cell draws the schematic's widths exactly. ``signoff run signoff/pa_core.toml``
+extracts wiring resistance as well as capacitance (``parasitics = "rc"``) and passed DRC, LVS and
+stage_power at every corner, with 411 fF and 849 resistors of wiring. That extraction held 88
+devices: the 79 MOS fingers, three rppd and three MIM units, and three more rppd pieces of R_S. The
 bench ``stage`` drives the drawn stage from its own ``pa_driver`` and ``pa_bias``. At a 1.2 V cell
-it gives, schematic without wire loads (scratch run ``stage_sch``) and extracted before and after
+it gave, schematic without wire loads (scratch run ``stage_sch``) and extracted before and after
 the rework, with capacitance only and with resistance too (scratch runs ``old_c``, ``old_rc``,
 ``new_c`` and ``new_rc``):
 
@@ -209,9 +295,9 @@ the rework, with capacitance only and with resistance too (scratch runs ``old_c`
      - -27.5 / -30.8 dBc
 
 The wiring resistance thus added 2.4 ohm up and 4.8 ohm down at tt (5.1 ohm down at ss_cold)
-before, and adds 0.6 and 0.7 ohm now (0.7 and 0.7 ohm at ss_cold). The signoff run gives 1.25,
--0.34, 1.97, 0.54 and 1.39 dBm at tt, ss_cold, ff_hot, sf_hot and fs_cold, extracted with
-resistance. At tt and a 1.5 V cell the resistances are 32.0 and 31.7 ohm (scratch run
+before the rework, and 0.6 and 0.7 ohm after it (0.7 and 0.7 ohm at ss_cold). The signoff run
+gave 1.25, -0.34, 1.97, 0.54 and 1.39 dBm at tt, ss_cold, ff_hot, sf_hot and fs_cold, extracted
+with resistance. At tt and a 1.5 V cell the resistances were 32.0 and 31.7 ohm (scratch run
 ``new_rc15``), lower than the 33.6 and 36.4 ohm above because of the smaller current.
 
 To see where the resistance lies, we solved the extracted wiring of each net alone, with equal
@@ -258,22 +344,21 @@ current in every finger (scratch analyses ``paths_old`` and ``paths_new`` of the
 Most of what remains is the kit's own contacts, which Magic charges 17 ohm for each diffusion
 contact and 15 ohm for each poly contact. A 9.5 um strip costs 0.65 ohm in its contacts alone,
 and each head of R_S 0.13 ohm in its contact bar, whichever way it is strapped. Vias cost 9 ohm
-each, so the strips and fingers carry as many as fit. The 3.8 ohm to XMP_NGATE lies mostly in
-its own 5 um fingers and is 2 % of the 205 ohm that sets the slow edge of MN1's gate.
+each, so the strips and fingers carry as many as fit. The 3.8 ohm to the old XMP_NGATE lay mostly
+in its own 5 um fingers and was 2 % of the 205 ohm that set the slow edge of MN1's gate.
 
-The wider metal costs capacitance. DRAIN has 101 fF of wiring against 58 fF before, while XP
-falls from 66 to 16 fF and XN from 20 to 8 fF (scratch runs ``old_c`` and ``new_c``). With
-capacitance only the stage loses 0.04 dB at tt and 0.05 dB at ss_cold, and with resistance it
-gains 0.24 and 0.20 dB. The whole-macro benches still simulate pa_core with capacitance only, and
-there the transmit bench at tt and a 1.5 V cell gives 4.32 dBm, 34.3 % and H2 -34.1 dBc, against
+The wider metal costs capacitance. DRAIN had 101 fF of wiring against 58 fF before, while XP
+fell from 66 to 16 fF and XN from 20 to 8 fF (scratch runs ``old_c`` and ``new_c``). With
+capacitance only the stage lost 0.04 dB at tt and 0.05 dB at ss_cold, and with resistance it
+gained 0.24 and 0.20 dB. The whole-macro benches simulated pa_core with capacitance only, and
+there the transmit bench at tt and a 1.5 V cell gave 4.32 dBm, 34.3 % and H2 -34.1 dBc, against
 4.35 dBm, 34.7 % and -32.0 dBc with the layout before (scratch runs ``tx_new`` and ``tx_old``).
-One stage run at tt takes 16 s of CPU with capacitance only and 29 s with resistance, against 16
+One stage run at tt took 16 s of CPU with capacitance only and 29 s with resistance, against 16
 and 24 s before (the four scratch runs above, each run alone).
 
-With the old estimated wire loads back in the schematic, the power is 1.39 and -0.16 dBm and H2
+With the old estimated wire loads back in the schematic, the power was 1.39 and -0.16 dBm and H2
 -29.0 and -31.7 dBc (scratch runs ``cw_tt`` and ``cw_ss_cold``). At ss_cold 20 fF on NGATE alone
-takes the stage from -42.7 to -29.4 dBc (scratch runs ``sens``), so the driver chains must be
-tuned on the extracted netlist, or at least with NGATE's 20 fF. The resistances are read with a
+took the stage from -42.7 to -29.4 dBc (scratch runs ``sens``) with the earlier driver chains. The resistances are read with a
 2 mA test current six LO periods after Y stops, counting the pad current through C_B that still
 flows then.
 

@@ -7,15 +7,28 @@ from pathlib import Path
 
 import gdstk
 
-# LAST DRIVERS
-# One row each: name, type, total width (um), fingers, drain, gate, source. Devices are placed left
-# to right in this order, PMOS in the VDRV well above the channel and NMOS below it. Gates and
-# drains are tied to their net's track in the channel, and sources to the VSS or VDRV rail.
+# DRIVERS
+# One row each: name, device, width (um), fingers of a MOS or length of an rppd (um), terminals
+# (drain, gate and source of a MOS, upper and lower head of an rppd) and column. The columns run
+# left to right, and within a column the devices stand side by side in table order, PMOS in the
+# VDRV well above the channel, NMOS and rppd below it. A series net between two neighbouring NMOS
+# of one finger height (drain of the first, source of the second) is joined in Metal2 between them.
 DRIVERS = [
-    ("XMP_PDRV", "pmos", 96, 8, "PDRV", "PPRE", "VDRV"),
-    ("XMN_PDRV", "nmos", 18, 2, "PDRV", "PPRE", "VSS"),
-    ("XMP_NGATE", "pmos", 10, 2, "NGATE", "NPRE", "VDRV"),
-    ("XMN_NGATE", "nmos", 18, 2, "NGATE", "NPRE", "VSS"),
+    ("XMP_PDRV_PU", "pmos", 22, 4, ("PDRV_PU", "PPRE", "VDRV"), 0),
+    ("XMN_PDRV_PU", "nmos", 14, 3, ("PDRV_PU", "PPRE", "VSS"), 0),
+    ("XMP_PDRV_PD", "pmos", 11, 2, ("PDRV_PD_R", "PPRE", "VDRV"), 1),
+    ("XMN_PDRV_PD", "nmos", 7, 1, ("PDRV_PD", "PPRE", "VSS"), 1),
+    ("XR_PDRV_PD", "rppd", 1, 2, ("PDRV_PD_R", "PDRV_PD"), 1),
+    ("XMP_PDRV", "pmos", 72, 12, ("PDRV", "PDRV_PU", "VDRV"), 2),
+    ("XMN_PDRV", "nmos", 36, 6, ("PDRV", "PDRV_PD", "VSS"), 2),
+    ("XMP_NGATE", "pmos", 24, 4, ("NGATE", "NGATE_PU", "VDRV"), 3),
+    ("XMN_NGATE", "nmos", 24, 4, ("NGATE_CAS", "NGATE_PD", "VSS"), 3),
+    ("XMC_NGATE", "nmos", 24, 4, ("NGATE", "VDRV", "NGATE_CAS"), 3),
+    ("XMP_NGATE_PD", "pmos", 7, 1, ("NGATE_PD", "NPRE", "VDRV"), 4),
+    ("XMN_NGATE_PD", "nmos", 5, 1, ("NGATE_PD", "NPRE", "VSS"), 4),
+    ("XMP_NGATE_PU", "pmos", 1.8, 1, ("NGATE_PU", "NPRE", "VDRV"), 5),
+    ("XMN_NGATE_PU", "nmos", 5, 1, ("NGATE_PU_R", "NPRE", "VSS"), 5),
+    ("XR_NGATE_PU", "rppd", 1, 1.5, ("NGATE_PU", "NGATE_PU_R"), 5),
 ]
 
 LAYERS = {
@@ -329,21 +342,18 @@ def mim(x, y):
 
 
 # FLOORPLAN
-# The active devices sit in the lower left quarter. C_C is above them, and the two C_B units share
-# one Metal5 plate in the right half, beside the output resistor.
+# The stack and the divider sit under C_C, and the drivers reach out left of it. The four C_B
+# units stand in a square on the right and share one Metal5 plate (RSO) and one TopMetal1 plate
+# (RFOUT), with RFOUT taken at the centre of the square.
 UNIT = 58.9  # Metal5 plate of one MIM unit
 STEP = 62.0  # unit to unit
 mim(0, STEP)
-mim(STEP, 0)
-mim(STEP, STEP)
-rect("m5", STEP, 0, STEP + UNIT, STEP + UNIT)
-rect("tm1", STEP + 1.1, 1.1, STEP + UNIT - 1.1, STEP + UNIT - 1.1)
-label("tm1", "RFOUT", STEP + UNIT / 2, STEP)
-
-# substrate ties and the VSS rail along the bottom
-ptap(0.6, 0.3, 44.0, 0.9)
-cuts("via1", 3.05, 0.35, 43.95, 0.85, 0.19, 0.29)
-stack("m2", "m4", 3.0, 0.3, 44.0, 1.8)
+for column in (1, 2):
+    for row in (0, 1):
+        mim(column * STEP, row * STEP)
+rect("m5", STEP, 0, 2 * STEP + UNIT, STEP + UNIT)
+rect("tm1", STEP + 1.1, 1.1, 2 * STEP + UNIT - 1.1, STEP + UNIT - 1.1)
+label("tm1", "RFOUT", STEP + (STEP + UNIT) / 2, (STEP + UNIT) / 2)
 
 
 # STACK
@@ -504,80 +514,164 @@ label("m5", "RSO", STEP - 0.3, (rs_bottom + rs_top) / 2)
 
 
 # DRIVER CHANNEL
-# Every driver gate and drain drops a Metal3 stub onto its net's Metal4 track between the two
-# rows, and the tracks run on to the left edge, where the inputs are taken. NGATE takes the lowest
-# track, so that its riser to MN1's gate stays clear of the drain plate. The sources join the VSS
-# rail below the NMOS and a VDRV rail over the well tie above the PMOS.
-LEFT = 3.0
+# Every driver terminal but a rail source drops a stub onto its net's Metal4 track in the channel
+# between the rows, in Metal3 from below and in Metal5 from above, so the stubs of the two rows
+# never meet. NGATE takes the lowest track, wide, and runs on under the stack to MN1's gate, clear
+# of the drain plate. The nets driven mostly from below come next, so that few stubs are long, and
+# VDRV (XMC_NGATE's gate) takes the top track next to its rail. The sources join the VSS rail below
+# the NMOS and a VDRV rail over the well tie above the PMOS, and the inputs are taken at the left
+# edge.
+RIGHT = 22.2  # clear of XMSW's gate and XRLOW
+GAP = 0.8
 SLOTS = ((0.15, 0.4), (0.85, 0.9), (2.05, 0.9))  # gate, drain and source: offset, width
-TRACK = 1.0
-RAILS = ("VSS", "VDRV")
-nets = []
-for _, _, _, _, *terminals in DRIVERS:
-    nets += [net for net in terminals if net not in nets and net not in RAILS]
-nets.sort(key=lambda net: net != "NGATE")
+TRACK, NGATE_TRACK, SPACE = 1.0, 2.0, 0.6
+RAILS = {"nmos": "VSS", "pmos": "VDRV"}
+INPUTS = ("NPRE", "PPRE")
 
-n_row = [row for row in DRIVERS if row[1] == "nmos"]
-p_row = [row for row in DRIVERS if row[1] == "pmos"]
-n_top = 2.0 + max(width / fingers for _, _, width, fingers, *_ in n_row)
-channel = (n_top + 1.2, n_top + 1.2 + (TRACK + 0.6) * len(nets))
-track = {net: channel[0] + 0.3 + (TRACK + 0.6) * index for index, net in enumerate(nets)}
-p_bottom = channel[1] + 1.0
-p_top = p_bottom + max(width / fingers for _, _, width, fingers, *_ in p_row)
+
+def footprint(row):
+    name, kind, width, size, terminals, _ = row
+    if kind == "rppd":
+        return width + 1.1
+    used = SLOTS[1] if terminals[2] == RAILS[kind] or name in joined else SLOTS[2]
+    return max(0.3 + PITCH * size, sum(used))
+
+
+def side(column, above):
+    return [row for row in DRIVERS if row[5] == column and (row[1] == "pmos") == above]
+
+
+# columns, series joints and tracks
+columns = sorted({row[5] for row in DRIVERS})
+uses = [net for row in DRIVERS for net in row[4]]
+joined = {}  # second device of a joined pair: its source net
+for column in columns:
+    lower = side(column, False)
+    for first_row, second_row in zip(lower, lower[1:]):
+        if "rppd" in (first_row[1], second_row[1]):
+            continue
+        net = second_row[4][2]
+        same_height = first_row[2] / first_row[3] == second_row[2] / second_row[3]
+        if first_row[4][0] == net and uses.count(net) == 2 and same_height:
+            joined[second_row[0]] = net
+
+widths = [max(sum(footprint(row) + GAP for row in side(column, above)) - GAP for above in (False, True))
+          for column in columns]
+drivers_left = RIGHT - sum(widths) - GAP * (len(columns) - 1)
+EDGE = drivers_left - 4.7
+
+from_above = {}
+for _, kind, _, _, terminals, _ in DRIVERS:
+    for slot, net in enumerate(terminals):
+        if kind != "rppd" and slot == 2 and net == RAILS[kind] or net in joined.values():
+            continue
+        from_above.setdefault(net, []).append(kind == "pmos")
+nets = sorted(from_above, key=lambda net: (net != "NGATE", net == "VDRV", sum(from_above[net]) / len(from_above[net])))
+
+n_top = 2.0 + max(width / size for _, kind, width, size, *_ in DRIVERS if kind == "nmos")
+track, level = {}, n_top + 1.5
+for net in nets:
+    wide = NGATE_TRACK if net == "NGATE" else TRACK
+    track[net] = (level, level + wide)
+    level += wide + SPACE
+p_bottom = level - SPACE + 1.3
+p_top = p_bottom + max(width / size for _, kind, width, size, *_ in DRIVERS if kind == "pmos")
 vdrv = (p_top + 0.7, p_top + 2.7)
-if track["NGATE"] + TRACK + 0.24 > plate_split:
-    raise SystemExit(f"NGATE's track reaches y = {track['NGATE'] + TRACK:.2f} um, into the drain plate")
+if track["NGATE"][1] + 0.24 > plate_split:
+    raise SystemExit(f"NGATE's track reaches y = {track['NGATE'][1]:.2f} um, into the drain plate")
 
-stubs = {net: [] for net in nets}
-x = LEFT + 2.8
-for name, kind, width, fingers, drain, gate_net, source in DRIVERS:
-    finger = width / fingers
-    span = max(0.3 + PITCH * fingers, sum(SLOTS[-1]))
-    if kind == "nmos":
-        device = Mos(kind, width, fingers, x, n_top - finger, gate="top")
-        ends = {"source": device.low, "drain": device.high}
-    else:
-        device = Mos(kind, width, fingers, x, p_bottom, gate="bottom")
-        ends = {"drain": device.low, "source": device.high}
-    device.straps(right=span - (device.x1 - device.x0))
-    device.gate_bar(x, x + span)
-    terminals = ((gate_net, device.bar), (drain, ends["drain"]), (source, ends["source"]))
-    for (offset, wide), (net, (bottom, top)) in zip(SLOTS, terminals):
-        left = x + offset
-        if net == "VSS":
-            rect("m2", x, 0.3, x + span, top)
-        elif net == "VDRV":
-            rect("m2", x, bottom, x + span, vdrv[0] + 0.5)
-        else:
-            stack("m2" if offset > SLOTS[0][0] else "m1", "m3", left, bottom, left + wide, top)
-            stubs[net].append((left, wide, bottom if kind == "pmos" else top))
-    x += span + 0.8
+# devices
+stubs = []  # net, left, right, end, from above
+riser = None
+x = drivers_left
+for column, column_width in zip(columns, widths):
+    for above in (False, True):
+        left = x
+        for row in side(column, above):
+            name, kind, width, size, terminals, _ = row
+            span = footprint(row)
+            if kind == "rppd":
+                # The upper head's Metal1 ends level with the gate bars, and the lower head is
+                # carried right in Metal1 to a stub of its own.
+                bottom = n_top + 0.27 - size
+                place(pcell("rppd", w=f"{width}u", l=f"{size}u", b=0), left + 0.2, bottom)
+                heads = ((left + 0.25, left + width + 0.15, bottom + size + 0.13, bottom + size + 0.43),
+                         (left + width + 0.6, left + span, bottom - 0.43, bottom - 0.13))
+                rect("m1", left + 0.22, heads[1][2], left + span, heads[1][3])
+                for (x0, x1, y0, y1), net in zip(heads, terminals):
+                    stack("m1", "m3", x0, y0, x1, y1)
+                    stubs.append((net, x0, x1, y1, False))
+                left += span + GAP
+                continue
+
+            finger = width / size
+            if above:
+                device = Mos(kind, width, size, left, p_bottom, gate="bottom")
+                drain, source = device.low, device.high
+            elif name in joined:
+                device = Mos(kind, width, size, left, n_top - finger, gate="top", flip=True)
+                drain, source = device.low, device.high
+                rect("m2", previous.x1, source[0], left, source[1])
+            else:
+                device = Mos(kind, width, size, left, n_top - finger, gate="top")
+                drain, source = device.high, device.low
+            device.straps(right=span - (device.x1 - device.x0))
+            device.gate_bar(left, left + span)
+            previous = device
+            drain_slot = SLOTS[1] if terminals[2] != RAILS[kind] else (SLOTS[1][0], max(SLOTS[1][1], span - SLOTS[1][0]))
+            for (offset, wide), net, ends, lowest in zip((drain_slot, SLOTS[0], SLOTS[2]), terminals,
+                                                        (drain, device.bar, source), ("m2", "m1", "m2")):
+                x0, x1 = left + offset, left + offset + wide
+                if net in joined.values():
+                    continue
+                if ends is source and net == RAILS[kind]:
+                    if above:
+                        rect("m2", left, ends[0], left + span, vdrv[0] + 0.5)
+                    else:
+                        rect("m2", left, 0.3, left + span, ends[1])
+                    continue
+                stack(lowest, "m5" if above else "m3", x0, ends[0], x1, ends[1])
+                stubs.append((net, x0, x1, ends[0] if above else ends[1], above))
+                if above and net == "PDRV":
+                    riser = (x0, x1, ends[0])
+            left += span + GAP
+    x += column_width + GAP
 drivers_right = x
 if drivers_right > 24.0:
     raise SystemExit(f"the drivers reach x = {drivers_right:.2f} um, into XRLOW at 25.3 um")
 
-ntap(LEFT + 1.2, p_top + 0.9, drivers_right, p_top + 1.5)
-rect("nwell", LEFT + 0.7, p_bottom - 0.5, drivers_right + 0.5, p_top + 1.75)
-cuts("via1", LEFT + 1.25, p_top + 0.95, drivers_right - 0.05, p_top + 1.45, 0.19, 0.29)
-stack("m2", "m4", 0.3, vdrv[0], drivers_right, vdrv[1])
-label("m4", "VDRV", 0.6, sum(vdrv) / 2)
+# rails and well tie
+ptap(EDGE + 0.3, 0.3, 44.0, 0.9)
+cuts("via1", EDGE + 0.35, 0.35, 43.95, 0.85, 0.19, 0.29)
+stack("m2", "m4", EDGE, 0.3, 44.0, 1.8)
+ntap(drivers_left - 1.6, p_top + 0.9, drivers_right, p_top + 1.5)
+rect("nwell", drivers_left - 2.1, p_bottom - 0.5, drivers_right + 0.5, p_top + 1.75)
+cuts("via1", drivers_left - 1.55, p_top + 0.95, drivers_right - 0.05, p_top + 1.45, 0.19, 0.29)
+stack("m2", "m4", EDGE, vdrv[0], drivers_right, vdrv[1])
+label("m4", "VDRV", EDGE + 0.3, sum(vdrv) / 2)
+# a rail that drives a gate reaches its track through a riser at the left end
+for net, (left, end) in {"VDRV": (drivers_left - 3.4, vdrv[1]), "VSS": (drivers_left - 4.6, 0.3)}.items():
+    if net in track:
+        stubs.append((net, left, left + 0.8, end, False))
 
-for net, points in stubs.items():
-    level = track[net]
-    right = 33.2 if net == "NGATE" else max(left + wide for left, wide, _ in points)
-    rect("m4", 0.3, level, right, level + TRACK)
-    label("m4", net, 0.6, level + TRACK / 2)
-    for left, wide, end in points:
-        rect("m3", left, min(end, level), left + wide, max(end, level + TRACK))
-        cuts("via3", left + 0.05, level + 0.05, left + wide - 0.05, level + TRACK - 0.05, 0.19, 0.29)
+# tracks
+for net, (bottom, top) in track.items():
+    points = [stub for stub in stubs if stub[0] == net]
+    left = EDGE if net in INPUTS else min(stub[1] for stub in points)
+    right = 33.2 if net == "NGATE" else max(stub[2] for stub in points)
+    rect("m4", left, bottom, right, top)
+    label("m4", net, left + 0.3, (bottom + top) / 2)
+    for _, x0, x1, end, above in points:
+        metal, cut = ("m5", "via4") if above else ("m3", "via3")
+        rect(metal, x0, min(end, bottom), x1, max(end, top))
+        cuts(cut, x0 + 0.05, bottom + 0.05, x1 - 0.05, top - 0.05, 0.19, 0.29)
 
-# NGATE leaves the channel to MN1's gate, PDRV rises to the bottom plate of C_C
-rect("m3", 32.0, nbar[1][0], 33.2, track["NGATE"] + 1.0)
-cuts("via3", 32.05, track["NGATE"] + 0.05, 33.15, track["NGATE"] + 0.95, 0.19, 0.29)
+# NGATE leaves the channel to MN1's gate, PDRV rises from XMP_PDRV to the bottom plate of C_C
+ngate = track["NGATE"]
+rect("m3", 32.0, nbar[1][0], 33.2, ngate[1])
+cuts("via3", 32.05, ngate[0] + 0.05, 33.15, ngate[1] - 0.05, 0.19, 0.29)
 stack("m1", "m3", 32.0, nbar[1][0], 33.2, nbar[1][1])
-pdrv = min(left for left, _, _ in stubs["PDRV"])
-rect("m5", pdrv, track["PDRV"], pdrv + 3.0, STEP + 1.0)
-cuts("via4", pdrv + 0.05, track["PDRV"] + 0.05, pdrv + 2.95, track["PDRV"] + TRACK - 0.05, 0.19, 0.29)
+rect("m5", riser[0], riser[2], riser[1], STEP + 1.0)
 
 
 # OUTPUT
@@ -586,4 +680,5 @@ library = gdstk.Library("pa_core", unit=1e-6, precision=1e-9)
 library.add(cell)
 library.write_gds(OUTPUT)
 shutil.rmtree(tempfile.tempdir, ignore_errors=True)
-print(f"{OUTPUT}: {cell.bounding_box()[1][0]:.1f} x {cell.bounding_box()[1][1]:.1f} um")
+(x0, y0), (x1, y1) = cell.bounding_box()
+print(f"{OUTPUT}: {x1 - x0:.1f} x {y1 - y0:.1f} um")

@@ -60,28 +60,28 @@ The rows still unmet, and the parts not built yet, are listed with their reasons
 
 ![pa_core layout](doc/pa_core_layout.png)
 
-The output stage, `pa_core`, is drawn by `layout/pa_core.py` from the kit's cells (120.9 x 120.9
-um). C_C sits at the top left and the two units of C_B on the right; the stack, R_S, the gate
-divider, the clamp and the last drivers share the lower left quarter. The stack is two diffusion
-rows mirrored about the drain, MN1 with MN2 below and MP1 with MP2 above, so that the stack
-current crosses XN and XP in the diffusion. R_S stands beside it in four parallel pieces, and the
-last drivers are drawn from a table at the top of the script, between a VSS rail and a VDRV rail
-of their own. The design notes describe the floorplan and what the drawn wiring costs.
+The output stage, `pa_core`, is drawn by `layout/pa_core.py` from the kit's cells (194.7 x 120.9
+um). C_C sits at the top left and the four units of C_B in a square on the right. The stack, R_S,
+the gate divider and the clamp lie under C_C, and the drivers reach out to its left. The stack is
+two diffusion rows mirrored about the drain, MN1 with MN2 below and MP1 with MP2 above, so that
+the stack current crosses XN and XP in the diffusion. R_S stands beside it in four parallel
+pieces. The last drivers and their pre-drivers are drawn from a table at the top of the script,
+between a VSS rail and a VDRV rail of their own. The design notes describe the floorplan and what
+the drawn wiring costs.
 
 Its own configuration, `signoff/pa_core.toml`, checks DRC, LVS and one row on the stage extracted
 with wiring resistance and capacitance, fed by its own driver chains and bias (bench `stage`). At
-a 1.2 V cell, from `signoff run signoff/pa_core.toml` (worst corner) and the scratch run `new_rc`
-of the same bench:
+a 1.2 V cell, from `signoff run signoff/pa_core.toml` (run `signoff_l3`):
 
 | Figure | tt, extracted | ss_cold, extracted | Limit |
 |---|---|---|---|
-| stage_power | 1.25 dBm | -0.34 dBm (worst corner) | at least -4 dBm |
-| Static up / down resistance | 38.2 / 38.1 ohm | 47.9 / 42.5 ohm | |
+| stage_power | 1.44 dBm | -0.20 dBm (worst corner) | at least -4 dBm |
+| Static up / down resistance | 38.0 / 38.9 ohm | 48.4 / 46.5 ohm | |
 
 The resistances are taken with a 2 mA test current at the R_S end while the driver input is held
-high, then low. At tt and a 1.5 V cell they are 32.0 and 31.7 ohm, extracted (scratch run
-`new_rc15`). At tt and a 1.2 V cell the wiring resistance adds 0.6 ohm up and 0.7 ohm down
-(scratch runs `new_c` and `new_rc`).
+high, then low. At tt and a 1.5 V cell they are 31.8 and 31.9 ohm, extracted (scratch run
+`stage_rc15`). At tt and a 1.2 V cell the wiring resistance adds 0.6 ohm up and 0.75 ohm down
+(scratch run `stage_c_tt` against `signoff_l3`).
 
 ## Use
 
