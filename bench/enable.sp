@@ -49,6 +49,9 @@ Cforce_vclamp xdut.vclamp 0 {force_bias ? 1u : 1f}
 .save v(rfout) v(vbat) v(en) v(xdut.vcasn) v(xdut.vcasp) v(xdut.vclamp) v(xdut.xcore.pgate) v(xdut.xcore.xp)
 + v(xdut.xcore.drain) v(xdut.xcore.xn) v(xdut.xcore.ngate) v(xdut.xcore.divc) v(xdut.xcore.divs)
 + v(xdut.xdet.gdet) v(xdut.xdet.sdet) v(xdut.xdet.ddet) v(xdut.xdet.gref) v(xdut.xdet.sref) v(xdut.xdet.dref)
++ v(vdrv) v(xdut.y) v(xdut.npre) v(xdut.ppre) v(xdut.xdrv.yb) v(xdut.xdrv.enb) v(xdut.xdrv.n1) v(xdut.xdrv.ns)
++ v(xdut.xdrv.p1) v(xdut.xdrv.ps) v(xdut.xcore.ngate_pd) v(xdut.xcore.ngate_cas) v(xdut.xcore.ngate_pu)
++ v(xdut.xcore.pdrv) v(xdut.xcore.pdrv_pu) v(xdut.xcore.pdrv_pd)
 
 .csparam tlo={tlo}
 .csparam tstep={tstep}
@@ -57,6 +60,17 @@ Cforce_vclamp xdut.vclamp 0 {force_bias ? 1u : 1f}
 .control
 set wr_singlescale
 set wr_vecnames
+
+* STRESSED NODES
+set stressed = ( v(rfout) v(vbat) v(en) v(vdrv) v(xdut.vcasn) v(xdut.vcasp) v(xdut.vclamp) )
+set stressed = ( $stressed v(xdut.xcore.pgate) v(xdut.xcore.xp) v(xdut.xcore.drain) v(xdut.xcore.xn) )
+set stressed = ( $stressed v(xdut.xcore.ngate) v(xdut.xcore.divc) v(xdut.xcore.divs) )
+set stressed = ( $stressed v(xdut.xdet.gdet) v(xdut.xdet.sdet) v(xdut.xdet.ddet) )
+set stressed = ( $stressed v(xdut.xdet.gref) v(xdut.xdet.sref) v(xdut.xdet.dref) )
+set stressed = ( $stressed v(xdut.y) v(xdut.npre) v(xdut.ppre) v(xdut.xdrv.yb) v(xdut.xdrv.enb) )
+set stressed = ( $stressed v(xdut.xdrv.n1) v(xdut.xdrv.ns) v(xdut.xdrv.p1) v(xdut.xdrv.ps) )
+set stressed = ( $stressed v(xdut.xcore.ngate_pd) v(xdut.xcore.ngate_cas) v(xdut.xcore.ngate_pu) )
+set stressed = ( $stressed v(xdut.xcore.pdrv) v(xdut.xcore.pdrv_pu) v(xdut.xcore.pdrv_pd) )
 
 * CELL CONNECTION: the cell rises from 0 in 1 us with the rail off
 alterparam cell_ramp=1
@@ -68,7 +82,7 @@ alterparam test_periods=2100
 alterparam off_periods=2200
 reset
 tran 1n 1.1u
-wrdata connect.dat v(rfout) v(vbat) v(en) v(xdut.vcasn) v(xdut.vcasp) v(xdut.vclamp) v(xdut.xcore.pgate) v(xdut.xcore.xp) v(xdut.xcore.drain) v(xdut.xcore.xn) v(xdut.xcore.ngate) v(xdut.xcore.divc) v(xdut.xcore.divs) v(xdut.xdet.gdet) v(xdut.xdet.sdet) v(xdut.xdet.ddet) v(xdut.xdet.gref) v(xdut.xdet.sref) v(xdut.xdet.dref)
+wrdata connect.dat $stressed
 
 * RAIL RISE WITH THE DRAIN NODE HELD LOW, THEN HIGH
 alterparam cell_ramp=0
@@ -77,11 +91,11 @@ alterparam force_drain=1
 alterparam drain_level=0
 reset
 tran $&tstep 30n
-wrdata rise_low.dat v(rfout) v(vbat) v(en) v(xdut.vcasn) v(xdut.vcasp) v(xdut.vclamp) v(xdut.xcore.pgate) v(xdut.xcore.xp) v(xdut.xcore.drain) v(xdut.xcore.xn) v(xdut.xcore.ngate) v(xdut.xcore.divc) v(xdut.xcore.divs) v(xdut.xdet.gdet) v(xdut.xdet.sdet) v(xdut.xdet.ddet) v(xdut.xdet.gref) v(xdut.xdet.sref) v(xdut.xdet.dref)
+wrdata rise_low.dat $stressed
 alterparam drain_level=1
 reset
 tran $&tstep 30n
-wrdata rise_high.dat v(rfout) v(vbat) v(en) v(xdut.vcasn) v(xdut.vcasp) v(xdut.vclamp) v(xdut.xcore.pgate) v(xdut.xcore.xp) v(xdut.xcore.drain) v(xdut.xcore.xn) v(xdut.xcore.ngate) v(xdut.xcore.divc) v(xdut.xcore.divs) v(xdut.xdet.gdet) v(xdut.xdet.sdet) v(xdut.xdet.ddet) v(xdut.xdet.gref) v(xdut.xdet.sref) v(xdut.xdet.dref)
+wrdata rise_high.dat $stressed
 
 * SETTLED REFERENCE: rail up from the start, biases held, EN at period 8
 * The window is 24 to 40 periods after EN, where MP1's mean gate is still settling through its
@@ -109,7 +123,7 @@ alterparam off_periods=310
 reset
 let run_end = stop_periods*tlo + 0.2e-9
 tran $&tstep $&run_end
-wrdata enable.dat v(rfout) v(vbat) v(en) v(xdut.vcasn) v(xdut.vcasp) v(xdut.vclamp) v(xdut.xcore.pgate) v(xdut.xcore.xp) v(xdut.xcore.drain) v(xdut.xcore.xn) v(xdut.xcore.ngate) v(xdut.xcore.divc) v(xdut.xcore.divs) v(xdut.xdet.gdet) v(xdut.xdet.sdet) v(xdut.xdet.ddet) v(xdut.xdet.gref) v(xdut.xdet.sref) v(xdut.xdet.dref)
+wrdata enable.dat $stressed
 
 let edge = 32*tlo + 0.1e-9
 let settle_end = 310*tlo
@@ -129,5 +143,36 @@ echo "device xmcascode v(xdut.xcore.divc) v(xdut.vcasn) v(xdut.xcore.divs) 0" >>
 echo "device xmswitch v(xdut.xcore.divs) v(en) 0 0" >> enable.timing
 echo "device xmfollower_det v(xdut.xdet.ddet) v(xdut.xdet.gdet) v(xdut.xdet.sdet) 0" >> enable.timing
 echo "device xmfollower_ref v(xdut.xdet.dref) v(xdut.xdet.gref) v(xdut.xdet.sref) 0" >> enable.timing
+echo "device xmn_ngate v(xdut.xcore.ngate_cas) v(xdut.xcore.ngate_pd) 0 0" >> enable.timing
+echo "device xmc_ngate v(xdut.xcore.ngate) v(vdrv) v(xdut.xcore.ngate_cas) 0" >> enable.timing
+echo "device xmp_ngate v(xdut.xcore.ngate) v(xdut.xcore.ngate_pu) v(vdrv) v(vdrv)" >> enable.timing
+echo "device xmp_pdrv v(xdut.xcore.pdrv) v(xdut.xcore.pdrv_pu) v(vdrv) v(vdrv)" >> enable.timing
+echo "device xmn_pdrv v(xdut.xcore.pdrv) v(xdut.xcore.pdrv_pd) 0 0" >> enable.timing
+echo "device xmp_ngate_pd v(xdut.xcore.ngate_pd) v(xdut.npre) v(vdrv) v(vdrv)" >> enable.timing
+echo "device xmn_ngate_pd v(xdut.xcore.ngate_pd) v(xdut.npre) 0 0" >> enable.timing
+echo "device xmp_ngate_pu v(xdut.xcore.ngate_pu) v(xdut.npre) v(vdrv) v(vdrv)" >> enable.timing
+echo "device xmn_ngate_pu v(xdut.xcore.ngate_pu) v(xdut.npre) 0 0" >> enable.timing
+echo "device xmp_pdrv_pu v(xdut.xcore.pdrv_pu) v(xdut.ppre) v(vdrv) v(vdrv)" >> enable.timing
+echo "device xmn_pdrv_pu v(xdut.xcore.pdrv_pu) v(xdut.ppre) 0 0" >> enable.timing
+echo "device xmp_pdrv_pd v(xdut.xcore.pdrv_pd) v(xdut.ppre) v(vdrv) v(vdrv)" >> enable.timing
+echo "device xmn_pdrv_pd v(xdut.xcore.pdrv_pd) v(xdut.ppre) 0 0" >> enable.timing
+echo "device driver_xmp0 v(xdut.xdrv.yb) v(xdut.y) v(vdrv) v(vdrv)" >> enable.timing
+echo "device driver_xmn0 v(xdut.xdrv.yb) v(xdut.y) 0 0" >> enable.timing
+echo "device driver_xmpe v(xdut.xdrv.enb) v(en) v(vdrv) v(vdrv)" >> enable.timing
+echo "device driver_xmne v(xdut.xdrv.enb) v(en) 0 0" >> enable.timing
+echo "device driver_xmp1 v(xdut.xdrv.n1) v(xdut.xdrv.yb) v(vdrv) v(vdrv)" >> enable.timing
+echo "device driver_xmp2 v(xdut.xdrv.n1) v(en) v(vdrv) v(vdrv)" >> enable.timing
+echo "device driver_xmn1 v(xdut.xdrv.n1) v(xdut.xdrv.yb) v(xdut.xdrv.ns) 0" >> enable.timing
+echo "device driver_xmn2 v(xdut.xdrv.ns) v(en) 0 0" >> enable.timing
+echo "device driver_xmp7 v(xdut.xdrv.ns) v(en) v(vdrv) v(vdrv)" >> enable.timing
+echo "device driver_xmp5 v(xdut.npre) v(xdut.xdrv.n1) v(vdrv) v(vdrv)" >> enable.timing
+echo "device driver_xmn5 v(xdut.npre) v(xdut.xdrv.n1) 0 0" >> enable.timing
+echo "device driver_xmp3 v(xdut.xdrv.ps) v(xdut.xdrv.enb) v(vdrv) v(vdrv)" >> enable.timing
+echo "device driver_xmp4 v(xdut.xdrv.p1) v(xdut.xdrv.yb) v(xdut.xdrv.ps) v(vdrv)" >> enable.timing
+echo "device driver_xmn3 v(xdut.xdrv.p1) v(xdut.xdrv.yb) 0 0" >> enable.timing
+echo "device driver_xmn4 v(xdut.xdrv.p1) v(xdut.xdrv.enb) 0 0" >> enable.timing
+echo "device driver_xmn7 v(xdut.xdrv.ps) v(xdut.xdrv.enb) 0 0" >> enable.timing
+echo "device driver_xmp6 v(xdut.ppre) v(xdut.xdrv.p1) v(vdrv) v(vdrv)" >> enable.timing
+echo "device driver_xmn6 v(xdut.ppre) v(xdut.xdrv.p1) 0 0" >> enable.timing
 .endc
 .end

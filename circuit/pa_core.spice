@@ -1,9 +1,8 @@
 .subckt pa_core NPRE PPRE EN VCASN VCASP VCLAMP RFOUT VBAT VDRV VSS
 
 * LAST DRIVERS
-* Each last device has a pre-driver of its own. The turn-off devices switch at once. The turn-on
-* devices switch on through an rppd, which sets the dead time and the skew that the stack needs
-* without depending on the PMOS to NMOS ratio of the corner.
+* Each last device has a pre-driver of its own. The turn-off devices switch at once, and the
+* turn-on devices switch through a pre-driver device sized for the dead time that the stack needs.
 XMN_NGATE NGATE_CAS NGATE_PD VSS VSS sg13_lv_nmos w=24u l=0.13u ng=4  ; 57 ohm with XMC_NGATE in series, mos_switch.csv
 XMC_NGATE NGATE VDRV NGATE_CAS VSS sg13_lv_nmos w=24u l=0.13u ng=4   ; keeps XMN_NGATE's gate charge off NGATE
 XMP_NGATE NGATE NGATE_PU VDRV VDRV sg13_lv_pmos w=24u l=0.13u ng=4   ; 85 ohm into 120 fF, MN1 on in 10 ps
@@ -13,18 +12,18 @@ XMN_PDRV PDRV PDRV_PD VSS VSS sg13_lv_nmos w=36u l=0.13u ng=6        ; 19 ohm in
 * NGATE PRE-DRIVERS
 * The pull-up pre-driver is weak on purpose: XMP_NGATE must stay on until XMN_NGATE has started
 * to pull NGATE down, or its gate charge lifts MN1's gate above VDRV.
-XMP_NGATE_PD NGATE_PD NPRE VDRV VDRV sg13_lv_pmos w=7u l=0.13u      ; fanout 2 into 24 um
-XMN_NGATE_PD NGATE_PD NPRE VSS VSS sg13_lv_nmos w=5u l=0.13u        ; P:N 1.5
-XMP_NGATE_PU NGATE_PU NPRE VDRV VDRV sg13_lv_pmos w=1.8u l=0.13u    ; a quarter of fanout 2, turns XMP_NGATE off late
-XMN_NGATE_PU NGATE_PU_R NPRE VSS VSS sg13_lv_nmos w=5u l=0.13u      ; as XMN_NGATE_PD
-XR_NGATE_PU NGATE_PU NGATE_PU_R VSS rppd w=1u l=1.5u               ; 466 ohm into 36 fF, 17 ps, passives.csv
+XMP_NGATE_PD NGATE_PD NPRE VDRV VDRV sg13_lv_pmos w=11u l=0.13u     ; fanout 1.5 into 24 um, MN1 off early
+XMN_NGATE_PD NGATE_PD NPRE VSS VSS sg13_lv_nmos w=5u l=0.13u        ; turns XMN_NGATE off
+XMP_NGATE_PU NGATE_PU NPRE VDRV VDRV sg13_lv_pmos w=1.8u l=0.13u    ; 1100 ohm into 36 fF, turns XMP_NGATE off late
+XMN_NGATE_PU NGATE_PU NPRE VSS VSS sg13_lv_nmos w=3.4u l=0.13u      ; 200 ohm into 36 fF, sets MN1's turn-on
 
 * PDRV PRE-DRIVERS
-XMP_PDRV_PU PDRV_PU PPRE VDRV VDRV sg13_lv_pmos w=22u l=0.13u ng=4  ; fanout 2 into 72 um
-XMN_PDRV_PU PDRV_PU PPRE VSS VSS sg13_lv_nmos w=14u l=0.13u ng=3    ; P:N 1.5
-XMP_PDRV_PD PDRV_PD_R PPRE VDRV VDRV sg13_lv_pmos w=11u l=0.13u ng=2 ; fanout 2 into 36 um
-XMN_PDRV_PD PDRV_PD PPRE VSS VSS sg13_lv_nmos w=7u l=0.13u          ; P:N 1.5, turns XMN_PDRV off at once
-XR_PDRV_PD PDRV_PD_R PDRV_PD VSS rppd w=1u l=2u                     ; 598 ohm into 61 fF, 37 ps
+* XMP_PDRV turns off slowly, so that its channel still holds PDRV while the gate charge of both
+* last devices arrives. Switched off in one step, it let that charge lift PDRV 70 mV over VDRV.
+XMP_PDRV_PU PDRV_PU PPRE VDRV VDRV sg13_lv_pmos w=5u l=0.13u        ; 410 ohm into 108 fF, XMP_PDRV off in 45 ps
+XMN_PDRV_PU PDRV_PU PPRE VSS VSS sg13_lv_nmos w=14u l=0.13u ng=3    ; 49 ohm into 108 fF, MP1 off at once
+XMP_PDRV_PD PDRV_PD PPRE VDRV VDRV sg13_lv_pmos w=10u l=0.13u       ; 205 ohm into 61 fF, sets MP1's turn-on
+XMN_PDRV_PD PDRV_PD PPRE VSS VSS sg13_lv_nmos w=7u l=0.13u          ; turns XMN_PDRV off at once
 
 * GATE COUPLING
 XCC PGATE PDRV cap_cmim w=57.7u l=57.7u                      ; 5.0 pF at 1.508 fF/um2, passives.csv
