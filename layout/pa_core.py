@@ -14,21 +14,19 @@ import gdstk
 # VDRV well above the channel, NMOS and rppd below it. A series net between two neighbouring NMOS
 # of one finger height (drain of the first, source of the second) is joined in Metal2 between them.
 DRIVERS = [
-    ("XMP_PDRV_PU", "pmos", 22, 4, ("PDRV_PU", "PPRE", "VDRV"), 0),
+    ("XMP_PDRV_PU", "pmos", 5, 1, ("PDRV_PU", "PPRE", "VDRV"), 0),
     ("XMN_PDRV_PU", "nmos", 14, 3, ("PDRV_PU", "PPRE", "VSS"), 0),
-    ("XMP_PDRV_PD", "pmos", 11, 2, ("PDRV_PD_R", "PPRE", "VDRV"), 1),
+    ("XMP_PDRV_PD", "pmos", 10, 2, ("PDRV_PD", "PPRE", "VDRV"), 1),
     ("XMN_PDRV_PD", "nmos", 7, 1, ("PDRV_PD", "PPRE", "VSS"), 1),
-    ("XR_PDRV_PD", "rppd", 1, 2, ("PDRV_PD_R", "PDRV_PD"), 1),
     ("XMP_PDRV", "pmos", 72, 12, ("PDRV", "PDRV_PU", "VDRV"), 2),
     ("XMN_PDRV", "nmos", 36, 6, ("PDRV", "PDRV_PD", "VSS"), 2),
     ("XMP_NGATE", "pmos", 24, 4, ("NGATE", "NGATE_PU", "VDRV"), 3),
     ("XMN_NGATE", "nmos", 24, 4, ("NGATE_CAS", "NGATE_PD", "VSS"), 3),
     ("XMC_NGATE", "nmos", 24, 4, ("NGATE", "VDRV", "NGATE_CAS"), 3),
-    ("XMP_NGATE_PD", "pmos", 7, 1, ("NGATE_PD", "NPRE", "VDRV"), 4),
+    ("XMP_NGATE_PD", "pmos", 11, 2, ("NGATE_PD", "NPRE", "VDRV"), 4),
     ("XMN_NGATE_PD", "nmos", 5, 1, ("NGATE_PD", "NPRE", "VSS"), 4),
     ("XMP_NGATE_PU", "pmos", 1.8, 1, ("NGATE_PU", "NPRE", "VDRV"), 5),
-    ("XMN_NGATE_PU", "nmos", 5, 1, ("NGATE_PU_R", "NPRE", "VSS"), 5),
-    ("XR_NGATE_PU", "rppd", 1, 1.5, ("NGATE_PU", "NGATE_PU_R"), 5),
+    ("XMN_NGATE_PU", "nmos", 3.4, 1, ("NGATE_PU", "NPRE", "VSS"), 5),
 ]
 
 LAYERS = {
