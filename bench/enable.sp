@@ -143,36 +143,37 @@ echo "device xmcascode v(xdut.xcore.divc) v(xdut.vcasn) v(xdut.xcore.divs) 0" >>
 echo "device xmswitch v(xdut.xcore.divs) v(en) 0 0" >> enable.timing
 echo "device xmfollower_det v(xdut.xdet.ddet) v(xdut.xdet.gdet) v(xdut.xdet.sdet) 0" >> enable.timing
 echo "device xmfollower_ref v(xdut.xdet.dref) v(xdut.xdet.gref) v(xdut.xdet.sref) 0" >> enable.timing
-echo "device xmn_ngate v(xdut.xcore.ngate_cas) v(xdut.xcore.ngate_pd) 0 0" >> enable.timing
-echo "device xmc_ngate v(xdut.xcore.ngate) v(vdrv) v(xdut.xcore.ngate_cas) 0" >> enable.timing
-echo "device xmp_ngate v(xdut.xcore.ngate) v(xdut.xcore.ngate_pu) v(vdrv) v(vdrv)" >> enable.timing
-echo "device xmp_pdrv v(xdut.xcore.pdrv) v(xdut.xcore.pdrv_pu) v(vdrv) v(vdrv)" >> enable.timing
-echo "device xmn_pdrv v(xdut.xcore.pdrv) v(xdut.xcore.pdrv_pd) 0 0" >> enable.timing
-echo "device xmp_ngate_pd v(xdut.xcore.ngate_pd) v(xdut.npre) v(vdrv) v(vdrv)" >> enable.timing
-echo "device xmn_ngate_pd v(xdut.xcore.ngate_pd) v(xdut.npre) 0 0" >> enable.timing
-echo "device xmp_ngate_pu v(xdut.xcore.ngate_pu) v(xdut.npre) v(vdrv) v(vdrv)" >> enable.timing
-echo "device xmn_ngate_pu v(xdut.xcore.ngate_pu) v(xdut.npre) 0 0" >> enable.timing
-echo "device xmp_pdrv_pu v(xdut.xcore.pdrv_pu) v(xdut.ppre) v(vdrv) v(vdrv)" >> enable.timing
-echo "device xmn_pdrv_pu v(xdut.xcore.pdrv_pu) v(xdut.ppre) 0 0" >> enable.timing
-echo "device xmp_pdrv_pd v(xdut.xcore.pdrv_pd) v(xdut.ppre) v(vdrv) v(vdrv)" >> enable.timing
-echo "device xmn_pdrv_pd v(xdut.xcore.pdrv_pd) v(xdut.ppre) 0 0" >> enable.timing
-echo "device driver_xmp0 v(xdut.xdrv.yb) v(xdut.y) v(vdrv) v(vdrv)" >> enable.timing
-echo "device driver_xmn0 v(xdut.xdrv.yb) v(xdut.y) 0 0" >> enable.timing
-echo "device driver_xmpe v(xdut.xdrv.enb) v(en) v(vdrv) v(vdrv)" >> enable.timing
-echo "device driver_xmne v(xdut.xdrv.enb) v(en) 0 0" >> enable.timing
-echo "device driver_xmp1 v(xdut.xdrv.n1) v(xdut.xdrv.yb) v(vdrv) v(vdrv)" >> enable.timing
-echo "device driver_xmp2 v(xdut.xdrv.n1) v(en) v(vdrv) v(vdrv)" >> enable.timing
-echo "device driver_xmn1 v(xdut.xdrv.n1) v(xdut.xdrv.yb) v(xdut.xdrv.ns) 0" >> enable.timing
-echo "device driver_xmn2 v(xdut.xdrv.ns) v(en) 0 0" >> enable.timing
-echo "device driver_xmp7 v(xdut.xdrv.ns) v(en) v(vdrv) v(vdrv)" >> enable.timing
-echo "device driver_xmp5 v(xdut.npre) v(xdut.xdrv.n1) v(vdrv) v(vdrv)" >> enable.timing
-echo "device driver_xmn5 v(xdut.npre) v(xdut.xdrv.n1) 0 0" >> enable.timing
-echo "device driver_xmp3 v(xdut.xdrv.ps) v(xdut.xdrv.enb) v(vdrv) v(vdrv)" >> enable.timing
-echo "device driver_xmp4 v(xdut.xdrv.p1) v(xdut.xdrv.yb) v(xdut.xdrv.ps) v(vdrv)" >> enable.timing
-echo "device driver_xmn3 v(xdut.xdrv.p1) v(xdut.xdrv.yb) 0 0" >> enable.timing
-echo "device driver_xmn4 v(xdut.xdrv.p1) v(xdut.xdrv.enb) 0 0" >> enable.timing
-echo "device driver_xmn7 v(xdut.xdrv.ps) v(xdut.xdrv.enb) 0 0" >> enable.timing
-echo "device driver_xmp6 v(xdut.ppre) v(xdut.xdrv.p1) v(vdrv) v(vdrv)" >> enable.timing
-echo "device driver_xmn6 v(xdut.ppre) v(xdut.xdrv.p1) 0 0" >> enable.timing
+* The drivers see only the internal rail, so their stress is printed apart from the row's.
+echo "rail_device xmn_ngate v(xdut.xcore.ngate_cas) v(xdut.xcore.ngate_pd) 0 0" >> enable.timing
+echo "rail_device xmc_ngate v(xdut.xcore.ngate) v(vdrv) v(xdut.xcore.ngate_cas) 0" >> enable.timing
+echo "rail_device xmp_ngate v(xdut.xcore.ngate) v(xdut.xcore.ngate_pu) v(vdrv) v(vdrv)" >> enable.timing
+echo "rail_device xmp_pdrv v(xdut.xcore.pdrv) v(xdut.xcore.pdrv_pu) v(vdrv) v(vdrv)" >> enable.timing
+echo "rail_device xmn_pdrv v(xdut.xcore.pdrv) v(xdut.xcore.pdrv_pd) 0 0" >> enable.timing
+echo "rail_device xmp_ngate_pd v(xdut.xcore.ngate_pd) v(xdut.npre) v(vdrv) v(vdrv)" >> enable.timing
+echo "rail_device xmn_ngate_pd v(xdut.xcore.ngate_pd) v(xdut.npre) 0 0" >> enable.timing
+echo "rail_device xmp_ngate_pu v(xdut.xcore.ngate_pu) v(xdut.npre) v(vdrv) v(vdrv)" >> enable.timing
+echo "rail_device xmn_ngate_pu v(xdut.xcore.ngate_pu) v(xdut.npre) 0 0" >> enable.timing
+echo "rail_device xmp_pdrv_pu v(xdut.xcore.pdrv_pu) v(xdut.ppre) v(vdrv) v(vdrv)" >> enable.timing
+echo "rail_device xmn_pdrv_pu v(xdut.xcore.pdrv_pu) v(xdut.ppre) 0 0" >> enable.timing
+echo "rail_device xmp_pdrv_pd v(xdut.xcore.pdrv_pd) v(xdut.ppre) v(vdrv) v(vdrv)" >> enable.timing
+echo "rail_device xmn_pdrv_pd v(xdut.xcore.pdrv_pd) v(xdut.ppre) 0 0" >> enable.timing
+echo "rail_device driver_xmp0 v(xdut.xdrv.yb) v(xdut.y) v(vdrv) v(vdrv)" >> enable.timing
+echo "rail_device driver_xmn0 v(xdut.xdrv.yb) v(xdut.y) 0 0" >> enable.timing
+echo "rail_device driver_xmpe v(xdut.xdrv.enb) v(en) v(vdrv) v(vdrv)" >> enable.timing
+echo "rail_device driver_xmne v(xdut.xdrv.enb) v(en) 0 0" >> enable.timing
+echo "rail_device driver_xmp1 v(xdut.xdrv.n1) v(xdut.xdrv.yb) v(vdrv) v(vdrv)" >> enable.timing
+echo "rail_device driver_xmp2 v(xdut.xdrv.n1) v(en) v(vdrv) v(vdrv)" >> enable.timing
+echo "rail_device driver_xmn1 v(xdut.xdrv.n1) v(xdut.xdrv.yb) v(xdut.xdrv.ns) 0" >> enable.timing
+echo "rail_device driver_xmn2 v(xdut.xdrv.ns) v(en) 0 0" >> enable.timing
+echo "rail_device driver_xmp7 v(xdut.xdrv.ns) v(en) v(vdrv) v(vdrv)" >> enable.timing
+echo "rail_device driver_xmp5 v(xdut.npre) v(xdut.xdrv.n1) v(vdrv) v(vdrv)" >> enable.timing
+echo "rail_device driver_xmn5 v(xdut.npre) v(xdut.xdrv.n1) 0 0" >> enable.timing
+echo "rail_device driver_xmp3 v(xdut.xdrv.ps) v(xdut.xdrv.enb) v(vdrv) v(vdrv)" >> enable.timing
+echo "rail_device driver_xmp4 v(xdut.xdrv.p1) v(xdut.xdrv.yb) v(xdut.xdrv.ps) v(vdrv)" >> enable.timing
+echo "rail_device driver_xmn3 v(xdut.xdrv.p1) v(xdut.xdrv.yb) 0 0" >> enable.timing
+echo "rail_device driver_xmn4 v(xdut.xdrv.p1) v(xdut.xdrv.enb) 0 0" >> enable.timing
+echo "rail_device driver_xmn7 v(xdut.xdrv.ps) v(xdut.xdrv.enb) 0 0" >> enable.timing
+echo "rail_device driver_xmp6 v(xdut.ppre) v(xdut.xdrv.p1) v(vdrv) v(vdrv)" >> enable.timing
+echo "rail_device driver_xmn6 v(xdut.ppre) v(xdut.xdrv.p1) 0 0" >> enable.timing
 .endc
 .end

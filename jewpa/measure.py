@@ -74,6 +74,7 @@ class Timing:
     steps: list = dataclasses.field(default_factory=list)  # (before, after, expected_deg)
     enable: tuple = None  # (edge, end)
     devices: dict = dataclasses.field(default_factory=dict)  # name: {terminal: vector}
+    rail_devices: dict = dataclasses.field(default_factory=dict)  # as devices, on the internal rail only
     stress_files: list = dataclasses.field(default_factory=list)  # more waveform files for the stress
     reference: tuple = None  # (file, start, stop in s) of the settled power
     readings: list = dataclasses.field(default_factory=list)  # (det, ref, start, stop)
@@ -82,7 +83,7 @@ class Timing:
 
 FIELDS = {  # n name, v vector, f number
     "lo_hz": "f", "load_ohm": "f", "window": "nff", "current": "nvff", "interval": "nfff",
-    "step": "nnf", "enable": "ff", "device": "nvvvv", "reading": "vvff", "stress": "v", "reference": "vff",
+    "step": "nnf", "enable": "ff", "device": "nvvvv", "rail_device": "nvvvv", "reading": "vvff", "stress": "v", "reference": "vff",
     "resistance": "nvvffv",
 }
 
@@ -186,9 +187,11 @@ def _store(timing, kind, values, where):
         if timing.enable is not None:
             raise MeasureError(f"{where}: enable appears twice")
         timing.enable = _span(*values, where)
-    elif kind == "device":
-        once(timing.devices, values[0])
-        timing.devices[values[0]] = dict(zip("dgsb", values[1:]))
+    elif kind in ("device", "rail_device"):
+        if values[0] in timing.devices or values[0] in timing.rail_devices:
+            raise MeasureError(f"{where}: device {values[0]} appears twice")
+        table = timing.devices if kind == "device" else timing.rail_devices
+        table[values[0]] = dict(zip("dgsb", values[1:]))
     elif kind == "stress":
         if not re.fullmatch(r"[\w.-]+\.dat", values[0]):
             raise MeasureError(f"{where}: {values[0]} is not a .dat file in the run folder")

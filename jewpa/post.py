@@ -127,10 +127,21 @@ def function_figures(waves, timing):
 # ENABLE AND STRESS
 
 def stress_figures(waves, timing, more=()):
-    """The largest stress over the main run and the other runs that the timing file lists."""
-    worst = max([(*stress(waves, timing.devices), waves.path.name)] + [(*stress(other, timing.devices), other.path.name) for other in more])
-    volts, device, pair, time, run = worst
-    return [("stress_volts", volts)], [f"stress_device {device} {pair} at {time * 1e9:.4f} ns in {run}"]
+    """The largest stress over the main run and the other runs that the timing file lists.
+
+    Devices that can reach the cell or the pad give stress_volts. Devices that see only the
+    internal rails, where the timing file lists them, give rail_stress_volts apart.
+    """
+    groups = [("stress", timing.devices)]
+    if timing.rail_devices:
+        groups.append(("rail_stress", timing.rail_devices))
+    figures, lines = [], []
+    for prefix, devices in groups:
+        runs = [waves, *more]
+        volts, device, pair, time, run = max((*stress(one, devices), one.path.name) for one in runs)
+        figures.append((f"{prefix}_volts", volts))
+        lines.append(f"{prefix}_device {device} {pair} at {time * 1e9:.4f} ns in {run}")
+    return figures, lines
 
 
 def enable_figures(waves, timing):

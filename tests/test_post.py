@@ -292,6 +292,30 @@ def test_enable_stress_over_every_run(tmp_path, peaks, expected):
     assert lines[-1] == f"stress_device xmn2 vds at {expected[2]} ns in {expected[1]}"
 
 
+@pytest.mark.parametrize("rail_peak", [1.45, 1.1])
+def test_enable_rail_devices_apart(tmp_path, rail_peak):
+    write_enable_case(tmp_path, devices=False)
+    write_other_run(tmp_path / "rise_low.dat", rail_peak, 20e-9)
+    with open(tmp_path / "enable.timing", "a") as stream:
+        stream.write("stress rise_low.dat\ndevice xmn1 v(xdut.vcasn) 0 0 0\n"
+                     "rail_device xdrv v(xdut.drain) v(xdut.vcasn) 0 0\n")
+    lines = post.run("enable", tmp_path)
+    found = figures(lines)
+    assert found["stress_volts"] == pytest.approx(1.1, abs=1e-4)
+    assert found["rail_stress_volts"] == pytest.approx(max(rail_peak, 1.3), abs=1e-4)
+    where = "20.0000 ns in rise_low.dat" if rail_peak > 1.3 else "80.0000 ns in enable.dat"
+    assert lines[-2].startswith("stress_device xmn1 ")
+    assert lines[-1] == f"rail_stress_device xdrv vds at {where}"
+
+
+def test_enable_device_in_both_lists(tmp_path):
+    write_enable_case(tmp_path)
+    with open(tmp_path / "enable.timing", "a") as stream:
+        stream.write("rail_device xmn2 v(xdut.drain) 0 0 0\n")
+    with pytest.raises(MeasureError, match="appears twice"):
+        post.run("enable", tmp_path)
+
+
 def write_reference(path, amplitude):
     time, rfout = square_wave(0, 30e-9, amplitude)
     write_dat(path, {"time": time, "v(rfout)": rfout})
