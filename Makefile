@@ -2,7 +2,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all test unit signoff pending transmit testmode-fit layout layout-png clean
+.PHONY: all test unit signoff pending transmit mismatch testmode-fit layout layout-png clean
 
 all: test
 
@@ -61,6 +61,15 @@ pending:
 # MAIN JOB
 transmit: $(PYTHON)
 	signoff sim signoff/jewpa.toml transmit --corner tt --samples 0
+
+# MISMATCH SWEEP
+# Every corner, with more samples than the signoff rows take, for the three benches whose figures
+# mismatch moves. Each bench leaves its table in build/mismatch/BENCH/spec/table.md.
+MISMATCH_SAMPLES := 24
+mismatch: $(PYTHON) layout
+	@status=0; for bench in transmit enable testmode; do \
+	  signoff sim signoff/jewpa.toml $$bench --samples $(MISMATCH_SAMPLES) --out build/mismatch/$$bench || status=1; \
+	done; exit $$status
 
 # TEST-MODE CURVE
 # The sim's own verdict is ignored, because before the fit its rows judge the old curve. The fit

@@ -68,6 +68,47 @@ NMOS and PMOS transitions. With the last drivers skewed so that each switch turn
 other turns on, and the stack widened, the block gave -33.8, -32.5, -28.9 and -35.0 dBc (scratch
 block runs ``e4_*``).
 
+**Driver chains, third cut.** On the landed macro at ss_cold the P chain reached MP1's gate 254 ps
+after Y rose and the N chain reached MN1's gate 212 ps after Y fell, and MN1 turned off 10 ps after
+MP1 turned on, so there was no break-before-make. The two chains then differed in structure (a
+NOR in one, a NAND in the other, with different stage counts to the last drivers), and at tt the
+latch's excess duty happened to cancel the difference. The chains were rebuilt so that they
+track by structure:
+
+- Y reaches both chains through one shared inverter, so both see the same threshold.
+- The N chain is a NAND with EN and an inverter, the P chain a NOR with EN-bar and an inverter,
+  both at fanout 2 and P:N 1.5 up to the pre-drivers.
+- Each last device has a pre-driver of its own. The turn-off pre-drivers are strong and switch
+  at once. The turn-on pre-drivers are narrow (XMN_NGATE_PU and XMP_PDRV_PD), and their width
+  sets the dead time.
+- MN1's gate is pulled down through a cascode (XMC_NGATE, gate on VDRV), so the pull-down's own
+  gate charge does not kick NGATE.
+
+Counted from Y to the drain, each edge then passes three NMOS and three PMOS transitions, so the
+skewed corners move both edges alike.
+
+**Turn-on timing without resistors.** The first rebuild timed each turn-on pre-driver with an rppd
+in series. The node between the device and the resistor has almost no capacitance, and the input
+edge drove it to 1.379 V (NGATE_PU_R) and -0.112 V (PDRV_PD_R) at fs_cold before the device
+conducted. With the resistor in the source, the turn-off edge dumped the channel charge into the
+resistor node instead. Both resistors are gone, and the turn-on devices are sized by width. The dead
+time then follows the corner's NMOS to PMOS ratio, which the resistors had avoided, so the widths
+were tuned on the whole-macro transmit bench over the five corners (see the corner section).
+
+**PDRV over the rail.** At fs_cold PDRV rose to 1.369 V on every turn-on of MP1. XMP_PDRV_PU (22 um)
+switched XMP_PDRV off in about 20 ps while XMN_PDRV's gate was already rising, so the gate charge
+of both last devices reached PDRV after the only device that held it had let go. XMP_PDRV_PU is now
+5 um, and XMP_PDRV turns off over about 45 ps while its channel takes that charge. An rppd in the
+source of XMP_PDRV_PU was tried first, and PPRE's rising edge kicked its node to 1.43 V. PDRV now
+peaks at 1.300 V at fs_cold and ff_hot (schematic enable runs ``en_fs_cold`` and ``en_ff_hot`` of
+the driver rework).
+
+**Idle nodes of the gating gates.** With EN low, the inner nodes of the NAND (NS) and the NOR (PS)
+floated whenever YB held the series device off, and 1.54 V was seen on them after disable. Two
+2 um keepers, XMP7 and XMN7, now hold them at the level that the parked outputs already set, so
+no current flows. The parking devices XMP2, XMN4 and XMNE grew from 0.5 to 2 um, because they
+hold the gates of large devices against coupling.
+
 **Source resistance.** We swept stack width and R_S against efficiency. Efficiency rose all the way
 to the widest stack tried, because the stage's current falls less than its power rises while the
 driver current grows slowly. We stopped at MP1 210 um, MP2 200 um, MN2 57 um, MN1 54 um and R_S of

@@ -120,3 +120,101 @@ Second review
        and the follower is in the stress list.
      - The main enable run raises TEST for its last 40 LO periods; the testmode bench raises TEST
        after the stage has settled and prints the follower stress.
+
+Review of the first cut
+-----------------------
+
+The landed first cut was read block by block and its transmit runs at tt and ss_cold were timed
+from the latch output.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 10 33 33
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - ss_cold: the P chain reached MP1's gate 42 ps later than the N chain reached MN1's, the drain
+       was high 47.3 % of the period and H2 was -24.2 dBc (fs_cold -25.9). MN1 turned off after
+       MP1 turned on.
+     - Blocks harmonic2
+     - Chains of equal structure from one input inverter, a pre-driver for each last device with
+       the turn-on timed by its width, and the whole path retuned on the extracted stage (design
+       notes, sections on the output stage and the corners).
+     - Row ``harmonic2`` at every corner.
+   * - Mismatch took about 12 dB of H2 at tt, and no other corner was sampled.
+     - Blocks harmonic2_mismatch
+     - The timed devices of the four small-device blocks got more area, the XOR's timed PMOS
+       0.26 um of length against the kit's fixed length sigma.
+     - Row ``harmonic2_mismatch``, 12 samples at every corner.
+   * - fs_cold: MN1's gate reached 1.329 V from the Miller kick of its last driver.
+     - Blocks device_voltage
+     - MN1's gate is pulled down through a cascode, and its pull-up pre-driver is weak, so the
+       last PMOS is still on while the pull-down starts.
+     - Row ``device_voltage`` at every corner.
+   * - The source resistance is 34 to 36 ohm, not near 50 ohm.
+     - Departure from the described technique, no row
+     - Kept, for efficiency and power margin at ss_cold. The README and the design notes give the
+       up and down resistance at every corner and the return loss.
+     - Stage bench ``stage``, which prints both resistances at every corner.
+
+Review of the modulator and driver rework
+-----------------------------------------
+
+Two reviews, each by a reader who had only the specification and the change, looked for failing
+cases in the rebuilt driver chains and then in the balanced latch with the NAND LO buffer. Both
+worked from simulations of their own at the corners, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 10 33 33
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - fs_cold: PDRV rose to 1.369 V, 69 mV over the rail, when MP1 turned on.
+     - Device stress on the internal rail
+     - XMP_PDRV turns off over about 45 ps, so its channel takes the gate charge.
+     - Enable bench, internal-rail stress figure.
+   * - After disable, the inner nodes of the gating NAND and NOR floated up to 1.54 V.
+     - Device stress on the internal rail
+     - Two 2 um keepers hold them in idle.
+     - Enable bench, internal-rail stress figure.
+   * - The node between each timing rppd and its pre-driver device reached 1.379 V and -0.112 V.
+     - Device stress on the internal rail
+     - Both resistors removed; the turn-on is timed by device width.
+     - Enable bench, internal-rail stress figure.
+   * - Parking devices of 0.5 um were too weak against leakage and coupling; MN1 stayed on 330 to
+       490 ps after EN fell.
+     - Margin
+     - 2 um.
+     - Enable bench.
+   * - ss_cold: Y rises in 42 ps and falls in 32 ps, because the set NAND was slowed to match
+       the delays. Driven by an ideal Y with equal edges the macro gave -35.5 dBc against -27.2
+       dBc with the latch (schematic). Four mismatch samples spread from -29.0 to -25.7 dBc.
+     - Blocks harmonic2_mismatch at ss_cold
+     - The driver widths were retuned on the whole macro with the real latch, extracted, at
+       every corner, so the slope difference is part of what the tuning cancels (design notes,
+       corner section).
+     - Rows ``harmonic2`` and ``harmonic2_mismatch``.
+   * - fs_cold and ff_hot: Y and YB overshoot to 1.37 V and undershoot by 70 to 90 mV, and the XOR
+       outputs reach 1.36 to 1.39 V, so the modulator's devices see more than 1.32 V.
+     - Specification, no row
+     - Not fixed. The internal-rail stress figure of the enable bench covers the driver's input
+       devices, whose gate is Y; the modulator's own devices are listed in ``signoff/pending``.
+     - Enable bench, internal-rail stress figure.
+   * - A DEV or TX edge that lands near an LO edge cuts a set pulse short: a 68 ps runt on Y at
+       ss_cold, Y and YB near mid-rail for about 120 ps at fs_cold, and one extra pad pulse.
+     - Margin, one disturbed LO cycle per deviation edge
+     - Not fixed. The benches put the deviation edges at one LO phase.
+     - Listed in ``signoff/pending``.
+   * - sf_hot: the latch's set hold margin is 44 ps (140 ps at tt), 41 to 47 ps over four samples.
+     - Margin
+     - None needed; recorded.
+     - None.
+
+The latch review found sound: the latch starts with Y low after rail rise at every corner, set
+and reset can be active together only with all four LO pins high, Y settles within 1.4 ns of EN,
+and EN falling mid-cycle leaves no more overlap charge in the stack than a normal edge.

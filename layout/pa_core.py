@@ -23,10 +23,10 @@ DRIVERS = [
     ("XMP_NGATE", "pmos", 24, 4, ("NGATE", "NGATE_PU", "VDRV"), 3),
     ("XMN_NGATE", "nmos", 24, 4, ("NGATE_CAS", "NGATE_PD", "VSS"), 3),
     ("XMC_NGATE", "nmos", 24, 4, ("NGATE", "VDRV", "NGATE_CAS"), 3),
-    ("XMP_NGATE_PD", "pmos", 11, 2, ("NGATE_PD", "NPRE", "VDRV"), 4),
+    ("XMP_NGATE_PD", "pmos", 14, 2, ("NGATE_PD", "NPRE", "VDRV"), 4),
     ("XMN_NGATE_PD", "nmos", 5, 1, ("NGATE_PD", "NPRE", "VSS"), 4),
     ("XMP_NGATE_PU", "pmos", 1.8, 1, ("NGATE_PU", "NPRE", "VDRV"), 5),
-    ("XMN_NGATE_PU", "nmos", 3.4, 1, ("NGATE_PU", "NPRE", "VSS"), 5),
+    ("XMN_NGATE_PU", "nmos", 5, 1, ("NGATE_PU", "NPRE", "VSS"), 5),
 ]
 
 LAYERS = {
