@@ -12,7 +12,7 @@ XMN_PDRV PDRV PDRV_PD VSS VSS sg13_lv_nmos w=36u l=0.13u ng=6        ; 19 ohm in
 * NGATE PRE-DRIVERS
 * The pull-up pre-driver is weak on purpose: XMP_NGATE must stay on until XMN_NGATE has started
 * to pull NGATE down, or its gate charge lifts MN1's gate above VDRV.
-XMP_NGATE_PD NGATE_PD NPRE VDRV VDRV sg13_lv_pmos w=14u l=0.13u     ; MN1 off within 5 ps of MP1 on over the corners, extracted
+XMP_NGATE_PD NGATE_PD NPRE VDRV VDRV sg13_lv_pmos w=14u l=0.13u     ; MN1 off within 6 ps of MP1 on over the corners, extracted
 XMN_NGATE_PD NGATE_PD NPRE VSS VSS sg13_lv_nmos w=5u l=0.13u        ; turns XMN_NGATE off
 XMP_NGATE_PU NGATE_PU NPRE VDRV VDRV sg13_lv_pmos w=1.8u l=0.13u    ; 1100 ohm into 36 fF, turns XMP_NGATE off late
 XMN_NGATE_PU NGATE_PU NPRE VSS VSS sg13_lv_nmos w=5u l=0.13u        ; 140 ohm into 36 fF, sets MN1's turn-on, tuned extracted

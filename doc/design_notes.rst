@@ -159,6 +159,95 @@ measured except two, which each missed at one corner:
 The run of ``.ci/run`` at reltol 3e-4 gave -24.2 dBc and 1.329 V for the same two rows. Both stand
 in ``signoff/pending`` with these figures.
 
+**Closing H2 on the extracted stage.** With the rebuilt chains and the balanced latch, the
+schematic gave -33.5, -38.9, -42.3, -33.2 and -33.0 dBc at tt, ss_cold, ff_hot, sf_hot and
+fs_cold, and the worst of 12 mismatch samples -32.0 dBc at ss_cold and -30.3 dBc at sf_hot (runs
+``tx_*`` and ``mc_*`` of the driver rework). The same netlist with the drawn stage extracted
+(capacitance only, as in the whole-macro benches) gave -29.2, -31.6, -34.6, -27.7 and -35.0 dBc
+(scratch runs ``e2_*``). The wiring adds 27 fF to NGATE, 72 fF to PDRV and 9 to 22 fF to each
+pre-driver output, and the turn-on edges moved by several picoseconds, differently at each
+corner. The driver widths were therefore tuned on the whole macro with pa_core extracted, at all
+five corners at once (scratch runs ``e3_*`` to ``e5_*``, H2 in dBc at the corner's own cell):
+
+.. list-table::
+   :header-rows: 1
+
+   * - XMN_NGATE_PU
+     - XMP_NGATE_PD
+     - Other
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_hot
+     - fs_cold
+   * - 3.4 um
+     - 11 um
+     -
+     - -29.2
+     - -31.6
+     - -34.6
+     - -27.7
+     - -35.0
+   * - 3.4 um
+     - 11 um
+     - XMP_PDRV_PD 8.5 um
+     - -31.8
+     - -33.6
+     - -36.9
+     - -29.5
+     - -32.5
+   * - 4.0 um
+     - 14 um
+     -
+     - -30.2
+     - -33.0
+     - -35.6
+     - -28.7
+     - -34.7
+   * - 4.5 um
+     - 11 um
+     -
+     - -34.7
+     - -31.9
+     - -38.8
+     - -31.4
+     - -31.4
+   * - 4.5 um
+     - 14 um
+     -
+     - -32.2
+     - -35.3
+     - -37.4
+     - -30.2
+     - -33.4
+   * - 4.5 um
+     - 14 um
+     - XMP_NGATE 20 um
+     - -28.8
+     - -32.3
+     - -33.9
+     - -28.4
+     - -35.8
+   * - 5.0 um
+     - 14 um
+     -
+     - -34.1
+     - -34.0
+     - -38.5
+     - -31.4
+     - -32.3
+
+The last row was kept. A wider XMN_NGATE_PU turns MN1 on earlier, and more so at sf_hot, where the
+NMOS is slow, than at fs_cold. sf_hot and fs_cold then pull in opposite directions, and the two
+meet near -32 dBc. A wider XMP_NGATE_PD turns MN1 off earlier. With it, MN1's gate crosses mid-rail at
+most 6 ps after MP1's gate crosses its mid-swing (sf_hot, and 2 ps or less elsewhere), against 2 to
+7 ps before, which helped ss_cold most.
+
+The threshold-crossing duty of the drain is a poor guide here. In the kept run at sf_hot the drain
+is high 49.7 to 50.1 % of the period in the four quadrants while H2 reads -31.4 dBc. The up and
+down resistances differ by 30 % there (37 and 48 ohm on the stage bench), so the even harmonic
+comes from the unequal edges as much as from the duty, and only H2 at the pad can be tuned.
+
 Detector
 --------
 
