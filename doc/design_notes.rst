@@ -274,13 +274,13 @@ leakage with TEST low.
 Output stage layout
 -------------------
 
-pa_core is drawn by ``layout/pa_core.py`` as one flat cell of 194.7 x 120.9 um. The kit's cells
+pa_core is drawn by ``layout/pa_core.py`` as one flat cell of 188.4 x 120.9 um. The kit's cells
 give every device, and the script places and wires them. The five MIM units of 57.7 um stand on a
 grid at a 62 um pitch: C_C at the top left, over the stack, and the four C_B units in a square of
 two by two on the right. The C_B units share one Metal5 bottom plate (RSO) and one TopMetal1 top
 plate (RFOUT). RFOUT is labelled at the centre of the square, and RSO enters the plate from R_S at
 the lower left unit. The stack, the clamp and the divider fill the space under C_C, and the
-drivers reach 12.4 um out to the left of it.
+drivers reach out to the left of it.
 
 - The stack is two diffusion rows mirrored about the drain, MN1 and MN2 below and MP1 and MP2
   above, built from single-finger kit cells. Every XN (XP) strip lies between an MN1 (MP1) finger
@@ -309,7 +309,7 @@ drivers reach 12.4 um out to the left of it.
   script, one row for each device with its size, terminals and column. The columns run from left
   to right: the PDRV pre-drivers, XMP_PDRV over XMN_PDRV, XMP_NGATE over XMN_NGATE and XMC_NGATE,
   and the NGATE pre-drivers. The PMOS stand in one VDRV well above a channel of Metal4 tracks, one
-  track for each net, and the NMOS and both rppd stand below it. Stubs come up to the tracks in
+  track for each net, and the NMOS stand below it. Stubs come up to the tracks in
   Metal3 and down in Metal5, so the two rows never meet. The sources join the VSS rail below and
   a VDRV rail over the well tie above. A device added to the table gets its place, and a new net
   its track, with no other change.
@@ -320,8 +320,9 @@ drivers reach 12.4 um out to the left of it.
   and PPRE are pins at the left edge.
 
 ``signoff run signoff/pa_core.toml`` passes DRC, LVS, pex, stage_power at every corner and the
-fault check on this layout (run kept as ``signoff_l3``). The extraction holds 122 devices, 1170
-resistors and 579 fF of wiring. The bench ``stage`` at a 1.2 V cell gives, as schematic /
+fault check. The first drawing of the rebuilt drivers, which still had the two timing rppd and
+the driver widths tuned on the schematic (run kept as ``signoff_l3``), extracted to 122 devices,
+1170 resistors and 579 fF of wiring. The bench ``stage`` at a 1.2 V cell gave, as schematic /
 extracted with resistance (scratch runs ``stage_sch_*`` and ``signoff_l3``):
 
 .. list-table::
@@ -367,6 +368,47 @@ resistance: with capacitance only it reads -35.0 dBc at tt and -28.5 dBc at ss_c
 nets now carry wiring of their own (NGATE 27 fF, NGATE_CAS 12 fF, NGATE_PD 13 fF, NGATE_PU 9 fF,
 PDRV 72 fF and PDRV_PU 22 fF), and NGATE had 21 fF on the three-unit layout. The driver chains
 must be tuned on the extracted netlist.
+
+With the timing rppd gone and the driver widths tuned on the extracted stage (design notes,
+corner section), the signoff run on a clean clone of 2026-12-20 (``signoff run
+signoff/pa_core.toml``, extracted with resistance) gives at a 1.2 V cell:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Pad power
+     - H2 of the stage
+     - Up resistance
+     - Down resistance
+   * - tt
+     - 1.43 dBm
+     - -33.7 dBc
+     - 38.2 ohm
+     - 38.9 ohm
+   * - ss_cold
+     - -0.20 dBm
+     - -34.7 dBc
+     - 48.8 ohm
+     - 46.4 ohm
+   * - ff_hot
+     - 2.19 dBm
+     - -33.1 dBc
+     - 31.4 ohm
+     - 38.1 ohm
+   * - sf_hot
+     - 0.71 dBm
+     - -29.1 dBc
+     - 37.4 ohm
+     - 48.0 ohm
+   * - fs_cold
+     - 1.56 dBm
+     - -39.4 dBc
+     - 39.9 ohm
+     - 33.9 ohm
+
+The stage bench drives pa_driver from a source with 80 ps edges through 500 ohm, not from the
+latch, so its H2 differs from the whole macro's, which the corner section gives.
 
 Solved with every terminal at each end of a path joined (scratch analyses ``paths_l3`` of
 ``signoff_l3`` and ``paths_three`` of a fresh extraction of the three-unit layout), the driver and

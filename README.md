@@ -4,9 +4,9 @@ Jewpa is an inductorless 915 MHz binary-FSK transmit macro in IHP SG13G2 for a w
 on a 1.55 V silver-oxide cell. A digital single-sideband modulator turns a quadrature LO and a
 quadrature 190 kHz deviation tone into one 50 % duty square wave at f_LO + f (TX high) or
 f_LO - f (TX low). A cascoded push-pull stage on the cell drives the pad through a DC block with a
-source resistance of about 35 ohm (static, at tt, schematic; see the design notes), so the pad swings about half the cell into 50 ohm with no
-inductor. For production test, a peak detector read against a replica gives a DC reading of the
-output power.
+source resistance of 31 to 49 ohm over the corners and both edges (static, extracted, see the
+layout section), so the pad swings about half the cell into 50 ohm with no inductor. For
+production test, a peak detector read against a replica gives a DC reading of the output power.
 
 ```
 LO_IP LO_IN LO_QP LO_QN                          VBAT --[pa_bias]-- VCASN, VCASP, VCLAMP
@@ -60,7 +60,7 @@ The rows still unmet, and the parts not built yet, are listed with their reasons
 
 ![pa_core layout](doc/pa_core_layout.png)
 
-The output stage, `pa_core`, is drawn by `layout/pa_core.py` from the kit's cells (194.7 x 120.9
+The output stage, `pa_core`, is drawn by `layout/pa_core.py` from the kit's cells (188.4 x 120.9
 um). C_C sits at the top left and the four units of C_B in a square on the right. The stack, R_S,
 the gate divider and the clamp lie under C_C, and the drivers reach out to its left. The stack is
 two diffusion rows mirrored about the drain, MN1 with MN2 below and MP1 with MP2 above, so that
@@ -70,18 +70,22 @@ between a VSS rail and a VDRV rail of their own. The design notes describe the f
 the drawn wiring costs.
 
 Its own configuration, `signoff/pa_core.toml`, checks DRC, LVS and one row on the stage extracted
-with wiring resistance and capacitance, fed by its own driver chains and bias (bench `stage`). At
-a 1.2 V cell, from `signoff run signoff/pa_core.toml` (run `signoff_l3`):
+with wiring resistance and capacitance, fed by its own driver chains and bias (bench `stage`), and
+plants one layout fault (a missing via array at R_S), which LVS must catch. From the signoff run
+on a clean clone of 2026-12-20, at a 1.2 V cell, extracted:
 
-| Figure | tt, extracted | ss_cold, extracted | Limit |
+| Corner | stage_power | Up / down resistance | Return loss |
 |---|---|---|---|
-| stage_power | 1.44 dBm | -0.20 dBm (worst corner) | at least -4 dBm |
-| Static up / down resistance | 38.0 / 38.9 ohm | 48.4 / 46.5 ohm | |
+| tt | 1.43 dBm | 38.2 / 38.9 ohm | 15.8 dB |
+| ss_cold | -0.20 dBm (worst) | 48.8 / 46.4 ohm | 20.7 dB |
+| ff_hot | 2.19 dBm | 31.4 / 38.1 ohm | 13.7 dB |
+| sf_hot | 0.71 dBm | 37.4 / 48.0 ohm | 18.3 dB |
+| fs_cold | 1.56 dBm | 39.9 / 33.9 ohm | 14.9 dB |
 
-The resistances are taken with a 2 mA test current at the R_S end while the driver input is held
-high, then low. At tt and a 1.5 V cell they are 31.8 and 31.9 ohm, extracted (scratch run
-`stage_rc15`). At tt and a 1.2 V cell the wiring resistance adds 0.6 ohm up and 0.75 ohm down
-(scratch run `stage_c_tt` against `signoff_l3`).
+The limit of stage_power is at least -4 dBm. The resistances are taken with a 2 mA test current at
+the R_S end while the driver input is held high, then low. The return loss is that of the mean of
+the two in series with C_B (20 pF, -8.7 ohm at 915 MHz) against 50 ohm, so it describes the match
+that the module sees only as far as a switching source has one.
 
 ## Use
 
