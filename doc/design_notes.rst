@@ -119,6 +119,18 @@ plan's 45 ohm. The pad power is +4.4 dBm at tt and 1.5 V and the efficiency 34.8
 ``tx_tt2``). A narrower stack leaves ss_cold close to the power limit: the first cut gave -3.2 dBm
 there at a 1.2 V cell, against the specification's -4 dBm.
 
+**Source resistance kept under 50 ohm.** The specification describes a source resistance near 50
+ohm, with the pad swinging about VDD/2 peak to peak, about 2.3 mW at 1.5 V for 3.75 mA from the
+cell. We kept the lower resistance. Extracted, at a 1.2 V cell, the static up and down resistances
+are 38.2 and 38.9 ohm at tt, 48.8 and 46.4 at ss_cold, 31.4 and 38.1 at ff_hot, 37.4 and 48.0 at
+sf_hot and 39.9 and 33.9 at fs_cold (stage bench, signoff run on a clean clone of 2026-12-20).
+Taking the mean of the two in series with C_B (20 pF, -8.7 ohm at 915 MHz), the return loss
+against 50 ohm is 15.8, 20.7, 13.7, 18.3 and 14.9 dB. At tt and a 1.5 V cell the whole macro
+gives +4.52 dBm (2.8 mW) for 4.46 mA from the cell, with 31.6 % efficiency (transmit bench, same
+signoff run). The cost is 0.7 mA of cell current over the described 3.75 mA. The gain is power
+margin at ss_cold, where the stage gives -0.33 dBm against the specification's -4 dBm, and
+efficiency, which rose with stack width over the whole sweep.
+
 **Rail-rise kick.** With the drain node held at 0 through sleep and rail rise, the first clamp (8 um,
 gate at 0.83 VBAT) let MP1's gate reach 2.07 V while X_P sat at 0.66 V, so MP1 saw 1.41 V from gate
 to drain (enable bench at tt, run ``rise_low``, scratch run ``en_tt``). The clamp must take the
@@ -156,8 +168,9 @@ measured except two, which each missed at one corner:
   peak by 10 and 13 mV only and moved the P and N timing enough to cost 10 dB of H2 at tt (scratch
   block runs ``cap48_*`` and ``cap72_*``), so it was not kept either.
 
-The run of ``.ci/run`` at reltol 3e-4 gave -24.2 dBc and 1.329 V for the same two rows. Both stand
-in ``signoff/pending`` with these figures.
+The run of ``.ci/run`` at reltol 3e-4 gave -24.2 dBc and 1.329 V for the same two rows. Both stood
+in ``signoff/pending`` with these figures until the rework described in the modulator and output
+stage sections and below.
 
 **Closing H2 on the extracted stage.** With the rebuilt chains and the balanced latch, the
 schematic gave -33.5, -38.9, -42.3, -33.2 and -33.0 dBc at tt, ss_cold, ff_hot, sf_hot and
@@ -247,6 +260,16 @@ The threshold-crossing duty of the drain is a poor guide here. In the kept run a
 is high 49.7 to 50.1 % of the period in the four quadrants while H2 reads -31.4 dBc. The up and
 down resistances differ by 30 % there (37 and 48 ohm on the stage bench), so the even harmonic
 comes from the unequal edges as much as from the duty, and only H2 at the pad can be tuned.
+
+**Result.** The signoff run on a clean clone of 2026-12-20 gives nominal H2 of -34.1, -34.0,
+-38.5, -31.4 and -32.3 dBc at tt, ss_cold, ff_hot, sf_hot and fs_cold, and all 60 mismatch samples
+at or under -27.2 dBc (tt sample 3 and sf_hot sample 3 are the worst). The worst device stress of
+the row device_voltage is 1.303 V, on the gate of the divider switch at ff_hot, where EN sits at
+the 1.3 V rail. The driver devices on the internal rail are printed apart in the enable bench and
+reach 1.374 V at fs_cold and 1.370 V at ff_hot. Their edges overshoot the 1.3 V rail by 50 to 70
+mV, and so do the latch outputs, whose overshoot reaches the first inverter of the drivers.
+Meeting 1.32 V there needs slower edges through the modulator and the drivers, with H2 tuned again
+at every corner, which is not done. It stands in ``signoff/pending``.
 
 Detector
 --------
@@ -631,13 +654,17 @@ each quadrant state within 0.01 dB of itself across the two runs (scratch runs `
      - 4 min
      - 2.8 min
 
-The enable bench is 1.5 times its plan, because its main run now transmits for 328 ns after EN
-to show that nothing settles slowly. It could be shortened by about a tenth by raising TEST in the
-reference run instead of after the settling window of the main run; we kept TEST in the main run,
-where the follower sees the stage's whole history. A whole signoff run holds 26 transmit, 9
-enable, 13 testmode and 5 function runs and one planted fault, about 180 CPU minutes, so about 23
-minutes on eight cores if perfectly packed. The whole ``.ci/run`` on a clean clone took 25.2
-minutes of wall time and 176 CPU minutes (2026-12-19).
+The enable bench was 1.5 times its plan, because its main run transmitted for 328 ns after EN to
+show that nothing settles slowly. Its settling window now ends 278 periods (302 ns) after EN, just
+past the limit, TEST rises 24 periods before that end, inside the window, and the reference run
+is 48 periods long with its window from 32 to 48. At tt on the schematic this took the run from
+8.9 to 7.0 minutes of CPU on a loaded machine, while the final power moved by 0.0035 dB and the
+stress by 0.2 mV (scratch runs ``base_en`` and ``en2``).
+
+With harmonic2_mismatch sampled at every corner and pa_core extracted, a whole signoff run holds
+74 transmit, 9 enable, 21 testmode and 5 function runs and one planted fault. On a clean clone
+with eight cores, the spec check of ``signoff run signoff/jewpa.toml`` took 37 minutes and the
+whole ``make signoff``, with the stage configuration running beside it, 39.5 minutes (2026-12-20).
 
 - ngspice never steps further than the tstep of ``tran``. With 2 ps the transmit run stepped at 1.9
   ps everywhere and took 227 s of CPU; with 20 ps the truncation error sets the step and the run

@@ -25,33 +25,44 @@ in `doc/design_review.rst`.
 
 ## Results
 
-All figures come from the schematic netlists (every block as transistors, with estimated wire
-loads), from the signoff run of 2026-12-19 at reltol 3e-4 made by `.ci/run` on a clean clone
-(`signoff run signoff/jewpa.toml`, kind models). That run came before the output stage was drawn,
-so no figure in this table is extracted. The corners are those of
-`signoff/jewpa.limits.toml`, and mismatch rows use the kit's mismatch models with fixed seeds.
+The whole-macro figures come from the signoff run of 2026-12-20 on a clean clone (`signoff run
+signoff/jewpa.toml`, kind models, reltol 3e-4). In every whole-macro bench the output stage,
+pa_core, is simulated extracted from its layout with capacitance, and every other block is its
+schematic netlist with estimated wire loads. The corners are those of `signoff/jewpa.limits.toml`,
+and the mismatch rows use the kit's mismatch models with fixed seeds.
 
 | Row | Limit | Result | Where | Status |
 |---|---|---|---|---|
-| power | at least -4 dBm, 1.2 V cell | -0.29 dBm | ss_cold | met |
-| power_mismatch | at least -4 dBm, 1.2 V cell | 1.29 dBm | tt, 4 samples | met |
-| harmonic2 | at most -25 dBc | -24.2 dBc | ss_cold (tt -39.1) | missed, pending |
-| harmonic2_mismatch | at most -25 dBc | -26.9 dBc | tt, 12 samples | met |
-| efficiency | at least 25 % | 34.9 % | tt, 1.5 V cell | met |
-| efficiency_stretch | at least 32 % (stretch) | 34.9 % | tt, 1.5 V cell | met |
-| supply | at most 10 mA | 5.96 mA | tt, 1.5 V cell | met |
-| enable | at most 300 ns | 26.2 ns | ss_cold | met |
-| enable_mismatch | at most 300 ns | 2.2 ns | tt, 4 samples | met |
-| device_voltage | at most 1.32 V | 1.329 V | fs_cold, MN1 gate | missed, pending |
-| testmode | at most 2 dB | 0.81 dB | ss_cold | met |
-| testmode_mismatch | at most 2 dB | 0.14 dB | tt, 8 samples | met |
-| function_typical | at most 30 deg | 0.04 deg | tt | met |
-| function | at most 30 deg | 0.19 deg | fs_cold | met |
+| power | at least -4 dBm, 1.2 V cell | -0.33 dBm | ss_cold | met |
+| power_mismatch | at least -4 dBm, 1.2 V cell | -0.39 dBm | ss_cold, 4 samples | met |
+| harmonic2 | at most -25 dBc | -31.4 dBc | sf_hot (tt -34.1) | met |
+| harmonic2_mismatch | at most -25 dBc | -27.2 dBc | tt, 12 samples at each of 5 corners | met |
+| efficiency | at least 25 % | 31.6 % | tt, 1.5 V cell | met |
+| efficiency_stretch | at least 32 % (stretch) | 31.6 % | tt, 1.5 V cell | missed, gates nothing |
+| supply | at most 10 mA | 8.22 mA | tt, 1.5 V cell | met |
+| enable | at most 300 ns | 21.9 ns | ss_cold | met |
+| enable_mismatch | at most 300 ns | 24.0 ns | ss_cold, 4 samples | met |
+| device_voltage | at most 1.32 V | 1.303 V | ff_hot, divider switch gate | met |
+| testmode | at most 2 dB | 0.67 dB | ss_cold | met |
+| testmode_mismatch | at most 2 dB | 0.80 dB | ss_cold and ff_hot, 8 samples each | met |
+| function_typical | at most 30 deg | 0.10 deg | tt | met |
+| function | at most 30 deg | 0.32 deg | fs_cold | met |
 | model_agreement | at most 0.5 dB | not built | | pending |
 | image | at most -20 dBc (stretch) | not built | | pending |
 
-At tt with a 1.5 V cell the pad power is +4.36 dBm, H2 -39.1 dBc, and the currents are 4.33 mA
-from the cell, 1.12 mA on VDRV and 0.51 mA on VDD (same run).
+At tt with a 1.5 V cell the pad power is +4.52 dBm and H2 -34.1 dBc, and the currents are 4.46
+mA from the cell, 1.91 mA on VDRV and 1.86 mA on VDD (same run). At each corner's own cell
+voltage, H2 is:
+
+| Corner | tt | ss_cold | ff_hot | sf_hot | fs_cold |
+|---|---|---|---|---|---|
+| Nominal | -34.1 dBc | -34.0 dBc | -38.5 dBc | -31.4 dBc | -32.3 dBc |
+| Worst of 12 mismatch samples | -27.2 dBc | -28.5 dBc | -30.9 dBc | -27.2 dBc | -28.7 dBc |
+
+The specification allows no device more than 1.32 V. The row device_voltage covers the devices
+that can reach the cell or the pad. The enable bench also prints the stress of the driver devices,
+which see only the internal rail. They reach 1.374 V at fs_cold and 1.370 V at ff_hot from edge
+overshoot on the 1.3 V rail, and this stands open in `signoff/pending`.
 
 The rows still unmet, and the parts not built yet, are listed with their reasons in
 `signoff/pending`, which CI prints.
@@ -125,7 +136,8 @@ The tests are the unit tests of the measurement code, `signoff run` on every con
     make test
 
 `.ci/run` installs what these use and then runs `make test`. Other targets are `make tables` (the
-device tables), `make testmode-fit` (the test-mode curve, `tables/testmode_curve.csv`), `make
-layout` (`build/gds/pa_core.gds`) and `make layout-png` (`doc/pa_core_layout.png`). The layout is
-built in a venv made from `$PYTHON_EXE`, the Python that holds KLayout's module, with gdstk from
-PyPI.
+device tables), `make mismatch` (transmit, enable and testmode with 24 mismatch samples at every
+corner, tables in `build/mismatch/`, many CPU hours), `make testmode-fit` (the test-mode curve,
+`tables/testmode_curve.csv`), `make layout` (`build/gds/pa_core.gds`) and `make layout-png`
+(`doc/pa_core_layout.png`). The layout is built in a venv made from `$PYTHON_EXE`, the Python that
+holds KLayout's module, with gdstk from PyPI.
