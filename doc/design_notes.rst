@@ -661,10 +661,23 @@ is 48 periods long with its window from 32 to 48. At tt on the schematic this to
 8.9 to 7.0 minutes of CPU on a loaded machine, while the final power moved by 0.0035 dB and the
 stress by 0.2 mV (scratch runs ``base_en`` and ``en2``).
 
+With pa_core extracted (one device for each finger, and its wiring capacitance), one transmit run
+at tt and a 1.5 V cell takes 2.6 minutes of CPU and one enable run at tt 8.6 minutes (scratch runs
+``meas/tx_tt_ext`` and ``meas/en_tt_ext``, timed with the shell's ``time``, extraction included,
+three other simulations on the machine). The enable run is thus 1.7 times its plan of 5 minutes,
+over the 1.3 times we aimed for: the extraction and the 31 driver devices now in its stress lists
+cost more than the shorter main run saved. It stands in ``signoff/pending``.
+
+The same two transmit runs on the schematic show what the drawn wiring costs: at tt and 1.5 V the
+pad power is 4.58 dBm on the schematic against 4.52 dBm extracted, and the efficiency 32.1 %
+against 31.6 %. At ss_cold and 1.2 V the power is -0.18 dBm against -0.33 dBm (scratch runs
+``meas/tx_tt_sch`` and ``meas/tx_ss_sch`` against the signoff run).
+
 With harmonic2_mismatch sampled at every corner and pa_core extracted, a whole signoff run holds
 74 transmit, 9 enable, 21 testmode and 5 function runs and one planted fault. On a clean clone
 with eight cores, the spec check of ``signoff run signoff/jewpa.toml`` took 37 minutes and the
-whole ``make signoff``, with the stage configuration running beside it, 39.5 minutes (2026-12-20).
+whole ``make signoff``, with the stage configuration running beside it, 39.5 minutes. The whole
+``.ci/run`` on a clean clone then took 41.9 minutes of wall time (both 2026-12-20).
 
 - ngspice never steps further than the tstep of ``tran``. With 2 ps the transmit run stepped at 1.9
   ps everywhere and took 227 s of CPU; with 20 ps the truncation error sets the step and the run

@@ -142,22 +142,26 @@ from the latch output.
      - Chains of equal structure from one input inverter, a pre-driver for each last device with
        the turn-on timed by its width, and the whole path retuned on the extracted stage (design
        notes, sections on the output stage and the corners).
-     - Row ``harmonic2`` at every corner.
+     - Row ``harmonic2`` at every corner: -31.4 dBc at worst (sf_hot) in the signoff run on a
+       clean clone of 2026-12-20, with pa_core extracted.
    * - Mismatch took about 12 dB of H2 at tt, and no other corner was sampled.
      - Blocks harmonic2_mismatch
      - The timed devices of the four small-device blocks got more area, the XOR's timed PMOS
        0.26 um of length against the kit's fixed length sigma.
-     - Row ``harmonic2_mismatch``, 12 samples at every corner.
+     - Row ``harmonic2_mismatch``, 12 samples at every corner: -27.2 dBc at worst (tt sample 3)
+       in the same run.
    * - fs_cold: MN1's gate reached 1.329 V from the Miller kick of its last driver.
      - Blocks device_voltage
      - MN1's gate is pulled down through a cascode, and its pull-up pre-driver is weak, so the
        last PMOS is still on while the pull-down starts.
-     - Row ``device_voltage`` at every corner.
+     - Row ``device_voltage`` at every corner: 1.303 V at worst (ff_hot, the divider switch) in
+       the same run, with MN1's gate no longer the worst device.
    * - The source resistance is 34 to 36 ohm, not near 50 ohm.
      - Departure from the described technique, no row
      - Kept, for efficiency and power margin at ss_cold. The README and the design notes give the
        up and down resistance at every corner and the return loss.
-     - Stage bench ``stage``, which prints both resistances at every corner.
+     - Stage bench ``stage``, which prints both resistances at every corner, in ``signoff run
+       signoff/pa_core.toml`` on the same clean clone.
 
 Review of the modulator and driver rework
 -----------------------------------------
