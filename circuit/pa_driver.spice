@@ -16,7 +16,7 @@ XMP2 N1 EN VDRV VDRV sg13_lv_pmos w=2u l=0.13u           ; parks N1 high against
 XMN1 N1 YB NS VSS sg13_lv_nmos w=4.5u l=0.13u            ; with XMN2 acts as 3 um, P:N 1.5
 XMN2 NS EN VSS VSS sg13_lv_nmos w=9u l=0.13u ng=2         ; static, twice XMN1 so it adds half its resistance
 XMP7 NS EN VDRV VDRV sg13_lv_pmos w=2u l=0.13u           ; holds NS at the rail in idle, as XMP2
-XMP5 NPRE N1 VDRV VDRV sg13_lv_pmos w=9u l=0.13u ng=2    ; 15 um into 21 um of N pre-drivers
+XMP5 NPRE N1 VDRV VDRV sg13_lv_pmos w=9u l=0.13u ng=2    ; 15 um into 26 um of N pre-drivers
 XMN5 NPRE N1 VSS VSS sg13_lv_nmos w=6u l=0.13u           ; P:N 1.5
 
 * P CHAIN

@@ -677,7 +677,8 @@ With harmonic2_mismatch sampled at every corner and pa_core extracted, a whole s
 74 transmit, 9 enable, 21 testmode and 5 function runs and one planted fault. On a clean clone
 with eight cores, the spec check of ``signoff run signoff/jewpa.toml`` took 37 minutes and the
 whole ``make signoff``, with the stage configuration running beside it, 39.5 minutes. The whole
-``.ci/run`` on a clean clone then took 41.9 minutes of wall time (both 2026-12-20).
+``.ci/run`` on a clean clone then took 41.9 minutes of wall time, and 44.1 minutes on the next
+commit, with the same figures (all 2026-12-20).
 
 - ngspice never steps further than the tstep of ``tran``. With 2 ps the transmit run stepped at 1.9
   ps everywhere and took 227 s of CPU; with 20 ps the truncation error sets the step and the run
