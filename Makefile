@@ -2,7 +2,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all test unit signoff pending transmit mismatch testmode-fit layout layout-png clean
+.PHONY: all test unit signoff pending transmit sweep-mismatch sweep-supply testmode-fit layout layout-png clean
 
 all: test
 
@@ -62,14 +62,23 @@ pending:
 transmit: $(PYTHON)
 	signoff sim signoff/jewpa.toml transmit --corner tt --samples 0
 
-# MISMATCH SWEEP
-# Every corner, with more samples than the signoff rows take, for the three benches whose figures
-# mismatch moves. Each bench leaves its table in build/mismatch/BENCH/spec/table.md.
-MISMATCH_SAMPLES := 24
-mismatch: $(PYTHON) layout
-	@status=0; for bench in transmit enable testmode; do \
-	  signoff sim signoff/jewpa.toml $$bench --samples $(MISMATCH_SAMPLES) --out build/mismatch/$$bench || status=1; \
-	done; exit $$status
+# LONG SWEEPS
+# Each writes its tables under build/sweep/ (spec/table.md and spec/values.csv of every bench), for
+# the datasheet. The mismatch sweep takes every mismatch row to every corner with more samples than
+# CI runs. The supply sweep takes the transmit bench over the cell's range at tt and both
+# temperature ends. Several CPU hours, so CI never runs them.
+ALL_CORNERS := tt,ss_cold,ff_hot,sf_hot,fs_cold
+SWEEP_JOBS ?= 6
+sweep-mismatch: $(PYTHON) layout
+	@status=0; \
+	signoff sim signoff/jewpa.toml transmit -j $(SWEEP_JOBS) --corner $(ALL_CORNERS) --samples 30 --out build/sweep/mismatch/transmit || status=1; \
+	signoff sim signoff/jewpa.toml testmode -j $(SWEEP_JOBS) --corner $(ALL_CORNERS) --samples 8 --out build/sweep/mismatch/testmode || status=1; \
+	signoff sim signoff/jewpa.toml enable -j $(SWEEP_JOBS) --corner $(ALL_CORNERS) --samples 8 --out build/sweep/mismatch/enable || status=1; \
+	exit $$status
+
+SUPPLY_VOLTS := 1.2,1.3,1.4,1.5,1.55
+sweep-supply: $(PYTHON) layout
+	signoff sim signoff/jewpa.toml transmit -j $(SWEEP_JOBS) --corner tt --samples 0 --at vbat=$(SUPPLY_VOLTS) --at temp=-20,27,85 --out build/sweep/supply
 
 # TEST-MODE CURVE
 # The sim's own verdict is ignored, because before the fit its rows judge the old curve. The fit

@@ -136,8 +136,9 @@ The tests are the unit tests of the measurement code, `signoff run` on every con
     make test
 
 `.ci/run` installs what these use and then runs `make test`. Other targets are `make tables` (the
-device tables), `make mismatch` (transmit, enable and testmode with 24 mismatch samples at every
-corner, tables in `build/mismatch/`, many CPU hours), `make testmode-fit` (the test-mode curve,
+device tables), `make sweep-mismatch` (every mismatch row at every corner, transmit with 30 samples,
+enable and testmode with 8, many CPU hours), `make sweep-supply` (transmit at tt over the cell's range
+at -20, 27 and 85 C), both with tables under `build/sweep/`, `make testmode-fit` (the test-mode curve,
 `tables/testmode_curve.csv`), `make layout` (`build/gds/pa_core.gds`) and `make layout-png`
 (`doc/pa_core_layout.png`). The layout is built in a venv made from `$PYTHON_EXE`, the Python that
 holds KLayout's module, with gdstk from PyPI.
