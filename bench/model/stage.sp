@@ -1,0 +1,91 @@
+* Jewpa model bench, output stage
+.include ../../circuit/pa_driver.spice
+.include ../../circuit/pa_core.spice
+.include ../../circuit/pa_bias.spice
+.include ../../circuit/detector.spice
+.include ../../circuit/decoupling.spice
+
+* TIMING
+* Times in LO periods. EN rises at period 4 and the edges are measured over periods 16 to 32, as
+* in the output stage bench. Y then stops, high from period 34 and low from period 41, and each
+* static resistance is read over the seventh period after its edge.
+.param tlo={1/915e6}
+.param en_periods=4
+.param pulses=34
+.param low_periods=41
+.param stop_periods=48
+.param test_amps=2m
+.param tstep=20p
+
+* EDGES OF Y
+* The modulator run sets the 10-90 % times. The source ramps are 1.25 times longer, so that the
+* 10-90 % part of a linear ramp matches them.
+.param y_rise=40p
+.param y_fall=40p
+.param ramp_rise={1.25*y_rise}
+.param ramp_fall={1.25*y_fall}
+.param y_ohm=57
+
+* SUPPLIES
+Vrail RAIL 0 {vdd}
+Rrail RAIL RAILR 5
+Vmeter_vdd RAILR VDD 0
+Vmeter_vdrv RAILR VDRV 0
+Vcell CELL 0 {vbat}
+Rcell CELL CELLR 2
+Vmeter_vbat CELLR VBAT 0
+Xdec VBAT VDRV VDD 0 decoupling
+
+* INPUTS
+* The pulse train ends low after its last period, and the hold source in series then takes Y high
+* at the next rising edge and low again for the down resistance. The source resistance is the
+* latch's output stage (XMP8 and the XMN12, XMN13 pair).
+Vy_pulses SRC_PULSES 0 PULSE(0 {vdd} 0 {ramp_rise} {ramp_fall} {tlo/2-(ramp_rise+ramp_fall)/2} {tlo} {pulses})
+Vy_hold SRC_Y SRC_PULSES PWL(0 0 {pulses*tlo} 0 {pulses*tlo+ramp_rise} {vdd} {low_periods*tlo} {vdd}
++ {low_periods*tlo+ramp_fall} 0)
+Ry SRC_Y Y {y_ohm}
+Ven SRC_EN 0 PWL(0 0 {en_periods*tlo} 0 {en_periods*tlo+0.2n} {vdd})
+Ren SRC_EN EN 50
+Vtest SRC_TEST 0 0
+Rtest SRC_TEST TEST 50
+
+Xdrv Y EN NPRE PPRE VDRV 0 pa_driver
+Xbias VCASN VCASP VCLAMP VBAT 0 pa_bias
+Xcore NPRE PPRE EN VCASN VCASP VCLAMP RFOUT VBAT VDRV 0 pa_core
+
+* LOADS
+* The pad as in the transmit bench, with the detector idle on it. The test current leaves the R_S
+* end while Y is held high and enters it while Y is held low.
+Xdet RFOUT TEST TDET TREF VDD 0 detector
+Cw_rfout RFOUT 0 50f
+Vmeter_pad RFOUT PAD 0
+Rload PAD 0 50
+Cpad PAD 0 0.3p
+Rdet TDET 0 1meg
+Cdet TDET 0 5p
+Rref TREF 0 1meg
+Cref TREF 0 5p
+Vmeter_test xcore.rso ITEST 0
+Itest ITEST 0 PWL(0 0 {pulses*tlo} 0 {pulses*tlo+ramp_rise} {test_amps} {low_periods*tlo} {test_amps}
++ {low_periods*tlo+ramp_fall} {-test_amps})
+
+.save v(y) v(xcore.drain) v(xcore.rso) v(vbat) i(vmeter_pad) i(vmeter_test)
+.csparam tlo={tlo}
+.csparam tstep={tstep}
+.csparam tsim={stop_periods*tlo+0.2n}
+.csparam rail_volts={vdd}
+
+.control
+tran $&tstep $&tsim
+let out_amps = i(vmeter_test) + i(vmeter_pad)
+let in_amps = -out_amps
+set wr_singlescale
+set wr_vecnames
+wrdata stage.dat v(y) v(xcore.drain) v(xcore.rso) v(vbat) out_amps in_amps
+echo "lo_hz 915e6" > stage.timing
+echo "rail_volts $&rail_volts" >> stage.timing
+echo "window settled 16 32" >> stage.timing
+echo "window up 40 41" >> stage.timing
+echo "window down 47 48" >> stage.timing
+.endc
+.end

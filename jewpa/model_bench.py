@@ -1,0 +1,602 @@
+import cmath
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from jewpa import post
+from jewpa.measure import MeasureError, clip, mean, read_timing, read_waves
+
+ROOT = Path(__file__).resolve().parents[1]
+DECKS = ROOT / "bench" / "model"
+TRANSMIT_DECK = ROOT / "bench" / "transmit.sp"
+
+DEV_HZ = 190e3
+LOAD_OHM = 50.0
+QUADRANTS = 4
+SET_QUADRANT = 3  # IP sets Y, so the set path runs from LINE_IP through A
+NOISE_HIGH_HZ = 100e9
+SLEW_LEVELS = (0.3, 0.7)
+MIN_COHERENCE = 0.99  # of the edge times over the settled periods
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# DECK COMPOSITION
+
+INCLUDE = re.compile(r"^\s*\.include\s+['\"]?([^'\"\s]+)['\"]?\s*$", re.IGNORECASE)
+SUBCIRCUIT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+
+
+def subcircuits(text):
+    return {name.lower() for name in SUBCIRCUIT.findall(text)}
+
+
+def compose(deck, header, netlist, params=None, extra=()):
+    """The deck with the corner's header and netlist included, its hierarchy levels inlined, and the
+    leaf cells that the netlist defines left out. Extra lines go in before the first .save."""
+    deck, netlist = Path(deck), Path(netlist)
+    try:
+        cells = subcircuits(netlist.read_text())
+        lines = deck.read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{error.filename}: {error.strerror}") from None
+    if not lines or not lines[0].strip():
+        raise MeasureError(f"{deck}: the first line must be a title")
+
+    body = _inline(lines[1:], deck.parent, cells, [deck.resolve()])
+    if params:
+        body = set_params(body, params, deck)
+    if extra:
+        saves = [index for index, line in enumerate(body) if line.strip().lower().startswith(".save")]
+        if not saves:
+            raise MeasureError(f"{deck}: no .save line to place the extra lines before")
+        body[saves[0]:saves[0]] = [*extra, ""]
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}", *body, ""])
+
+
+def _inline(lines, folder, cells, stack):
+    found = []
+    for line in lines:
+        match = INCLUDE.match(line)
+        if not match:
+            found.append(line)
+            continue
+        path = (folder / match.group(1)).resolve()
+        if path in stack:
+            raise MeasureError(f"{stack[-1]}: {path} includes itself")
+        try:
+            text = path.read_text()
+        except OSError as error:
+            raise MeasureError(f"{stack[-1]}: cannot include {match.group(1)} ({error.strerror})") from None
+        defined = subcircuits(text)
+        if defined and defined <= cells:
+            continue
+        found += _inline(text.splitlines(), path.parent, cells, [*stack, path])
+    return found
+
+
+def set_params(lines, params, deck="deck"):
+    lines = list(lines)
+    for name, value in params.items():
+        pattern = re.compile(rf"^\s*\.param\s+{re.escape(name)}\s*=", re.IGNORECASE)
+        places = [index for index, line in enumerate(lines) if pattern.match(line)]
+        if len(places) != 1:
+            raise MeasureError(f"{deck}: {len(places)} .param lines set {name}, exactly one is needed")
+        lines[places[0]] = f".param {name}={value:.9g}"
+    return lines
+
+
+# SIMULATION
+
+class Runner:
+    def __init__(self, folder, header, netlist):
+        self.folder, self.header, self.netlist = Path(folder), Path(header), Path(netlist)
+        self.cpu = {}  # deck: seconds
+
+    def run(self, name, deck, params=None, extra=()):
+        path = self.folder / f"{name}.sp"
+        path.write_text(compose(deck, self.header, self.netlist, params, extra))
+        log = self.folder / f"{name}.log"
+        before = _children_cpu()
+        with log.open("w") as stream:
+            result = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, stdout=stream,
+                                    stderr=subprocess.STDOUT)
+        self.cpu[name] = _children_cpu() - before
+        print(f"{name} deck: {self.cpu[name]:.1f} s of CPU")
+        trouble = _trouble(log.read_text(errors="replace"))
+        if result.returncode != 0 or trouble:
+            reason = trouble or f"ngspice exit status {result.returncode}"
+            raise SimulationError(f"{name} deck failed: {reason} (see {log})")
+
+
+def _children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+TROUBLE = re.compile(r"^\s*(error\b.*|.*timestep too small.*|.*simulation\(s\) aborted.*|.*measure.*failed.*)$",
+                     re.IGNORECASE | re.MULTILINE)
+
+
+def _trouble(text):
+    match = TROUBLE.search(text)
+    return match.group(1).strip() if match else None
+
+
+# SETTINGS WRITTEN BY THE DECKS
+
+def read_settings(path):
+    """{name: [numbers]}, and the windows as {name: (start, stop)} in LO periods."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from None
+    settings, windows = {}, {}
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        if not words:
+            continue
+        where = f"{path}, line {number}"
+        try:
+            numbers = [float(word) for word in words[2 if words[0] == "window" else 1:]]
+        except ValueError:
+            raise MeasureError(f"{where}: {line.strip()} holds a non-number") from None
+        if words[0] == "window":
+            if len(numbers) != 2 or not 0 <= numbers[0] < numbers[1]:
+                raise MeasureError(f"{where}: a window takes a name, a start and a later stop")
+            if words[1] in windows:
+                raise MeasureError(f"{where}: window {words[1]} appears twice")
+            windows[words[1]] = tuple(numbers)
+        else:
+            if words[0] in settings:
+                raise MeasureError(f"{where}: {words[0]} appears twice")
+            settings[words[0]] = numbers
+    return settings, windows
+
+
+def read_columns(path, first=None):
+    """{name: column} of a table that wrdata wrote, its first column named first if given."""
+    path = Path(path)
+    try:
+        with path.open() as stream:
+            names = [name.lower() for name in stream.readline().split()]
+            table = np.loadtxt(stream, ndmin=2)
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from None
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable numbers ({error})") from None
+    if not names or (first and names[0] != first) or len(set(names)) != len(names):
+        raise MeasureError(f"{path}: the header {' '.join(names) or '(empty)'} is not a table of named columns")
+    if table.shape[0] < 1 or table.shape[1] != len(names):
+        raise MeasureError(f"{path}: {table.shape[0]} rows of {table.shape[1]} numbers under {len(names)} names")
+    if not np.isfinite(table).all():
+        raise MeasureError(f"{path}: NaN or infinity in the table")
+    return {name: table[:, index] for index, name in enumerate(names)}
+
+
+def setting(settings, name, path):
+    if name not in settings or len(settings[name]) != 1 or not math.isfinite(settings[name][0]):
+        raise MeasureError(f"{path}: no single number for {name}")
+    return settings[name][0]
+
+
+# EDGES
+
+def crossings(time, values, level, direction):
+    """Times at which values pass level upwards (direction 1) or downwards (-1), linearly interpolated."""
+    above = values >= level
+    if direction > 0:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    first, second = values[index], values[index + 1]
+    return time[index] + (level - first) / (second - first) * (time[index + 1] - time[index])
+
+
+def edges(time, values, base, top, start, stop):
+    """{1: rising, -1: falling} edges whose mid-swing crossing lies in [start, stop), each an array of
+    rows (mid crossing, 10-90 % time, slew from 30 to 70 %).
+
+    An edge must reach 10 % and 90 % of the swing between the mid crossings on either side of its
+    own, so a runt or a glitch is an error.
+    """
+    swing = top - base
+    if not swing > 0:
+        raise MeasureError(f"no swing: base {base:.4g} V, top {top:.4g} V")
+    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
+    if time.shape != values.shape or time.size < 2:
+        raise MeasureError("the waveform needs matching time and value arrays of two samples or more")
+    level = lambda fraction: base + fraction * swing
+
+    middles = {direction: crossings(time, values, level(0.5), direction) for direction in (1, -1)}
+    every = np.sort(np.concatenate(list(middles.values())))
+    found = {}
+    for direction in (1, -1):
+        near, far = (0.1, 0.9) if direction > 0 else (0.9, 0.1)
+        slow, fast = SLEW_LEVELS if direction > 0 else SLEW_LEVELS[::-1]
+        starts, ends = crossings(time, values, level(near), direction), crossings(time, values, level(far), direction)
+        slew_starts = crossings(time, values, level(slow), direction)
+        slew_ends = crossings(time, values, level(fast), direction)
+        rows = []
+        for at in middles[direction][(middles[direction] >= start) & (middles[direction] < stop)]:
+            place = np.searchsorted(every, at)
+            previous = every[place - 1] if place > 0 else -math.inf
+            following = every[place + 1] if place + 1 < len(every) else math.inf
+            first, last = _last_before(starts, at), _first_after(ends, at)
+            slew_first, slew_last = _last_before(slew_starts, at), _first_after(slew_ends, at)
+            if None in (first, last) or first <= previous or last >= following:
+                raise MeasureError(f"the {_word(direction)} edge at {at * 1e9:.4f} ns does not reach 10 % and 90 % "
+                                   "of the swing")
+            slew = (SLEW_LEVELS[1] - SLEW_LEVELS[0]) * swing / (slew_last - slew_first)
+            rows.append((at, last - first, slew))
+        found[direction] = np.array(rows).reshape(-1, 3)
+    return found
+
+
+def _last_before(times, at):
+    index = np.searchsorted(times, at, "right") - 1
+    return times[index] if index >= 0 else None
+
+
+def _first_after(times, at):
+    index = np.searchsorted(times, at, "left")
+    return times[index] if index < len(times) else None
+
+
+def _word(direction):
+    return "rising" if direction > 0 else "falling"
+
+
+def levels(time, values, start, stop):
+    """(base, top) state levels over [start, stop]: the time-weighted medians of the samples below and
+    above the middle of the range."""
+    time, values = clip(time, values, start, stop)
+    weights = np.zeros_like(time)
+    steps = np.diff(time)
+    weights[:-1] += steps / 2
+    weights[1:] += steps / 2
+    middle = (values.min() + values.max()) / 2
+    lower, upper = values < middle, values >= middle
+    if not lower.any() or not upper.any():
+        raise MeasureError(f"no swing from {start * 1e9:.4f} to {stop * 1e9:.4f} ns")
+    return _weighted_median(values[lower], weights[lower]), _weighted_median(values[upper], weights[upper])
+
+
+def _weighted_median(values, weights):
+    order = np.argsort(values)
+    values, total = values[order], np.cumsum(weights[order])
+    return float(values[np.searchsorted(total, total[-1] / 2)])
+
+
+def phase_time(times, reference, period, what="edges"):
+    """The mean of times modulo period, measured from reference, in [0, period). The mean is taken on
+    the circle, so edges either side of the reference average correctly."""
+    times = np.asarray(times, dtype=float)
+    if times.size == 0:
+        raise MeasureError(f"no {what} to average")
+    turns = np.exp(2j * math.pi * (times - reference) / period)
+    centre = turns.mean()
+    if abs(centre) < MIN_COHERENCE:
+        spread = math.sqrt(-2 * math.log(max(abs(centre), 1e-12))) * period / (2 * math.pi)
+        raise MeasureError(f"the {what} scatter by {spread * 1e12:.1f} ps rms over the window")
+    return (cmath.phase(centre) % (2 * math.pi)) * period / (2 * math.pi) % period
+
+
+def following_delays(causes, effects):
+    """Delays from each cause to the first effect after it. Both are (time, direction) arrays; every
+    effect must have the direction of its cause."""
+    causes, effects = np.asarray(causes).reshape(-1, 2), np.asarray(effects).reshape(-1, 2)
+    if not len(causes):
+        raise MeasureError("no edges to take delays from")
+    order = np.argsort(effects[:, 0])
+    effects = effects[order]
+    delays = []
+    for at, direction in causes:
+        index = np.searchsorted(effects[:, 0], at, "right")
+        if index == len(effects):
+            raise MeasureError(f"no output edge follows the {_word(direction)} input edge at {at * 1e9:.4f} ns")
+        if effects[index, 1] != direction:
+            raise MeasureError(f"a {_word(effects[index, 1])} output edge follows the {_word(direction)} input edge "
+                               f"at {at * 1e9:.4f} ns, so the output is inverted or more than half a period late")
+        delays.append(effects[index, 0] - at)
+    return np.array(delays)
+
+
+def tagged(found):
+    """Rows (time, direction) of both kinds of edge from edges()."""
+    return np.concatenate([np.column_stack([rows[:, 0], np.full(len(rows), direction)])
+                           for direction, rows in found.items()])
+
+
+# MODULATOR
+
+def modulator_figures(folder):
+    """{quadrant: (rise, fall, rise 10-90, fall 10-90)} of Y, with the times of the mid-rail crossings
+    from the middle of LO_IP's rising source edge, and the slews of the set path."""
+    settings, windows = read_settings(folder / "modulator.timing")
+    waves = read_waves(folder / "modulator.dat")
+    path = folder / "modulator.timing"
+    lo_hz, rail, edge = (setting(settings, name, path) for name in ("lo_hz", "rail_volts", "edge_seconds"))
+    period, reference = 1 / lo_hz, edge / 2
+
+    quadrants, slews = {}, {}
+    for k in range(QUADRANTS):
+        if str(k) not in windows:
+            raise MeasureError(f"{path}: no window {k}")
+        start, stop = (bound * period for bound in windows[str(k)])
+        found = edges(waves.time, waves["v(y)"], 0.0, rail, start, stop)
+        count = round((stop - start) * lo_hz)
+        if len(found[1]) != count or len(found[-1]) != count:
+            raise MeasureError(f"quadrant {k}: Y has {len(found[1])} rising and {len(found[-1])} falling edges in "
+                               f"{count} LO periods")
+        quadrants[k] = (phase_time(found[1][:, 0], reference, period, f"quadrant {k} rising edges of Y"),
+                        phase_time(found[-1][:, 0], reference, period, f"quadrant {k} falling edges of Y"),
+                        float(found[1][:, 1].mean()), float(found[-1][:, 1].mean()))
+        if k == SET_QUADRANT:
+            for stage, vector, direction in (("buffer", "v(xmod.line_ip)", -1), ("xor", "v(xmod.a)", 1),
+                                             ("latch", "v(y)", 1)):
+                rows = edges(waves.time, waves[vector], 0.0, rail, start, stop)[direction]
+                if not len(rows):
+                    raise MeasureError(f"quadrant {k}: no {_word(direction)} edge of {vector}")
+                slews[stage] = float(rows[:, 2].mean())
+    return lo_hz, quadrants, slews
+
+
+# OUTPUT STAGE
+
+def stage_figures(folder):
+    path = folder / "stage.timing"
+    settings, windows = read_settings(path)
+    waves = read_waves(folder / "stage.dat")
+    lo_hz, rail = setting(settings, "lo_hz", path), setting(settings, "rail_volts", path)
+    period = 1 / lo_hz
+    for name in ("settled", "up", "down"):
+        if name not in windows:
+            raise MeasureError(f"{path}: no window {name}")
+    start, stop = (bound * period for bound in windows["settled"])
+    count = round((stop - start) * lo_hz)
+
+    y_edges = edges(waves.time, waves["v(y)"], 0.0, rail, start, stop)
+    base, top = levels(waves.time, waves["v(xcore.drain)"], start, stop)
+    # Drain edges just past the window still answer Y edges inside it.
+    drain_edges = edges(waves.time, waves["v(xcore.drain)"], base, top, start, stop + period)
+    for name, found in (("Y", y_edges), ("the drain", drain_edges)):
+        if len(found[1]) < count or len(found[-1]) < count:
+            raise MeasureError(f"{name} has {len(found[1])} rising and {len(found[-1])} falling edges in {count} "
+                               "LO periods")
+
+    delays = {}
+    for direction in (1, -1):
+        causes = np.column_stack([y_edges[direction][:, 0], np.full(len(y_edges[direction]), direction)])
+        delays[direction] = float(following_delays(causes, tagged(drain_edges)).mean())
+
+    resistances = {}
+    for name, high, low, current in (("up", "v(vbat)", "v(xcore.rso)", "out_amps"),
+                                     ("down", "v(xcore.rso)", "0", "in_amps")):
+        begin, end = (bound * period for bound in windows[name])
+        volts = mean(waves.time, waves[high] - waves[low], begin, end)
+        amps = mean(waves.time, waves[current], begin, end)
+        if volts <= 0 or amps <= 0:
+            raise MeasureError(f"{name} resistance: drop {volts:.4g} V and current {amps:.4g} A, but both must be "
+                               f"positive from {high} to {low}")
+        resistances[name] = volts / amps
+
+    inside = lambda rows: rows[(rows[:, 0] >= start) & (rows[:, 0] < stop)]
+    return {
+        "cell_volts": mean(waves.time, waves["v(vbat)"], start, stop),
+        "up_ohm": resistances["up"],
+        "down_ohm": resistances["down"],
+        "rise_s": float(inside(drain_edges[1])[:, 1].mean()),
+        "fall_s": float(inside(drain_edges[-1])[:, 1].mean()),
+        "rise_delay": delays[1],
+        "fall_delay": delays[-1],
+    }
+
+
+# CAPACITANCE
+
+CORE_CAPACITOR = re.compile(r"^\s*(c\S*)\s+(\S+)\s+(\S+)\s+(\S+)", re.IGNORECASE)
+CORE_MIM = re.compile(r"^\s*(x\S*)\s+(\S+)\s+(\S+)\s+cap_cmim\b(.*)$", re.IGNORECASE)
+
+
+def core_capacitors(netlist_text):
+    """(block lines, pad lines): pa_core's capacitors on RFOUT as deck lines, those to RSO between BLOCK
+    and ground and the rest between PAD and ground."""
+    match = re.search(r"^\s*\.subckt\s+pa_core\b.*?^\s*\.ends\b", netlist_text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not match:
+        raise MeasureError("the netlist holds no pa_core")
+    lines = re.sub(r"\n\s*\+\s*", " ", match.group(0)).splitlines()[1:-1]
+    block, pad = [], []
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*") or "rfout" not in (word.lower() for word in words[1:3]):
+            continue
+        mim, capacitor = CORE_MIM.match(line), CORE_CAPACITOR.match(line)
+        if mim:
+            name, first, second, rest = mim.groups()
+            element = f"Xcore_{name} {{}} 0 cap_cmim{rest}"
+        elif capacitor:
+            name, first, second, value = capacitor.groups()
+            element = f"Ccore_{name} {{}} 0 {value}"
+        else:
+            raise MeasureError(f"pa_core: RFOUT meets {words[0]}, which is neither a capacitor nor a MIM unit")
+        other = (second if first.lower() == "rfout" else first).lower()
+        (block if other == "rso" else pad).append(element.format("BLOCK" if other == "rso" else "PAD"))
+    if not block:
+        raise MeasureError("pa_core: no capacitor between RFOUT and RSO")
+    return block, pad
+
+
+def capacitance_figures(folder):
+    columns = read_columns(folder / "pad.dat", "frequency")
+    pad, block = float(columns["pad_farads"][0]), float(columns["block_farads"][0])
+    if not (0 < pad < 10e-12 and 0 < block < 1e-9):
+        raise MeasureError(f"pad {pad:.4g} F and C_B {block:.4g} F are not plausible capacitances")
+    return block, pad
+
+
+# JITTER
+
+def band_noise(path, low_hz, high_hz):
+    """RMS of an output noise density (V/sqrt(Hz) against Hz) over [low_hz, high_hz]."""
+    columns = read_columns(path, "frequency")
+    hertz, density = columns["frequency"], columns["onoise_spectrum"]
+    if hertz[0] > low_hz * (1 + 1e-9) or hertz[-1] < high_hz * (1 - 1e-9):
+        raise MeasureError(f"{path}: the spectrum spans {hertz[0]:.4g} to {hertz[-1]:.4g} Hz, not {low_hz:.4g} to "
+                           f"{high_hz:.4g} Hz")
+    if (hertz <= 0).any() or (density < 0).any():
+        raise MeasureError(f"{path}: negative frequency or noise density")
+    # The points are spaced evenly in log frequency, so the power is integrated over ln f.
+    logs = np.log(hertz)
+    power = density**2 * hertz
+    logs, power = clip(logs, power, math.log(low_hz), math.log(high_hz))
+    return math.sqrt(float(np.sum(np.diff(logs) * (power[1:] + power[:-1]) / 2)))
+
+
+NOISE_FILES = {"buffer": "noise_buffer.dat", "xor": "noise_xor.dat", "latch": "noise_latch.dat"}
+
+
+def noise_stages(folder, slews, low_hz, high_hz, rail):
+    bias = read_columns(folder / "noise_bias.dat")
+    for vector in ("v(line)", "v(xor_out)", "v(y)"):
+        volts = float(bias[vector][-1])
+        if abs(volts - rail / 2) > 0.02 * rail:
+            raise MeasureError(f"{vector} is biased at {volts:.4g} V, not at its switching point {rail / 2:.4g} V")
+    stages = {}
+    for stage, file in NOISE_FILES.items():
+        stages[stage] = (band_noise(folder / file, low_hz, high_hz), slews[stage])
+    return stages
+
+
+# PARAMETERS
+
+def parameter_lines(lo_hz, quadrants, stage, block, pad):
+    period = 1 / lo_hz
+    lines = [
+        f"lo_hz {lo_hz:.9g}",
+        f"dev_hz {DEV_HZ:.9g}",
+        f"cell_volts {stage['cell_volts']:.9g}",
+        f"up_ohm {stage['up_ohm']:.9g}",
+        f"down_ohm {stage['down_ohm']:.9g}",
+        f"rise_s {stage['rise_s']:.9g}",
+        f"fall_s {stage['fall_s']:.9g}",
+        f"block_farads {block:.9g}",
+        f"pad_farads {pad:.9g}",
+        f"load_ohm {LOAD_OHM:.9g}",
+    ]
+    lines += [f"latch {k} {rise:.9g} {fall:.9g}" for k, (rise, fall, *_) in sorted(quadrants.items())]
+    for k, (rise, fall, *_) in sorted(quadrants.items()):
+        lines.append(f"drain {k} {(rise + stage['rise_delay']) % period:.9g} {(fall + stage['fall_delay']) % period:.9g}")
+    return lines
+
+
+def model_figures(path):
+    result = subprocess.run([sys.executable, "-m", "jewpa.model", str(path)], cwd=ROOT, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise MeasureError(f"jewpa.model: {result.stderr.strip() or 'exit status ' + str(result.returncode)}")
+    return parse_figures(result.stdout, "jewpa.model")
+
+
+def parse_figures(text, source):
+    figures = {}
+    for line in text.splitlines():
+        name, equals, value = line.partition("=")
+        if not equals:
+            continue
+        try:
+            figures[name.strip()] = float(value)
+        except ValueError:
+            raise MeasureError(f"{source}: {line.strip()} is not name = number") from None
+    return figures
+
+
+def need(figures, names, source):
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise MeasureError(f"{source} printed no {', '.join(missing)}")
+    return [figures[name] for name in names]
+
+
+# BENCH
+
+def run(folder, header, netlist):
+    if not folder or not header or not netlist:
+        raise MeasureError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must all be set")
+    folder = Path(folder)
+    runner = Runner(folder, header, netlist)
+
+    runner.run("modulator", DECKS / "modulator.sp")
+    lo_hz, quadrants, slews = modulator_figures(folder)
+    rise = np.mean([quadrant[2] for quadrant in quadrants.values()])
+    fall = np.mean([quadrant[3] for quadrant in quadrants.values()])
+
+    runner.run("stage", DECKS / "stage.sp", {"y_rise": rise, "y_fall": fall})
+    stage = stage_figures(folder)
+
+    block_lines, pad_lines = core_capacitors(Path(netlist).read_text())
+    runner.run("pad", DECKS / "pad.sp", extra=["* PA_CORE ON RFOUT", *block_lines, *pad_lines])
+    block, pad = capacitance_figures(folder)
+
+    runner.run("noise", DECKS / "noise.sp")
+    rail = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not math.isfinite(rail):
+        raise MeasureError("SIGNOFF_VDD is not set")
+    stages = noise_stages(folder, slews, lo_hz / 2, NOISE_HIGH_HZ, rail)
+
+    params = folder / "model.params"
+    params.write_text("\n".join(parameter_lines(lo_hz, quadrants, stage, block, pad)) + "\n")
+
+    from jewpa import model
+    jitter = model.jitter_estimate(list(stages.values()))
+    modelled = model_figures(params)
+
+    runner.run("transmit", TRANSMIT_DECK)
+    measured = dict(post.transmit_figures(read_waves(folder / "transmit.dat"), read_timing(folder / "transmit.timing")))
+
+    power, h2 = need(modelled, ("power_dbm", "harmonic2_dbc"), "jewpa.model")
+    figures = [("power_error_db", abs(power - measured["power_dbm"]))]
+    figures += list(zip(MODEL_NAMES, need(modelled, MODEL_NAMES, "jewpa.model")))
+    figures += [
+        ("jitter_estimate_fs", jitter * 1e15),
+        ("transistor_power_dbm", measured["power_dbm"]),
+        ("transistor_harmonic2_dbc", measured["harmonic2_dbc"]),
+        ("harmonic2_error_db", h2 - measured["harmonic2_dbc"]),
+    ]
+    figures += list(zip(RECORD_NAMES, need(modelled, RECORD_NAMES, "jewpa.model")))
+
+    for name, value in figures:
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} came out as {value}")
+    notes = [f"{stage} noise {volts * 1e3:.4g} mV rms, slew {slew * 1e-9:.4g} V/ns, {volts / slew * 1e15:.4g} fs"
+             for stage, (volts, slew) in stages.items()]
+    notes.append(f"CPU {sum(runner.cpu.values()) / 60:.2f} minutes in all")
+    return [f"{name} = {value:.6g}" for name, value in figures], notes
+
+
+MODEL_NAMES = ("image_dbc", "wanted_dbm", "spur3_dbc", "spur5_dbc", "harmonic2_dbc", "harmonic3_dbc")
+RECORD_NAMES = ("quadrature_error_deg", "duty_latch_pct", "duty_drain_pct")
+
+
+def main():
+    try:
+        lines, notes = run(os.environ.get("SIGNOFF_DIR"), os.environ.get("SIGNOFF_HEADER"),
+                           os.environ.get("SIGNOFF_NETLIST"))
+    except (OSError, ValueError, SimulationError, ImportError) as error:
+        print(f"jewpa.model_bench: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(notes))
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
