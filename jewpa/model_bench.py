@@ -357,7 +357,9 @@ def stage_figures(folder):
     path = folder / "stage.timing"
     settings, windows = read_settings(path)
     waves = read_waves(folder / "stage.dat")
-    lo_hz, rail = setting(settings, "lo_hz", path), setting(settings, "rail_volts", path)
+    lo_hz, rail, test_amps = (setting(settings, name, path) for name in ("lo_hz", "rail_volts", "test_amps"))
+    if not test_amps > 0:
+        raise MeasureError(f"{path}: the test current {test_amps:.4g} A is not positive")
     period = 1 / lo_hz
     for name in ("settled", "up", "down"):
         if name not in windows:
@@ -399,6 +401,7 @@ def stage_figures(folder):
         "fall_s": float(inside(drain_edges[-1])[:, 1].mean()),
         "rise_delay": delays[1],
         "fall_delay": delays[-1],
+        "test_amps": test_amps,
     }
 
 
@@ -578,6 +581,8 @@ def run(folder, header, netlist):
             raise MeasureError(f"{name} came out as {value}")
     notes = [f"{stage} noise {volts * 1e3:.4g} mV rms, slew {slew * 1e-9:.4g} V/ns, {volts / slew * 1e15:.4g} fs"
              for stage, (volts, slew) in stages.items()]
+    notes.append(f"stage resistances up {stage['up_ohm']:.4g} ohm and down {stage['down_ohm']:.4g} ohm at "
+                 f"{stage['test_amps'] * 1e3:.4g} mA")
     notes.append(f"CPU {sum(runner.cpu.values()) / 60:.2f} minutes in all")
     return [f"{name} = {value:.6g}" for name, value in figures], notes
 

@@ -190,7 +190,8 @@ def write_stage_case(folder, up_ohm=31.0, down_ohm=33.0, delays=(230e-12, 240e-1
         "in_amps": np.where(high, -amps, amps),
     })
     # The resistance windows stay clear of the steps of the case, where its samples would ramp.
-    lines = ["lo_hz 915e6", "rail_volts 1.2", "window settled 16 32", "window up 39 40", "window down 46 47"]
+    lines = ["lo_hz 915e6", "rail_volts 1.2", "test_amps 0.00775", "window settled 16 32", "window up 39 40",
+             "window down 46 47"]
     (folder / "stage.timing").write_text("\n".join(lines) + "\n")
 
 
@@ -204,6 +205,7 @@ def test_stage_figures(tmp_path):
     assert found["fall_s"] == pytest.approx(88e-12, rel=1e-6)
     assert found["rise_delay"] == pytest.approx(230e-12, abs=1e-16)
     assert found["fall_delay"] == pytest.approx(240e-12, abs=1e-16)
+    assert found["test_amps"] == 0.00775
 
 
 def test_stage_refuses_an_inverted_drain(tmp_path):

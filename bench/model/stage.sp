@@ -9,12 +9,14 @@
 * Times in LO periods. EN rises at period 4 and the edges are measured over periods 16 to 32, as
 * in the output stage bench. Y then stops, high from period 34 and low from period 41, and each
 * static resistance is read over the seventh period after its edge.
+.param settled_periods=16
 .param tlo={1/915e6}
 .param en_periods=4
 .param pulses=34
 .param low_periods=41
 .param stop_periods=48
 .param test_amps=2m
+.param load_ohm=50
 .param tstep=20p
 
 * EDGES OF Y
@@ -59,7 +61,7 @@ Xcore NPRE PPRE EN VCASN VCASP VCLAMP RFOUT VBAT VDRV 0 pa_core
 Xdet RFOUT TEST TDET TREF VDD 0 detector
 Cw_rfout RFOUT 0 50f
 Vmeter_pad RFOUT PAD 0
-Rload PAD 0 50
+Rload PAD 0 {load_ohm}
 Cpad PAD 0 0.3p
 Rdet TDET 0 1meg
 Cdet TDET 0 5p
@@ -69,13 +71,26 @@ Vmeter_test xcore.rso ITEST 0
 Itest ITEST 0 PWL(0 0 {pulses*tlo} 0 {pulses*tlo+ramp_rise} {test_amps} {low_periods*tlo} {test_amps}
 + {low_periods*tlo+ramp_fall} {-test_amps})
 
-.save v(y) v(xcore.drain) v(xcore.rso) v(vbat) i(vmeter_pad) i(vmeter_test)
+.save v(y) v(xcore.drain) v(xcore.rso) v(vbat) v(pad) i(vmeter_pad) i(vmeter_test)
 .csparam tlo={tlo}
 .csparam tstep={tstep}
 .csparam tsim={stop_periods*tlo+0.2n}
 .csparam rail_volts={vdd}
+.csparam load_ohm={load_ohm}
+.csparam settled_from={settled_periods*tlo}
+.csparam settled_to={2*settled_periods*tlo}
 
 .control
+* TEST CURRENT
+* The stack's resistance grows with its current, by about a fifth from 2 to 9 mA at tt. A first run up
+* to the end of the settled window finds the mean load current while switching, and the whole run
+* is repeated with that as the test current.
+tran $&tstep $&settled_to
+let load_amps = abs(v(pad)) / load_ohm
+meas tran switching_amps avg load_amps from=$&settled_from to=$&settled_to
+set test_amps = "$&switching_amps"
+alterparam test_amps = $test_amps
+reset
 tran $&tstep $&tsim
 let out_amps = i(vmeter_test) + i(vmeter_pad)
 let in_amps = -out_amps
@@ -84,6 +99,7 @@ set wr_vecnames
 wrdata stage.dat v(y) v(xcore.drain) v(xcore.rso) v(vbat) out_amps in_amps
 echo "lo_hz 915e6" > stage.timing
 echo "rail_volts $&rail_volts" >> stage.timing
+echo "test_amps $test_amps" >> stage.timing
 echo "window settled 16 32" >> stage.timing
 echo "window up 40 41" >> stage.timing
 echo "window down 47 48" >> stage.timing
