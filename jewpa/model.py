@@ -53,14 +53,14 @@ EDGES = ("latch", "drain")
 def read_parameters(path):
     path = Path(path)
     try:
-        lines = path.read_text().splitlines()
+        rows = path.read_text().splitlines()
     except OSError as error:
         raise ModelError(f"{path}: {error.strerror}") from None
     except UnicodeDecodeError:
         raise ModelError(f"{path}: not text") from None
 
     values, numbers = {}, {}
-    for number, line in enumerate(lines, 1):
+    for number, line in enumerate(rows, 1):
         words = line.split()
         if not words or words[0].startswith("#"):
             continue
