@@ -320,8 +320,9 @@ def tagged(found):
 # MODULATOR
 
 def modulator_figures(folder):
-    """{quadrant: (rise, fall, rise 10-90, fall 10-90)} of Y, with the times of the mid-rail crossings
-    from the middle of LO_IP's rising source edge, and the slews of the set path."""
+    """(lo_hz, {quadrant: (rise, fall, rise 10-90, fall 10-90)} of Y, {stage: slew} of the set path). The
+    rise and fall are Y's mid-rail crossings within the LO period, from the middle of LO_IP's rising
+    source edge."""
     settings, windows = read_settings(folder / "modulator.timing")
     waves = read_waves(folder / "modulator.dat")
     path = folder / "modulator.timing"
@@ -553,6 +554,9 @@ def run(folder, header, netlist):
     rail = float(os.environ.get("SIGNOFF_VDD", "nan"))
     if not math.isfinite(rail):
         raise MeasureError("SIGNOFF_VDD is not set")
+    # The band starts at half the LO frequency. Each stage is biased at its switching point, where
+    # noise below that sees the full DC gain of the stage, which an edge that passes in tens of
+    # picoseconds never sees. The latch's two stages would otherwise give 13 mV instead of 1 mV.
     stages = noise_stages(folder, slews, lo_hz / 2, NOISE_HIGH_HZ, rail)
 
     params = folder / "model.params"
