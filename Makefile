@@ -2,7 +2,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all test unit signoff pending transmit sweep-mismatch sweep-supply testmode-fit layout layout-png clean
+.PHONY: all test unit signoff pending transmit sweep-mismatch sweep-supply crossed testmode-fit layout layout-png clean
 
 all: test
 
@@ -79,6 +79,10 @@ sweep-mismatch: $(PYTHON) layout
 SUPPLY_VOLTS := 1.2,1.3,1.4,1.5,1.55
 sweep-supply: $(PYTHON) layout
 	signoff sim signoff/jewpa.toml transmit -j $(SWEEP_JOBS) --corner tt --samples 0 --at vbat=$(SUPPLY_VOLTS) --at temp=-20,27,85 --out build/sweep/supply
+
+# Every block bench at the crossed corners of its own configuration.
+crossed: $(PYTHON) layout
+	signoff sim bench/crossed/crossed.toml modulator_block drive_block detector_block stage -j $(SWEEP_JOBS) --out build/sweep/crossed
 
 # TEST-MODE CURVE
 # The sim's own verdict is ignored, because before the fit its rows judge the old curve. The fit
