@@ -82,7 +82,7 @@ sweep-supply: $(PYTHON) layout
 
 # Every block bench at the crossed corners of its own configuration.
 crossed: $(PYTHON) layout
-	signoff sim bench/crossed/crossed.toml modulator_block drive_block detector_block stage -j $(SWEEP_JOBS) --out build/sweep/crossed
+	signoff sim bench/crossed/crossed.toml modulator_block drive_block detector_block stage transmit -j $(SWEEP_JOBS) --out build/sweep/crossed
 
 # TEST-MODE CURVE
 # The sim's own verdict is ignored, because before the fit its rows judge the old curve. The fit

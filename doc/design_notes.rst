@@ -611,6 +611,46 @@ flows then.
 - The first R_S pieces stood 0.6 um apart, each with its own pSD, EXTBlock and SalBlock, which
   failed pSD.b, EXTB.b, EXTB.c and Sal.b. These layers now run on across the gaps.
 
+Model
+-----
+
+The model (``jewpa/model.py``) describes the pad over one whole deviation period. In each
+quadrant the drain is a trapezoid at f_LO between 0 and the cell voltage, with that quadrant's
+edge times and 10-90 % edges, behind the up or down resistance of the stage. C_B and the load (50
+ohm with the pad capacitance) follow. Each quadrant's periodic steady state is solved exactly over
+one LO period, and its phasor at each carrier harmonic is referred to absolute time. The line at
+h f_LO + m f is then the sum over the four quadrants of each phasor times the Fourier coefficient
+of that quadrant's quarter of the deviation period. We never take a DFT of the whole period:
+915 MHz over 190 kHz is 4815.79, so such a DFT leaks the wanted line into the image bin at about
+-19 dB and reads an ideal modulator as failing the image row.
+
+The bench ``model`` (``jewpa/model_bench.py``, decks in ``bench/model/``) fits the parameters at the
+corner it is given and runs the transistor-level transmit deck beside the model:
+
+- ``modulator.sp``: the modulator level with the driver chains as Y's load, DEV stepped through the
+  four quadrant states with TX high. Each quadrant's Y crossings and 10-90 % edges are averaged over
+  its settled periods.
+- ``stage.sp``: pa_driver, pa_core (extracted) and pa_bias, Y driven through 57 ohm with the
+  modulator's edges. It gives the delays from Y to the drain, the drain's edges, the mean cell
+  voltage, and the static up and down resistances. The stage runs twice, because the resistances
+  are read at the mean load current of the first run rather than at a fixed test current.
+- ``pad.sp``: an AC run of pa_core's capacitors on RFOUT as the netlist lists them, with the idle
+  detector, the wire load and the bench pad, which gives C_B and the pad capacitance at the corner.
+- ``noise.sp``: .noise of the LO buffer, the XOR and the latch on the set path, each biased at its
+  switching point. Each stage's output noise from f_LO/2 to 100 GHz over its slew at the crossing,
+  summed in quadrature, is printed as ``jitter_estimate_fs``. ngspice has no periodic noise
+  analysis and its devices are silent in transient, so this is an estimate. Below f_LO/2 a stage
+  held at its switching point shows its full DC gain, which an edge never sees.
+
+**Resistance at the load current.** At the 2 mA test current of the stage bench the resistances at
+tt were 31.3 and 31.2 ohm and the model gave 0.54 dB more power than the transistors. The switches
+carry about 7.7 mA while switching into the load, and there the resistances are 35.3 and 35.8 ohm
+and the model agrees within 0.10 dB (model runs at tt of the bench's development). At ss_cold,
+where the switches barely leave saturation at 4.4 mA, the same reading gives 70.8 and 80.4 ohm and
+the model reads 0.42 dB under the transistors.
+
+@@MODEL_RESULTS@@
+
 Simulation
 ----------
 

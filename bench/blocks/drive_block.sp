@@ -5,7 +5,6 @@ driver chains and output stage block bench
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .option method=gear reltol=3e-4
-.temp 27
 .param vdd=1.2
 .param vbat=1.5
 

@@ -1,0 +1,238 @@
+Jewpa datasheet
+===============
+
+Jewpa is an inductorless 915 MHz binary-FSK transmit macro in IHP SG13G2 for a wireless sensor
+node on a silver-oxide button cell. A digital single-sideband modulator turns a quadrature LO and
+a quadrature 190 kHz deviation tone into one 50 % duty square wave at f_LO + f (TX high) or
+f_LO - f (TX low). A cascoded push-pull stage on the cell drives the pad through an on-chip DC
+block, with a source resistance of 31 to 49 ohm, so no inductor is needed anywhere in the macro.
+A peak detector read against a replica gives production test a DC reading of the output power.
+
+- +4.5 dBm into 50 ohm at a 1.5 V cell, -0.46 dBm or more at a 1.2 V cell over every corner
+- 31.6 % efficiency at tt and 1.5 V, 8.2 mA from both rails while transmitting
+- second harmonic -28 dBc or better at the pad over the corners, image sideband -94 dBc or better
+  (model, no mismatch)
+- transmitting within 1 dB of final power 22 ns after EN, 1 uA from the cell in sleep
+- devices sg13_lv_nmos, sg13_lv_pmos, rppd and cap_cmim only; output stage 188.4 x 120.9 um
+
+Block diagram
+-------------
+
+::
+
+  LO_IP LO_IN LO_QP LO_QN                         VBAT --[pa_bias]-- VCASN, VCASP, VCLAMP
+    |     |     |     |                                                 |
+  [lo_buffer x4]--lines--+                                              v
+                         v
+  DEV_I DEV_Q TX --[dev_buffer]-->[xor_rf x4]--A,AB,B,BB-->[setreset_latch]--Y-->[pa_driver]-->[pa_core]--> RFOUT
+                                                                                                    |
+  EN gates lo_buffer, pa_driver and MP1's gate divider         TEST: [detector] and replica --> TDET, TREF
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Block
+     - Topology
+   * - lo_buffer
+     - One per LO pin. A NAND2 of the pin and EN drives its LO line, so the timed edge (pin rising,
+       line falling) passes one NMOS pull-down. EN low parks the line high.
+   * - dev_buffer
+     - Static CMOS inverters for DEV_I and its complement, and a complementary XNOR of DEV_Q with TX
+       followed by two inverters (DQP, DQPB). DEV_Q passes unchanged with TX high.
+   * - xor_rf
+     - Four selecting XORs, one per LO line. Each is two clocked (tristate) inverters, one on its own
+       LO line and one on the complementary line, selected by the deviation bit. The LO edge passes
+       one inverting stage in every quadrant.
+   * - setreset_latch
+     - Set NAND (A, BB) and reset NAND (AB, B), each two half stacks in opposite order, into two
+       cross-coupled NANDs that always drive Y and YB. Both latch edges start from rising edges of
+       separately buffered LO lines.
+   * - pa_driver
+     - One input inverter, then two tapered chains on VDRV with P:N 1.5 and fanout 2: the N chain
+       through a NAND with EN, the P chain through a NOR with EN, so both chains hold the same mix of
+       NMOS and PMOS transitions. EN low parks NPRE low and PPRE high, with keepers on the inner nodes.
+   * - pa_core
+     - Drawn. Last drivers with break-before-make pre-drivers, C_C (5 pF cap_cmim) to MP1's gate, an
+       rppd gate divider with a cascoded NMOS switch on EN, a PMOS gate clamp, the stack MP1, MP2 (gate
+       VCASP), MN2 (gate VCASN), MN1, R_S (four rppd in parallel) and C_B (four 5 pF cap_cmim units,
+       20 pF).
+   * - pa_bias
+     - Always-on rppd divider of the cell (1 uA) to VCLAMP, VCASN and VCASP, each tap decoupled to
+       VBAT and VSS in the divider's ratio.
+   * - detector
+     - NMOS source-follower peak detector on RFOUT through a cap_cmim divider with rppd bias, cap_cmim
+       hold and rppd bleed, an identical replica with no RF, and transmission gates to TDET and TREF on
+       TEST.
+   * - decoupling
+     - cap_cmim units of 8.5 pF: 17 pF on VBAT, 17 pF on VDRV, 8.5 pF on VDD.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Dir
+     - Domain
+     - Description
+   * - LO_IP, LO_IN, LO_QP, LO_QN
+     - in
+     - VDD
+     - 915 MHz quadrature LO, rail to rail, LO_Q lagging LO_I by 90 deg, LO_IN and LO_QN the complements
+   * - DEV_I, DEV_Q
+     - in
+     - VDD
+     - 190 kHz quadrature deviation tone, DEV_Q lagging DEV_I by 90 deg
+   * - TX
+     - in
+     - VDD
+     - data, high selects f_LO + f
+   * - EN
+     - in
+     - VDD
+     - transmit enable
+   * - TEST
+     - in
+     - VDD
+     - routes the detector and its replica to TDET and TREF
+   * - RFOUT
+     - out
+     - pad
+     - into 50 ohm, AC coupled inside
+   * - TDET, TREF
+     - out
+     - VDD
+     - DC test outputs, the reading is V(TDET) - V(TREF)
+   * - VBAT
+     - supply
+     - 1.2 to 1.55 V
+     - cell, stack and its bias
+   * - VDRV
+     - supply
+     - 1.1 to 1.3 V
+     - internal rail, output drivers only
+   * - VDD
+     - supply
+     - 1.1 to 1.3 V
+     - internal rail, buffers, modulator and detector
+   * - VSS
+     - ground
+     -
+     -
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+   * - Cell voltage VBAT (source resistance 2 ohm in every bench)
+     - 1.2 V
+     - 1.5 V
+     - 1.55 V
+   * - Internal rail VDD and VDRV (one regulator, 5 ohm)
+     - 1.1 V
+     - 1.2 V
+     - 1.3 V
+   * - Temperature
+     - -20 C
+     - 27 C
+     - 85 C
+   * - LO frequency, edges (10-90 %), source
+     -
+     - 915 MHz, 80 ps, 50 ohm
+     -
+   * - Deviation tone, edges, source
+     -
+     - 190 kHz, 0.5 ns, 50 ohm
+     -
+   * - Load at RFOUT
+     -
+     - 50 ohm with 0.3 pF of pad
+     -
+
+Every device stays at or under 1.32 V between any two terminals over these conditions, except the
+driver devices on the internal rail, which reach 1.374 V at fs_cold from edge overshoot (see the
+unmet items below).
+
+States
+------
+
+The currents are means over a window of each state in the transient of the enable bench (sleep,
+idle, transmit) and the testmode bench (test), at tt with a 1.5 V cell and a 1.2 V rail, pa_core
+extracted and the other blocks schematic.
+
+@@STATES@@
+
+In sleep and idle only the cascode divider of pa_bias draws from the cell. The drain node floats
+in both, which is safe because both cascode gates stay valid whenever the cell is present.
+
+Electrical characteristics
+--------------------------
+
+Conditions are those of each row's corners (tt: tt, 1.2 V rail, 27 C, 1.5 V cell; ss_cold: ss,
+1.1 V, -20 C, 1.2 V cell, slow passives; ff_hot: ff, 1.3 V, 85 C, 1.55 V, fast passives; sf_hot:
+sf, 1.1 V, 85 C, 1.55 V, slow passives; fs_cold: fs, 1.3 V, -20 C, 1.2 V, fast passives). Min and
+max are over these five corners and over the mismatch samples named. The source says whether a
+figure comes from the model, the transistor-level macro with pa_core extracted (extracted), or a
+block on its schematic. Runs are named in the notes under the table.
+
+@@CHARACTERISTICS@@
+
+Plots
+-----
+
+The plots are made by ``make plots`` (``jewpa/plots.py``) from the recorded runs named in each
+caption, and committed with their generator. ``make plot-runs`` remakes the runs at tt that the
+plots read.
+
+.. figure:: power_vs_cell.png
+
+   Pad power and efficiency against cell voltage at tt and -20, 27 and 85 C (``make sweep-supply``,
+   2026-12-20, pa_core extracted).
+
+.. figure:: harmonic2_corners.png
+
+   Second harmonic at each corner, nominal and the spread of the mismatch samples (``make
+   sweep-mismatch``, 2026-12-20, 30 samples at each corner, pa_core extracted).
+
+.. figure:: model_spectrum.png
+
+   The model's lines around f_LO for TX high and TX low at tt, with parameters from the block
+   simulations of the model bench (``make plot-runs``, 2026-12-20).
+
+.. figure:: enable_transient.png
+
+   Pad power in windows of two LO periods against time from the EN edge, at tt (enable bench,
+   ``make plot-runs``, 2026-12-20, pa_core extracted).
+
+.. figure:: testmode_curve.png
+
+   Test-mode reading against pad power: the curve fitted at tt (``tables/testmode_curve.csv``) and
+   the five corners (testmode bench, ``make plot-runs``, 2026-12-20, pa_core extracted).
+
+.. figure:: pa_core_layout.png
+
+   Layout of pa_core, 188.4 x 120.9 um (``make layout-png``).
+
+Production test
+---------------
+
+With EN and TEST high the detector's follower charges its hold capacitor to near the pad's peak,
+and the replica, which sees no RF, gives the same follower's offset. The tester reads V(TDET) -
+V(TREF) at the DC pins after 100 ns and converts it to pad power with the committed curve
+(``tables/testmode_curve.csv``, fitted at tt by ``make testmode-fit``, generated and committed with
+its generator). No trim is applied. The prediction stays within 0.67 dB of the pad power at every
+corner and within 0.80 dB over the mismatch samples at ss_cold and ff_hot, against the 2 dB that
+the specification allows. The test state adds about 70 uA on VDD.
+
+Unmet items
+-----------
+
+@@UNMET@@
