@@ -79,12 +79,13 @@ class Timing:
     reference: tuple = None  # (file, start, stop in s) of the settled power
     readings: list = dataclasses.field(default_factory=list)  # (det, ref, start, stop)
     resistances: dict = dataclasses.field(default_factory=dict)  # name: (start, stop in s, high, low, current)
+    states: dict = dataclasses.field(default_factory=dict)  # name: (file, start, stop in s) of a supply window
 
 
 FIELDS = {  # n name, v vector, f number
     "lo_hz": "f", "load_ohm": "f", "window": "nff", "current": "nvff", "interval": "nfff",
     "step": "nnf", "enable": "ff", "device": "nvvvv", "rail_device": "nvvvv", "reading": "vvff", "stress": "v", "reference": "vff",
-    "resistance": "nvvffv",
+    "resistance": "nvvffv", "state": "nvff",
 }
 
 
@@ -121,6 +122,8 @@ def read_timing(path):
     if timing.reference:
         file, start, stop = timing.reference
         timing.reference = (file, *_seconds(start, stop, timing.lo_hz, f"{path}: reference"))
+    for name, (file, start, stop) in timing.states.items():
+        timing.states[name] = (file, *_seconds(start, stop, timing.lo_hz, f"{path}: state {name}"))
     return timing
 
 
@@ -193,17 +196,18 @@ def _store(timing, kind, values, where):
         table = timing.devices if kind == "device" else timing.rail_devices
         table[values[0]] = dict(zip("dgsb", values[1:]))
     elif kind == "stress":
-        if not re.fullmatch(r"[\w.-]+\.dat", values[0]):
-            raise MeasureError(f"{where}: {values[0]} is not a .dat file in the run folder")
+        _run_file(values[0], where)
         if values[0] in timing.stress_files:
             raise MeasureError(f"{where}: stress {values[0]} appears twice")
         timing.stress_files.append(values[0])
     elif kind == "reference":
         if timing.reference is not None:
             raise MeasureError(f"{where}: reference appears twice")
-        if not re.fullmatch(r"[\w.-]+\.dat", values[0]):
-            raise MeasureError(f"{where}: {values[0]} is not a .dat file in the run folder")
-        timing.reference = (values[0], *_span(values[1], values[2], where))
+        timing.reference = (_run_file(values[0], where), *_span(values[1], values[2], where))
+    elif kind == "state":
+        name, file, start, stop = values[0].lower(), *values[1:]
+        once(timing.states, name)
+        timing.states[name] = (_run_file(file, where), *_span(start, stop, where))
     elif kind == "reading":
         det, ref, start, stop = values
         timing.readings.append((det, ref, *_span(start, stop, where)))
@@ -211,6 +215,12 @@ def _store(timing, kind, values, where):
         name, high, low, start, stop, current = values[0].lower(), *values[1:]
         once(timing.resistances, name)
         timing.resistances[name] = (*_span(start, stop, where), high, low, current)
+
+
+def _run_file(name, where):
+    if not re.fullmatch(r"[\w.-]+\.dat", name):
+        raise MeasureError(f"{where}: {name} is not a .dat file in the run folder")
+    return name
 
 
 def _span(start, stop, where):

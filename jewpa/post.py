@@ -43,7 +43,7 @@ def transmit_figures(waves, timing, currents_required=True):
     watts, figures = harmonic_figures(window_phasors(waves, timing), timing.load_ohm)
     powers = {name: dbm(value) for name, value in watts.items()}
 
-    if timing.currents or currents_required:
+    if currents_required:
         figures += supply_figures(waves, timing, watts)
 
     figures.append(("power_spread_db", max(powers.values()) - min(powers.values())))
@@ -51,11 +51,14 @@ def transmit_figures(waves, timing, currents_required=True):
     return figures
 
 
-def supply_figures(waves, timing, watts):
+def need_currents(timing):
     missing = [name for name in CURRENT_NAMES if name not in timing.currents]
     if missing:
         raise MeasureError(f"{timing.path}: no current line for {', '.join(missing)}")
 
+
+def supply_figures(waves, timing, watts):
+    need_currents(timing)
     amps = {}  # window: {supply: mean current}
     for window, (start, stop) in timing.windows.items():
         amps[window] = {}
@@ -71,6 +74,26 @@ def supply_figures(waves, timing, watts):
     figures = [("supply_ma", 1e3 * max(sum(each.values()) for each in amps.values()))]
     figures += [(f"current_{name}_ma", 1e3 * max(each[name] for each in amps.values())) for name in CURRENT_NAMES]
     figures.append(("efficiency_pct", min(100 * watts[window] / drawn[window] for window in amps)))
+    return figures
+
+
+# SUPPLY STATES
+
+def state_figures(waves, timing):
+    """Mean current of every rail over each state window, in uA.
+
+    A rail that takes current back (a leaking rail held at 0 V) comes out negative, so no sign is
+    refused here. waves is the bench's main run, which most windows use.
+    """
+    need_currents(timing)
+    runs, figures = {waves.path.name: waves}, []
+    for state, (file, start, stop) in timing.states.items():
+        if file not in runs:
+            runs[file] = read_waves(timing.path.parent / file)
+        for name in CURRENT_NAMES:
+            vector, sign, _ = timing.currents[name]
+            amps = sign * mean(runs[file].time, runs[file][vector], start, stop)
+            figures.append((f"state_{state}_{name}_ua", 1e6 * amps))
     return figures
 
 
@@ -217,6 +240,8 @@ def run(bench, folder, curve_path=testmode.DEFAULT_PATH):
         figures = stage_figures(waves, timing)
     else:
         raise MeasureError(f"unknown bench {bench}")
+    if timing.states:
+        figures += state_figures(waves, timing)
 
     for name, value in figures:
         if not math.isfinite(value):

@@ -9,7 +9,7 @@ import pytest
 
 from conftest import LO_HZ, PERIOD, square_wave, uneven_times, write_dat, write_timing
 from jewpa import post, testmode
-from jewpa.measure import MeasureError
+from jewpa.measure import MeasureError, read_waves
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -357,6 +357,74 @@ def test_enable_needs_devices(tmp_path):
         post.run("enable", tmp_path)
 
 
+# SUPPLY STATES
+
+# Mean current of each rail in uA. VBAT is written with the source's sign (negative when drawn), and
+# VDRV takes current back in sleep.
+STATE_UA = {"sleep": (1.1, -0.004, 0.02), "idle": (1.3, 0.05, 6.5), "transmit": (4460.0, 1910.0, 1860.0)}
+STATE_LINES = ["current vbat i(vmeter_vbat) -1 1.5", "current vdrv i(vmeter_vdrv) 1 1.2",
+               "current vdd i(vmeter_vdd) 1 1.2", "state sleep enable.dat 0 4", "state idle idle.dat 2 8",
+               "state transmit enable.dat 80 112"]
+
+
+def supply_columns(time, levels):
+    """Currents that step at 20 ns with LO ripple; levels maps a state to the currents on either side."""
+    ripple = 1 + 0.5 * np.sin(2 * math.pi * LO_HZ * time)
+    later = time >= 20e-9
+    columns = {}
+    for index, (name, sign) in enumerate((("vbat", -1), ("vdrv", 1), ("vdd", 1))):
+        before, after = (STATE_UA[state][index] for state in levels)
+        columns[f"i(vmeter_{name})"] = sign * 1e-6 * np.where(later, after, before) * ripple
+    return columns
+
+
+def write_state_case(folder, lines=STATE_LINES):
+    write_enable_case(folder)
+    path = folder / "enable.dat"
+    table = np.loadtxt(path, skiprows=1)
+    names = path.read_text().split("\n", 1)[0].split()
+    columns = dict(zip(names, table.T))
+    write_dat(path, columns | supply_columns(table[:, 0], ("sleep", "transmit")))
+    time = np.linspace(0, 10 * PERIOD, 2001)
+    write_dat(folder / "idle.dat", {"time": time, "v(rfout)": np.zeros_like(time)} | supply_columns(time, ("idle", "idle")))
+    with open(folder / "enable.timing", "a") as stream:
+        stream.write("".join(line + "\n" for line in lines))
+
+
+def test_state_currents(tmp_path):
+    write_state_case(tmp_path)
+    found = figures(post.run("enable", tmp_path))
+    for state, currents in STATE_UA.items():
+        for name, value in zip(("vbat", "vdrv", "vdd"), currents):
+            assert found[f"state_{state}_{name}_ua"] == pytest.approx(value, rel=1e-3, abs=1e-6)
+    assert found["settle_ns"] > 0
+
+
+def test_state_current_follows_the_sign_line(tmp_path):
+    write_state_case(tmp_path, [line.replace("vbat) -1", "vbat) 1") for line in STATE_LINES])
+    found = figures(post.run("enable", tmp_path))
+    assert found["state_sleep_vbat_ua"] == pytest.approx(-1.1, rel=1e-3)
+    assert found["state_transmit_vbat_ua"] == pytest.approx(-4460, rel=1e-3)
+
+
+@pytest.mark.parametrize("edits, message", [
+    ([("state idle idle.dat 2 8", "state idle idle.dat 2")], "state takes 4 fields, not 3"),
+    ([("state idle idle.dat 2 8", "state idle idle.dat 2 8.5")], "state idle: 8.5 is not a whole number"),
+    ([("state idle idle.dat 2 8", "state idle idle.dat 8 2")], "empty or negative"),
+    ([("state idle idle.dat 2 8", "state idle idle.csv 2 8")], "not a .dat file"),
+    ([("state idle idle.dat 2 8", "state idle missing.dat 2 8")], "missing.dat: No such file"),
+    ([("state idle idle.dat 2 8", "state idle idle.dat 2 12")], "outside the data"),
+    ([("state idle idle.dat 2 8", "state sleep idle.dat 2 8")], "state sleep appears twice"),
+    ([("state idle idle.dat 2 8", "state idle-1 idle.dat 2 8")], "not a plain name"),
+    ([("current vdd i(vmeter_vdd) 1 1.2", "")], "no current line for vdd"),
+    ([("current vdd i(vmeter_vdd) 1 1.2", "current vdd i(vmeter_vcc) 1 1.2")], "no vector i\\(vmeter_vcc\\)"),
+])
+def test_state_refuses_bad_entries(tmp_path, edits, message):
+    write_state_case(tmp_path, edit(STATE_LINES, edits))
+    with pytest.raises(MeasureError, match=message):
+        post.run("enable", tmp_path)
+
+
 # TEST MODE
 
 CURVE = (-20.0, 8.0, 0.5)
@@ -384,6 +452,22 @@ def test_testmode_figures(tmp_path):
     assert found["power_dbm"] == pytest.approx(dbm(watts[1]), abs=0.01)
     assert found["error_db"] == pytest.approx(abs(predicted - dbm(sum(watts) / 2)), abs=0.01)
     assert "stress_volts" in found and "supply_ma" not in found
+
+
+def test_testmode_state_currents(tmp_path):
+    write_testmode_case(tmp_path)
+    time = read_waves(tmp_path / "testmode.dat").time
+    columns = {"time": time, "i(vmeter_vbat)": np.full_like(time, 4.5e-3), "i(vmeter_vdrv)": np.full_like(time, 1.9e-3),
+               "i(vmeter_vdd)": 1.95e-3 * (1 + 0.5 * np.sin(2 * math.pi * LO_HZ * time))}
+    write_dat(tmp_path / "supplies.dat", columns)
+    with open(tmp_path / "testmode.timing", "a") as stream:
+        stream.write("current vbat i(vmeter_vbat) 1 1.5\ncurrent vdrv i(vmeter_vdrv) 1 1.2\n"
+                     "current vdd i(vmeter_vdd) 1 1.2\nstate test supplies.dat 2 27\n")
+    found = figures(post.run("testmode", tmp_path, tmp_path / "curve.csv"))
+    assert found["state_test_vbat_ua"] == pytest.approx(4500, rel=1e-4)
+    assert found["state_test_vdrv_ua"] == pytest.approx(1900, rel=1e-4)
+    assert found["state_test_vdd_ua"] == pytest.approx(1950, rel=1e-3)
+    assert "supply_ma" not in found and "efficiency_pct" not in found
 
 
 @pytest.mark.parametrize("reading_lines, message", [
