@@ -2,13 +2,13 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all test unit signoff pending transmit sweep-mismatch sweep-supply testmode-fit layout layout-png clean
+.PHONY: all test unit signoff pending transmit sweep-mismatch sweep-supply testmode-fit plot-runs plots layout layout-png clean
 
 all: test
 
 $(PYTHON):
 	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet --disable-pip-version-check numpy==2.4.6 pytest==9.2.0
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check numpy==2.4.6 pytest==9.2.0 matplotlib==3.11.2
 
 include tables/tables.mk
 
@@ -88,6 +88,23 @@ FIT_VOLTS := 1.0,1.1,1.2,1.3,1.4,1.5,1.6
 testmode-fit: $(PYTHON)
 	-signoff sim signoff/jewpa.toml testmode --corner tt --samples 0 --at vbat=$(FIT_VOLTS) --out build/testmode-fit
 	$(PYTHON) -m jewpa.testmode_fit fit build/testmode-fit/spec/testmode/*
+
+# PLOTS
+# make plots only reads recorded runs, and fails on any that is missing. The sweeps above and
+# plot-runs make them.
+SUPPLY_SWEEP ?= build/sweep/supply
+MISMATCH_SWEEP ?= build/sweep/mismatch/transmit
+ENABLE_RUN ?= build/plots/enable/spec/enable/tt
+TESTMODE_RUNS ?= build/plots/testmode
+plot-runs: $(PYTHON) layout
+	signoff sim signoff/jewpa.toml enable -j 1 --corner tt --samples 0 --out build/plots/enable
+	signoff sim signoff/jewpa.toml testmode -j $(SWEEP_JOBS) --corner $(ALL_CORNERS) --samples 0 --out build/plots/testmode
+
+plots: $(PYTHON)
+	$(PYTHON) -m jewpa.plots power $(SUPPLY_SWEEP)/spec/values.csv doc/power_vs_cell.png
+	$(PYTHON) -m jewpa.plots harmonic2 $(MISMATCH_SWEEP)/spec/values.csv doc/harmonic2_corners.png
+	$(PYTHON) -m jewpa.plots enable $(ENABLE_RUN) doc/enable_transient.png
+	$(PYTHON) -m jewpa.plots testmode tables/testmode_curve.csv $(TESTMODE_RUNS) doc/testmode_curve.png
 
 clean:
 	rm -rf build
