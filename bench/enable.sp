@@ -52,10 +52,13 @@ Cforce_vclamp xdut.vclamp 0 {force_bias ? 1u : 1f}
 + v(vdrv) v(xdut.y) v(xdut.npre) v(xdut.ppre) v(xdut.xdrv.yb) v(xdut.xdrv.enb) v(xdut.xdrv.n1) v(xdut.xdrv.ns)
 + v(xdut.xdrv.p1) v(xdut.xdrv.ps) v(xdut.xcore.ngate_pd) v(xdut.xcore.ngate_cas) v(xdut.xcore.ngate_pu)
 + v(xdut.xcore.pdrv) v(xdut.xcore.pdrv_pu) v(xdut.xcore.pdrv_pd)
++ i(vmeter_vbat) i(vmeter_vdrv) i(vmeter_vdd)
 
 .csparam tlo={tlo}
 .csparam tstep={tstep}
 .csparam stop_periods={stop_periods}
+.csparam cell_volts={vbat}
+.csparam rail_volts={vdd}
 
 .control
 set wr_singlescale
@@ -71,6 +74,7 @@ set stressed = ( $stressed v(xdut.y) v(xdut.npre) v(xdut.ppre) v(xdut.xdrv.yb) v
 set stressed = ( $stressed v(xdut.xdrv.n1) v(xdut.xdrv.ns) v(xdut.xdrv.p1) v(xdut.xdrv.ps) )
 set stressed = ( $stressed v(xdut.xcore.ngate_pd) v(xdut.xcore.ngate_cas) v(xdut.xcore.ngate_pu) )
 set stressed = ( $stressed v(xdut.xcore.pdrv) v(xdut.xcore.pdrv_pu) v(xdut.xcore.pdrv_pd) )
+set supplies = ( i(vmeter_vbat) i(vmeter_vdrv) i(vmeter_vdd) )
 
 * CELL CONNECTION: the cell rises from 0 in 1 us with the rail off
 alterparam cell_ramp=1
@@ -108,7 +112,7 @@ alterparam en_periods=8
 reset
 let run_end = 48*tlo + 0.2e-9
 tran $&tstep $&run_end
-wrdata reference.dat v(rfout)
+wrdata reference.dat v(rfout) $supplies
 
 * MAIN RUN: sleep, rail rise, EN, transmission, TEST, EN falling
 * The settling window ends 278 periods (302 ns) after EN, just past the 300 ns limit. TEST rises
@@ -123,7 +127,7 @@ alterparam off_periods=310
 reset
 let run_end = stop_periods*tlo + 0.2e-9
 tran $&tstep $&run_end
-wrdata enable.dat $stressed
+wrdata enable.dat $stressed $supplies
 
 let edge = 32*tlo + 0.1e-9
 let settle_end = 310*tlo
@@ -134,6 +138,16 @@ echo "reference reference.dat 32 48" >> enable.timing
 echo "stress connect.dat" >> enable.timing
 echo "stress rise_low.dat" >> enable.timing
 echo "stress rise_high.dat" >> enable.timing
+echo "current vbat i(vmeter_vbat) 1 $&cell_volts" >> enable.timing
+echo "current vdrv i(vmeter_vdrv) 1 $&rail_volts" >> enable.timing
+echo "current vdd i(vmeter_vdd) 1 $&rail_volts" >> enable.timing
+* Sleep and idle are read where a run starts from its operating point. In the main run the idle
+* current is still settling when EN rises, because the rail's rise couples MP1's gate over the cell
+* and it relaxes through XRUP and C_C (75 ns). The reference run starts idle with the rail up, and
+* its LO runs from the start, so two periods are left for the first edges.
+echo "state sleep enable.dat 0 4" >> enable.timing
+echo "state idle reference.dat 2 8" >> enable.timing
+echo "state transmit enable.dat 254 286" >> enable.timing
 echo "device xmp1 v(xdut.xcore.xp) v(xdut.xcore.pgate) v(vbat) v(vbat)" >> enable.timing
 echo "device xmp2 v(xdut.xcore.drain) v(xdut.vcasp) v(xdut.xcore.xp) v(vbat)" >> enable.timing
 echo "device xmn2 v(xdut.xcore.drain) v(xdut.vcasn) v(xdut.xcore.xn) 0" >> enable.timing
