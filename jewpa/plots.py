@@ -210,9 +210,12 @@ def plot_testmode_curve(curve_path, folder, output):
     low, high = min(readings) / 1.2, max(readings) * 1.2
     grid = [low * (high / low) ** (k / 100) for k in range(101)]
     figure, axes = _figure()
-    axes.plot(grid, [testmode.predict(curve, reading) for reading in grid], color="tab:blue", label="fitted curve")
-    for name, (reading, power) in points.items():
-        axes.plot(reading, power, marker="o", linestyle="none", color="tab:red")
+    predicted = [testmode.predict(curve, reading) for reading in grid]
+    axes.plot(grid, predicted, color="tab:blue", label="fitted curve")
+    axes.fill_between(grid, [value - 2 for value in predicted], [value + 2 for value in predicted], color="tab:blue",
+                      alpha=0.12, label="2 dB")
+    for index, (name, (reading, power)) in enumerate(points.items()):
+        axes.plot(reading, power, marker="o", linestyle="none", color="tab:red", label="runs" if index == 0 else None)
         axes.annotate(name, (reading, power), textcoords="offset points", xytext=(5, -10), fontsize=8)
     axes.set_xscale("log")
     axes.set_xticks([tick for tick in TICKS_MV if low <= tick <= high])
