@@ -6,12 +6,12 @@ import sys
 from pathlib import Path
 
 import matplotlib
+import matplotlib.pyplot as plt
+import matplotlib.ticker
+
+from jewpa import measure, post, testmode
 
 matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-import matplotlib.ticker  # noqa: E402
-
-from jewpa import measure, post, testmode  # noqa: E402
 
 SIZE_INCHES = (6.4, 4.0)
 DPI = 100
@@ -86,6 +86,8 @@ def corner_spread(records, nominal_row, sampled_row):
     spread = {corner: [None, []] for corner in CORNERS}
     for name, corner, _, sample, value in records:
         if name == nominal_row and sample is None:
+            if spread[corner][0] is not None:
+                raise PlotError(f"{nominal_row} appears twice at {corner}")
             spread[corner][0] = value
         elif name == sampled_row and sample is not None:
             spread[corner][1].append(value)

@@ -63,10 +63,14 @@ def test_corner_spread(tmp_path, order):
     assert sorted(samples) == sorted(-27 + order * k for k in (1, 2, 3))
 
 
-def test_corner_spread_needs_every_corner(tmp_path):
-    rows = [row for row in spread_rows() if not row[1].startswith("fs_cold")]
+@pytest.mark.parametrize("rows, message", [
+    ([row for row in spread_rows() if not row[1].startswith("fs_cold")], "samples at fs_cold"),
+    (spread_rows() + [("harmonic2", "ff_hot vbat=1.2", -33)],
+     "harmonic2 appears twice at ff_hot"),
+])
+def test_corner_spread_refuses_missing_or_repeated_corners(tmp_path, rows, message):
     records = plots.read_values(write_values(tmp_path / "values.csv", rows))
-    with pytest.raises(PlotError, match="fs_cold"):
+    with pytest.raises(PlotError, match=message):
         plots.corner_spread(records, "harmonic2", "harmonic2_mismatch")
 
 
