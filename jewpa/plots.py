@@ -9,7 +9,7 @@ import matplotlib
 import matplotlib.pyplot as plt
 import matplotlib.ticker
 
-from jewpa import measure, post, testmode
+from jewpa import measure, model, post, testmode
 
 matplotlib.use("Agg")
 
@@ -18,6 +18,7 @@ DPI = 100
 CORNERS = ("tt", "ss_cold", "ff_hot", "sf_hot", "fs_cold")
 COLUMNS = ("row", "where", "value", "unit")
 TICKS_MV = (10, 20, 30, 40, 60, 80, 100, 150, 200, 300, 400, 600)
+FLOOR_DBM = -80.0
 
 
 class PlotError(ValueError):
@@ -132,6 +133,19 @@ def testmode_points(folder):
                                           measure.read_timing(run / "testmode.timing")) for run in runs}
 
 
+def model_lines(params_path, span=12):
+    """{TX high: (offsets from f_LO in Hz, dBm)} of the model's lines within span deviation steps of f_LO."""
+    params = model.read_parameters(params_path)
+    found = {}
+    for tx_high in (True, False):
+        offsets, volts = model.spectrum(params, tx_high)
+        near = abs(offsets) <= span * params.dev_hz * (1 + 1e-9)
+        watts = volts[near] ** 2 / (2 * params.load_ohm)
+        found[tx_high] = (offsets[near], [max(measure.dbm(value), FLOOR_DBM) if value > 0 else FLOOR_DBM
+                                          for value in watts])
+    return found
+
+
 # FIGURES
 
 def _figure():
@@ -230,6 +244,21 @@ def plot_testmode_curve(curve_path, folder, output):
     _save(figure, output)
 
 
+def plot_model_spectrum(params_path, output):
+    found = model_lines(params_path)
+    figure, panels = plt.subplots(1, 2, figsize=SIZE_INCHES, dpi=DPI, sharey=True)
+    for axes, (tx_high, (offsets, powers)) in zip(panels, found.items()):
+        megahertz = offsets / 1e6
+        axes.vlines(megahertz, FLOOR_DBM, powers, color="tab:blue", linewidth=1.5)
+        axes.plot(megahertz, powers, marker="o", markersize=3, linestyle="none", color="tab:blue")
+        axes.set_ylim(FLOOR_DBM, max(powers) + 5)
+        axes.set(xlabel="Offset from f_LO (MHz)", title="TX high, f_LO + f" if tx_high else "TX low, f_LO - f")
+        axes.grid(alpha=0.3)
+    panels[0].set_ylabel("Line power at the pad (dBm)")
+    figure.suptitle("Model spectrum around f_LO")
+    _save(figure, output)
+
+
 # COMMAND LINE
 
 def main(argv=None):
@@ -248,6 +277,9 @@ def main(argv=None):
     command.add_argument("curve", type=Path)
     command.add_argument("runs", type=Path, help="folder of a testmode sim")
     command.add_argument("output", type=Path)
+    command = commands.add_parser("model", help="the model's lines around f_LO for both TX states")
+    command.add_argument("parameters", type=Path, help="parameter file of the model bench")
+    command.add_argument("output", type=Path)
     args = parser.parse_args(argv)
 
     try:
@@ -255,6 +287,8 @@ def main(argv=None):
             plot_power_vs_cell(args.values, args.output)
         elif args.command == "harmonic2":
             plot_harmonic2_corners(args.values, args.output)
+        elif args.command == "model":
+            plot_model_spectrum(args.parameters, args.output)
         elif args.command == "enable":
             plot_enable_transient(args.run, args.output)
         else:

@@ -1,5 +1,6 @@
 import math
 import struct
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -162,3 +163,32 @@ def test_command_fails_on_missing_input(tmp_path, capsys):
     assert not (tmp_path / "power.png").exists()
     assert plots.main(["testmode", str(testmode.DEFAULT_PATH), str(tmp_path), str(tmp_path / "testmode.png")]) == 1
     assert "no testmode run folders" in capsys.readouterr().err
+
+
+# MODEL SPECTRUM
+
+CASES = Path(__file__).resolve().parent / "cases" / "model"
+
+
+def test_model_lines_put_the_wanted_line_on_the_right_side():
+    found = plots.model_lines(CASES / "typical.params", span=5)
+    for tx_high, wanted in ((True, 190e3), (False, -190e3)):
+        offsets, powers = found[tx_high]
+        assert len(offsets) == 11 and offsets[0] == pytest.approx(-5 * 190e3)
+        by_offset = dict(zip(np.round(offsets).astype(int), powers))
+        assert offsets[int(np.argmax(powers))] == pytest.approx(wanted)
+        assert by_offset[round(wanted)] - by_offset[-round(wanted)] > 20
+        assert by_offset[round(-3 * wanted)] - by_offset[round(wanted)] == pytest.approx(-9.54, abs=0.1)
+
+
+def test_model_spectrum_figure(tmp_path):
+    output = tmp_path / "model.png"
+    assert plots.main(["model", str(CASES / "typical.params"), str(output)]) == 0
+    assert png_size(output) == (640, 400)
+    assert output.stat().st_size < 60_000
+
+
+def test_model_spectrum_refuses_garbled_parameters(tmp_path, capsys):
+    assert plots.main(["model", str(CASES / "garbled.params"), str(tmp_path / "model.png")]) == 1
+    assert "garbled.params" in capsys.readouterr().err
+    assert not (tmp_path / "model.png").exists()
