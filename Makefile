@@ -100,8 +100,10 @@ SUPPLY_SWEEP ?= build/sweep/supply
 MISMATCH_SWEEP ?= build/sweep/mismatch/transmit
 ENABLE_RUN ?= build/plots/enable/spec/enable/tt
 TESTMODE_RUNS ?= build/plots/testmode
+MODEL_PARAMETERS ?= build/plots/model/spec/model/tt/model.params
 plot-runs: $(PYTHON) layout
 	signoff sim signoff/jewpa.toml enable -j 1 --corner tt --samples 0 --out build/plots/enable
+	signoff sim signoff/jewpa.toml model -j 1 --corner tt --samples 0 --out build/plots/model
 	signoff sim signoff/jewpa.toml testmode -j $(SWEEP_JOBS) --corner $(ALL_CORNERS) --samples 0 --out build/plots/testmode
 
 plots: $(PYTHON)
@@ -109,6 +111,7 @@ plots: $(PYTHON)
 	$(PYTHON) -m jewpa.plots harmonic2 $(MISMATCH_SWEEP)/spec/values.csv doc/harmonic2_corners.png
 	$(PYTHON) -m jewpa.plots enable $(ENABLE_RUN) doc/enable_transient.png
 	$(PYTHON) -m jewpa.plots testmode tables/testmode_curve.csv $(TESTMODE_RUNS) doc/testmode_curve.png
+	$(PYTHON) -m jewpa.plots model $(MODEL_PARAMETERS) doc/model_spectrum.png
 
 clean:
 	rm -rf build
