@@ -185,7 +185,7 @@ def plot_harmonic2_corners(values_path, output):
         axes.vlines(index, min(samples), max(samples), color="tab:blue", linewidth=6, alpha=0.3)
         axes.plot([index] * len(samples), samples, linestyle="none", marker="_", markersize=10, color="tab:blue")
         axes.plot(index, nominal, marker="o", color="tab:red")
-    axes.axhline(-25, color="grey", linestyle="--", linewidth=1)
+    axes.axhline(-25, color="grey", linestyle="--", linewidth=1, label="limit")
     counts = sorted({len(samples) for _, samples in spread.values()})
     axes.plot([], [], marker="o", linestyle="none", color="tab:red", label="nominal")
     axes.plot([], [], marker="_", linestyle="none", color="tab:blue",
