@@ -611,6 +611,109 @@ flows then.
 - The first R_S pieces stood 0.6 um apart, each with its own pSD, EXTBlock and SalBlock, which
   failed pSD.b, EXTB.b, EXTB.c and Sal.b. These layers now run on across the gaps.
 
+Crossed corners
+---------------
+
+The locked corners keep process, temperature and both rails together. We ran every block bench
+once more at the crossings that the specification's ranges allow (``make crossed``, configuration
+``bench/crossed/crossed.toml``, 2026-12-20, outside CI), with the whole-macro transmit bench beside
+them. pa_core is extracted and the other blocks are schematic. The crossings are slow and hot
+(ss_hot: ss, 1.1 V rail, 85 C, 1.2 V cell, slow passives), fast and cold (ff_cold: ff, 1.3 V, -20 C,
+1.55 V, fast passives), fast and hot at low supply (ff_hot_low: ff, 1.1 V, 85 C, 1.2 V, fast
+passives), slow and cold with a fresh cell (ss_cold_high: 1.55 V), slow transistors with fast
+passives (ss_cold_bcs) and the reverse (ff_hot_wcs), and the skewed processes at the other
+temperature (sf_cold and fs_hot).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Macro power
+     - Macro H2
+     - Stage H2
+     - Up / down
+     - Latch duty
+     - Detector stress
+   * - tt (reference)
+     - 4.52 dBm
+     - -34.1 dBc
+     - -33.8 dBc
+     - 31.4 / 31.2 ohm
+     - -0.02 %
+     - 1.210 V
+   * - ss_hot
+     - -0.46 dBm
+     - -30.8 dBc
+     - -31.7 dBc
+     - 48.9 / 51.0 ohm
+     - +0.04 %
+     - 1.112 V
+   * - ff_cold
+     - 5.64 dBm
+     - -41.2 dBc
+     - -34.3 dBc
+     - 24.4 / 27.3 ohm
+     - -0.28 %
+     - 1.308 V
+   * - ff_hot_low
+     - 1.78 dBm
+     - -32.1 dBc
+     - -33.0 dBc
+     - 33.6 / 39.9 ohm
+     - -0.18 %
+     - 1.107 V
+   * - ss_cold_high
+     - 4.11 dBm
+     - -28.8 dBc
+     - -30.3 dBc
+     - 35.6 / 32.7 ohm
+     - -0.18 %
+     - 1.120 V
+   * - ss_cold_bcs
+     - -0.39 dBm
+     - -33.6 dBc
+     - -36.7 dBc
+     - 48.9 / 42.3 ohm
+     - -0.17 %
+     - 1.121 V
+   * - ff_hot_wcs
+     - 5.12 dBm
+     - -39.2 dBc
+     - -38.3 dBc
+     - 28.4 / 33.2 ohm
+     - -0.19 %
+     - 1.307 V
+   * - sf_cold
+     - 0.81 dBm
+     - -28.3 dBc
+     - -28.2 dBc
+     - 34.7 / 42.1 ohm
+     - -0.27 %
+     - 1.113 V
+   * - fs_hot
+     - 4.72 dBm
+     - -37.6 dBc
+     - -36.8 dBc
+     - 33.1 / 31.6 ohm
+     - -0.05 %
+     - 1.309 V
+
+The macro's power and H2 are at the crossing's own cell voltage. The stage columns come from the
+stage bench (Y from a source through 500 ohm, static resistances at 2 mA), the latch duty from the
+modulator block bench, and the detector's largest terminal voltage from its block bench.
+
+Nothing failed. The drive block bench gave -28.1 dBc at sf_cold, and every row that the crossings
+share with the specification held: macro power -0.46 dBm or more against -4 dBm, H2 -28.3 dBc or
+better against -25 dBc, the latch duty within its 0.37 % budget, the detector settled within 52 ns
+and stayed under 1.32 V. Two crossings are worse than any locked corner:
+
+- ss_hot gives the lowest power, -0.46 dBm against -0.33 dBm at ss_cold, with static resistances of
+  48.9 and 51.0 ohm against 48.8 and 46.4 ohm at ss_cold.
+- sf_cold gives the worst H2. The stage alone reads the same as the macro there, so the stage's
+  unequal up and down resistance (34.7 and 42.1 ohm) sets it, not the modulator. Twelve mismatch
+  samples at sf_cold gave -28.8 to -26.4 dBc, still inside -25 dBc (the crossed configuration's row
+  ``harmonic2_mismatch``, same date).
+
 Model
 -----
 
