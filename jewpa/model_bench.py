@@ -23,6 +23,13 @@ SET_QUADRANT = 3  # IP sets Y, so the set path runs from LINE_IP through A
 NOISE_HIGH_HZ = 100e9
 SLEW_LEVELS = (0.3, 0.7)
 MIN_COHERENCE = 0.99  # of the edge times over the settled periods
+PULSES = 34  # Y periods of the stage deck
+FOLD_STEP = 0.25e-12
+Y_TOLERANCE = 1e-3  # volts, for the corners of the folded Y
+SUPPLY_HARMONICS = 10
+PAD_SAMPLES = 4000  # of the model's pad wave over one period
+SOURCE_PASSES = 2
+SUPPLY = "i(vmeter_mod)"
 
 
 class SimulationError(RuntimeError):
@@ -352,6 +359,89 @@ def modulator_figures(folder):
     return lo_hz, quadrants, slews
 
 
+# WAVES FOR THE STAGE DECK
+
+def folded(time, values, starts, period, step=FOLD_STEP):
+    """(time from 0, values) over one period, the mean of the periods that begin at starts. The samples
+    sit half a step inside the period, so that a source made from them has no corner on a period
+    boundary, where the deck's other sources have theirs and ngspice stalls on the pair."""
+    count = math.ceil(period / step)
+    grid = (np.arange(count) + 0.5) * period / count
+    return grid, np.mean([np.interp(start + grid, time, values) for start in starts], axis=0)
+
+
+def simplified(time, values, tolerance):
+    """The fewest samples, ends kept, whose linear interpolation stays within tolerance of values."""
+    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
+    keep, spans = {0, len(time) - 1}, [(0, len(time) - 1)]
+    while spans:
+        first, last = spans.pop()
+        if last - first < 2:
+            continue
+        inner = slice(first + 1, last)
+        line = values[first] + (values[last] - values[first]) * (time[inner] - time[first]) / (time[last] - time[first])
+        errors = np.abs(values[inner] - line)
+        worst = first + 1 + int(np.argmax(errors))
+        if errors[worst - first - 1] > tolerance:
+            keep.add(worst)
+            spans += [(first, worst), (worst, last)]
+    keep = sorted(keep)
+    return time[keep], values[keep]
+
+
+def modulator_waves(folder):
+    """(time, Y volts, supply amps) over one LO period of the modulator run, averaged over the settled
+    periods of every quadrant. The period starts a quarter period ahead of Y's rising mid-rail crossing,
+    where Y is low, so each quadrant's periods line up on that edge."""
+    path = folder / "modulator.timing"
+    settings, windows = read_settings(path)
+    waves = read_waves(folder / "modulator.dat")
+    lo_hz, rail = setting(settings, "lo_hz", path), setting(settings, "rail_volts", path)
+    period = 1 / lo_hz
+    y, amps = waves["v(y)"], waves[SUPPLY]
+
+    starts = []
+    for k in range(QUADRANTS):
+        if str(k) not in windows:
+            raise MeasureError(f"{path}: no window {k}")
+        start, stop = (bound * period for bound in windows[str(k)])
+        rises = crossings(waves.time, y, rail / 2, 1) - period / 4
+        starts += list(rises[(rises >= start) & (rises + period <= stop)])
+    if not starts:
+        raise MeasureError(f"{path}: no whole period of Y inside the windows")
+
+    time, volts = folded(waves.time, y, starts, period)
+    _, current = folded(waves.time, amps, starts, period)
+    if volts[0] > 0.1 * rail:
+        raise MeasureError(f"Y is at {volts[0]:.4g} V a quarter period before its rising edge, not low")
+    return time, volts, current
+
+
+def pwl_source(element, time, values, period, count, tolerance):
+    """Lines of a PWL source that repeats one period of values count times and then holds the last value."""
+    time, values = simplified(time, values, tolerance)
+    # Corner times are rounded to the femtosecond. At full precision ngspice stalled on one corner at tt.
+    pairs = [f"{(repeat * period + at) * 1e12:.3f}p {value:.6g}" for repeat in range(count)
+             for at, value in zip(time, values)]
+    rows = [" ".join(pairs[index:index + 8]) for index in range(0, len(pairs), 8)]
+    lines = [f"{element} PWL({rows[0]}", *(f"+ {row}" for row in rows[1:])]
+    lines[-1] += ")"
+    return lines
+
+
+def harmonic_sources(prefix, nodes, time, values, period, harmonics=SUPPLY_HARMONICS):
+    """Lines of a DC source and one sine source a harmonic, whose sum is the Fourier series of one period
+    of values sampled evenly."""
+    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
+    lines = [f"{prefix}0 {nodes} DC {values.mean():.6g}"]
+    for harmonic in range(1, harmonics + 1):
+        coefficient = 2 * np.mean(values * np.exp(-2j * math.pi * harmonic * time / period))
+        # SIN with a phase of 90 degrees starts as a cosine
+        phase = math.degrees(cmath.phase(coefficient)) + 90
+        lines.append(f"{prefix}{harmonic} {nodes} SIN(0 {abs(coefficient):.6g} {harmonic / period:.9g} 0 0 {phase:.6g})")
+    return lines
+
+
 # OUTPUT STAGE
 
 def stage_figures(folder):
@@ -377,10 +467,13 @@ def stage_figures(folder):
             raise MeasureError(f"{name} has {len(found[1])} rising and {len(found[-1])} falling edges in {count} "
                                "LO periods")
 
-    delays = {}
+    pad_base, pad_top = levels(waves.time, waves["v(pad)"], start, stop)
+    pad_edges = edges(waves.time, waves["v(pad)"], pad_base, pad_top, start, stop + period)
+    delays, pad_delays = {}, {}
     for direction in (1, -1):
         causes = np.column_stack([y_edges[direction][:, 0], np.full(len(y_edges[direction]), direction)])
         delays[direction] = float(following_delays(causes, tagged(drain_edges)).mean())
+        pad_delays[direction] = float(following_delays(causes, tagged(pad_edges)).mean())
 
     resistances = {}
     for name, high, low, current in (("up", "v(vbat)", "v(xcore.rso)", "out_amps"),
@@ -402,8 +495,46 @@ def stage_figures(folder):
         "fall_s": float(inside(drain_edges[-1])[:, 1].mean()),
         "rise_delay": delays[1],
         "fall_delay": delays[-1],
+        "pad_rise_delay": pad_delays[1],
+        "pad_fall_delay": pad_delays[-1],
         "test_amps": test_amps,
     }
+
+
+# SOURCE TIMING
+
+def model_pad_lags(params, count=PAD_SAMPLES):
+    """(rise, fall) lags of the model's pad crossings behind its source crossings, in quadrant 0."""
+    from jewpa import model
+    period = params.period
+    time, volts = model.pad_wave(params, 0, count)
+    time, volts = np.r_[time, time + period, time + 2 * period], np.tile(volts, 3)
+    base, top = levels(time, volts, time[0], time[-1])
+    lags = []
+    for direction, source in ((1, params.drain[0][0]), (-1, params.drain[0][1])):
+        # the nearest crossing, since an edge can reach the pad's mid-level ahead of the source
+        found = crossings(time, volts, (base + top) / 2, direction) - source - period
+        lags.append(float(found[np.argmin(np.abs(found))]))
+    return tuple(lags)
+
+
+def source_delays(path, lo_hz, quadrants, stage, block, pad):
+    """(rise, fall) delays from Y to the source crossings of the model that put its pad crossings where
+    the stage deck has them.
+
+    The model's source is an ideal ramp, so its pad crossings lag it by more than the stage's pad lags
+    its drain, and by a different amount on each edge. Taken as measured at the drain, the difference
+    moved the model's pad duty by 0.3 ps at tt, which is worth 0.4 dB of H2 near 50 % duty. Each pass
+    writes a trial parameter file to path.
+    """
+    from jewpa import model
+    rise, fall = stage["rise_delay"], stage["fall_delay"]
+    for _ in range(SOURCE_PASSES):
+        lines = parameter_lines(lo_hz, quadrants, {**stage, "rise_delay": rise, "fall_delay": fall}, block, pad)
+        path.write_text("\n".join(lines) + "\n")
+        lags = model_pad_lags(model.read_parameters(path))
+        rise, fall = stage["pad_rise_delay"] - lags[0], stage["pad_fall_delay"] - lags[1]
+    return rise, fall
 
 
 # CAPACITANCE
@@ -543,12 +674,20 @@ def run(folder, header, netlist):
     rise = np.mean([quadrant[2] for quadrant in quadrants.values()])
     fall = np.mean([quadrant[3] for quadrant in quadrants.values()])
 
-    runner.run("stage", DECKS / "stage.sp", {"y_rise": rise, "y_fall": fall})
+    time, volts, amps = modulator_waves(folder)
+    sources = ["* MODULATOR RUN",
+               *pwl_source("Vy_wave SRC_WAVE 0", time, volts, 1 / lo_hz, PULSES, Y_TOLERANCE),
+               *harmonic_sources("Imod", "VDD 0", time, amps, 1 / lo_hz)]
+    runner.run("stage", DECKS / "stage.sp", {"y_rise": rise, "y_fall": fall, "pulses": PULSES}, sources)
     stage = stage_figures(folder)
 
     block_lines, pad_lines = core_capacitors(Path(netlist).read_text())
     runner.run("pad", DECKS / "pad.sp", extra=["* PA_CORE ON RFOUT", *block_lines, *pad_lines])
     block, pad = capacitance_figures(folder)
+
+    drain_delays = (stage["rise_delay"], stage["fall_delay"])
+    params = folder / "model.params"
+    stage["rise_delay"], stage["fall_delay"] = source_delays(params, lo_hz, quadrants, stage, block, pad)
 
     runner.run("noise", DECKS / "noise.sp")
     rail = float(os.environ.get("SIGNOFF_VDD", "nan"))
@@ -559,7 +698,6 @@ def run(folder, header, netlist):
     # picoseconds never sees. The latch's two stages would otherwise give 13 mV instead of 1 mV.
     stages = noise_stages(folder, slews, lo_hz / 2, NOISE_HIGH_HZ, rail)
 
-    params = folder / "model.params"
     params.write_text("\n".join(parameter_lines(lo_hz, quadrants, stage, block, pad)) + "\n")
 
     from jewpa import model
@@ -585,6 +723,8 @@ def run(folder, header, netlist):
             raise MeasureError(f"{name} came out as {value}")
     notes = [f"{stage} noise {volts * 1e3:.4g} mV rms, slew {slew * 1e-9:.4g} V/ns, {volts / slew * 1e15:.4g} fs"
              for stage, (volts, slew) in stages.items()]
+    notes.append(f"delays from Y {drain_delays[0] * 1e12:.2f} and {drain_delays[1] * 1e12:.2f} ps to the drain, "
+                 f"{stage['rise_delay'] * 1e12:.2f} and {stage['fall_delay'] * 1e12:.2f} ps to the model's source")
     notes.append(f"stage resistances up {stage['up_ohm']:.4g} ohm and down {stage['down_ohm']:.4g} ohm at "
                  f"{stage['test_amps'] * 1e3:.4g} mA")
     notes.append(f"CPU {sum(runner.cpu.values()) / 60:.2f} minutes in all")

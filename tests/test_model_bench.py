@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from conftest import LO_HZ, PERIOD, uneven_times, write_dat
-from jewpa import model_bench
+from jewpa import model, model_bench
 from jewpa.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -126,7 +126,9 @@ def write_modulator_case(folder, latch=LATCH, windows=None):
     time, y, line, a = sampled(stop, trapezoids(rises, falls, 75e-12, 50e-12, 0.0, 1.2, stop),
                                trapezoids(rises - 0.2 * PERIOD, falls - 0.3 * PERIOD, 60e-12, 60e-12, 0.0, 1.2, stop),
                                trapezoids(rises - 0.1 * PERIOD, falls - 0.1 * PERIOD, 150e-12, 150e-12, 0.0, 1.2, stop))
-    write_dat(folder / "modulator.dat", {"time": time, "v(y)": y, "v(xmod.line_ip)": 1.2 - line, "v(xmod.a)": a})
+    amps = 2e-3 + 1e-3 * np.cos(4 * np.pi * LO_HZ * (time - np.interp(time, rises, rises)))
+    write_dat(folder / "modulator.dat", {"time": time, "v(y)": y, "v(xmod.line_ip)": 1.2 - line, "v(xmod.a)": a,
+                                         "i(vmeter_mod)": amps})
     windows = windows or [f"window {k} {10 + 10 * k} {16 + 10 * k}" for k in range(4)]
     lines = ["lo_hz 915e6", "rail_volts 1.2", f"edge_seconds {EDGE:g}", *windows]
     (folder / "modulator.timing").write_text("\n".join(lines) + "\n")
@@ -159,6 +161,17 @@ def test_modulator_refuses_bad_windows(tmp_path, windows, message):
         model_bench.modulator_figures(tmp_path)
 
 
+def test_modulator_waves_line_up_on_the_rising_edge(tmp_path):
+    write_modulator_case(tmp_path)
+    time, volts, amps = model_bench.modulator_waves(tmp_path)
+    assert time[0] > 0 and time[-1] < PERIOD
+    assert np.interp(PERIOD / 4, time, volts) == pytest.approx(0.6, abs=1e-3)
+    assert volts[0] == pytest.approx(0.0, abs=1e-9) and volts.max() == pytest.approx(1.2, abs=1e-9)
+    # every quadrant's fall lies within 0.002 of a period of the mean high time
+    high = time[volts > 0.6]
+    assert high[-1] - high[0] == pytest.approx(0.4995 * PERIOD, abs=0.003 * PERIOD)
+
+
 def test_modulator_refuses_missing_waveforms(tmp_path):
     write_modulator_case(tmp_path)
     (tmp_path / "modulator.dat").unlink()
@@ -168,15 +181,18 @@ def test_modulator_refuses_missing_waveforms(tmp_path):
 
 # OUTPUT STAGE
 
-def write_stage_case(folder, up_ohm=31.0, down_ohm=33.0, delays=(230e-12, 240e-12), invert=False):
+def write_stage_case(folder, up_ohm=31.0, down_ohm=33.0, delays=(230e-12, 240e-12), pad_delays=(236e-12, 247e-12),
+                     invert=False):
     rises = (np.arange(0, 34) + 0.1) * PERIOD
     falls = rises + 0.5 * PERIOD
     stop = 48 * PERIOD
     drain_rises, drain_falls = rises + delays[0], falls + delays[1]
     if invert:
         drain_rises, drain_falls = falls + delays[1], rises + PERIOD + delays[0]
-    time, y, drain = sampled(stop, trapezoids(rises, falls, 70e-12, 50e-12, 0.0, 1.2, stop),
-                             trapezoids(drain_rises, drain_falls, 90e-12, 110e-12, 0.05, 1.4, stop))
+    time, y, drain, pad = sampled(stop, trapezoids(rises, falls, 70e-12, 50e-12, 0.0, 1.2, stop),
+                                  trapezoids(drain_rises, drain_falls, 90e-12, 110e-12, 0.05, 1.4, stop),
+                                  trapezoids(rises + pad_delays[0], falls + pad_delays[1], 80e-12, 100e-12, -0.4, 0.4,
+                                             stop))
     held = time >= 34 * PERIOD
     high = time < 41 * PERIOD
     amps = np.where(held, 2e-3, 0.0)
@@ -186,6 +202,7 @@ def write_stage_case(folder, up_ohm=31.0, down_ohm=33.0, delays=(230e-12, 240e-1
         "v(xcore.drain)": drain,
         "v(xcore.rso)": np.where(held, np.where(high, 1.5 - up_ohm * amps, down_ohm * amps), 0.7),
         "v(vbat)": np.where(held, 1.5, 1.49),
+        "v(pad)": pad,
         "out_amps": np.where(high, amps, -amps),
         "in_amps": np.where(high, -amps, amps),
     })
@@ -205,6 +222,8 @@ def test_stage_figures(tmp_path):
     assert found["fall_s"] == pytest.approx(88e-12, rel=1e-6)
     assert found["rise_delay"] == pytest.approx(230e-12, abs=1e-16)
     assert found["fall_delay"] == pytest.approx(240e-12, abs=1e-16)
+    assert found["pad_rise_delay"] == pytest.approx(236e-12, abs=1e-16)
+    assert found["pad_fall_delay"] == pytest.approx(247e-12, abs=1e-16)
     assert found["test_amps"] == 0.00775
 
 
@@ -237,6 +256,65 @@ def test_parameter_lines_add_the_stage_delays():
     assert entries[("drain", "0")][1:] == pytest.approx([0.098 * PERIOD, 0.698 * PERIOD], rel=1e-6)
     assert entries[("drain", "2")][1:] == pytest.approx([0.6 * PERIOD, 0.202 * PERIOD], rel=1e-6)
     assert len(lines) == 18
+
+
+def test_source_delays_put_the_model_pad_crossings_on_the_stage_deck_ones(tmp_path):
+    quadrants = {k: (rise * PERIOD, fall * PERIOD, 60e-12, 40e-12) for k, (rise, fall) in LATCH.items()}
+    stage = {"cell_volts": 1.49, "up_ohm": 31.0, "down_ohm": 36.0, "rise_s": 72e-12, "fall_s": 95e-12,
+             "rise_delay": 230e-12, "fall_delay": 236e-12}
+    path = tmp_path / "model.params"
+    path.write_text("\n".join(model_bench.parameter_lines(LO_HZ, quadrants, stage, 20e-12, 0.47e-12)) + "\n")
+    lags = model_bench.model_pad_lags(model.read_parameters(path))
+    assert abs(lags[0]) < 30e-12 and abs(lags[1]) < 30e-12 and lags[0] != pytest.approx(lags[1], abs=0.1e-12)
+
+    # drain delays 2 ps off what the model needs are corrected from the pad delays
+    stage.update(pad_rise_delay=230e-12 + lags[0], pad_fall_delay=236e-12 + lags[1],
+                 rise_delay=228e-12, fall_delay=238e-12)
+    rise, fall = model_bench.source_delays(path, LO_HZ, quadrants, stage, 20e-12, 0.47e-12)
+    assert rise == pytest.approx(230e-12, abs=0.01e-12)
+    assert fall == pytest.approx(236e-12, abs=0.01e-12)
+
+
+# WAVES FOR THE STAGE DECK
+
+def test_folded_averages_the_periods():
+    time = np.linspace(0, 5 * PERIOD, 5001)
+    values = np.sin(2 * np.pi * LO_HZ * time) + time / PERIOD
+    grid, mean = model_bench.folded(time, values, [PERIOD, 2 * PERIOD, 3 * PERIOD], PERIOD, step=PERIOD / 100)
+    assert len(grid) == 100 and grid[0] == pytest.approx(PERIOD / 200)
+    assert mean == pytest.approx(np.sin(2 * np.pi * LO_HZ * grid) + 2 + grid / PERIOD, abs=1e-4)
+
+
+def test_simplified_keeps_the_corners():
+    time = np.linspace(0, 1e-9, 1001)
+    values = np.interp(time, [0, 0.3e-9, 0.4e-9, 1e-9], [0, 0, 1.2, 1.2])
+    kept_time, kept = model_bench.simplified(time, values, 1e-3)
+    assert kept_time == pytest.approx([0, 0.3e-9, 0.4e-9, 1e-9], abs=1e-15)
+    smooth = np.sin(2 * np.pi * time / 1e-9)
+    kept_time, kept = model_bench.simplified(time, smooth, 1e-3)
+    assert 10 < len(kept_time) < 100
+    assert np.abs(np.interp(time, kept_time, kept) - smooth).max() <= 1e-3
+
+
+def test_pwl_source_repeats_the_period():
+    time = np.array([0.1e-9, 0.4e-9, 0.5e-9, 1.0e-9])
+    lines = model_bench.pwl_source("Vy A 0", time, [0.0, 0.0, 1.2, 1.2], 1.1e-9, 3, 1e-3)
+    assert lines[0].startswith("Vy A 0 PWL(100.000p 0 400.000p 0 500.000p 1.2 1000.000p 1.2 1200.000p 0 ")
+    assert lines[-1].endswith(")") and all(line.startswith("+ ") for line in lines[1:])
+    words = " ".join(lines).replace("Vy A 0 PWL(", "").replace("+ ", "").rstrip(")").split()
+    times = [float(word.rstrip("p")) * 1e-12 for word in words[::2]]
+    assert len(times) == 12 and times[-1] == pytest.approx(3.2e-9) and np.all(np.diff(times) > 0)
+
+
+def test_harmonic_sources_rebuild_the_wave():
+    time = (np.arange(1000) + 0.5) * PERIOD / 1000
+    values = 2e-3 + 1e-3 * np.cos(2 * np.pi * LO_HZ * time - 0.5) + 0.4e-3 * np.sin(6 * np.pi * LO_HZ * time)
+    lines = model_bench.harmonic_sources("Imod", "VDD 0", time, values, PERIOD, harmonics=3)
+    assert lines[0] == "Imod0 VDD 0 DC 0.002"
+    words = [line.split("SIN(")[1].rstrip(")").split() for line in lines[1:]]
+    rebuilt = 2e-3 + sum(float(amplitude) * np.sin(2 * np.pi * float(hertz) * time + np.radians(float(phase)))
+                         for _, amplitude, hertz, _, _, phase in words)
+    assert rebuilt == pytest.approx(values, abs=1e-9)
 
 
 # NOISE

@@ -51,7 +51,10 @@ Rtx SRC_TX TX 50
 Ven SRC_EN 0 PWL(0 0 {en_periods*tlo} 0 {en_periods*tlo+0.2n} {vdd})
 Ren SRC_EN EN 50
 
-Xmod LO_IP LO_IN LO_QP LO_QN DEV_I DEV_Q TX EN Y VDD 0 modulator
+* The modulator's own supply current is metered for the stage deck, which draws it from the
+* shared rail as the macro does.
+Vmeter_mod VDD VDD_MOD 0
+Xmod LO_IP LO_IN LO_QP LO_QN DEV_I DEV_Q TX EN Y VDD_MOD 0 modulator
 
 * LOAD
 * The driver chains as the load of Y, with the gate capacitance of the last drivers on their
@@ -60,7 +63,7 @@ Xdrv Y EN NPRE PPRE VDRV 0 pa_driver
 Cload_npre NPRE 0 46f
 Cload_ppre PPRE 0 175f
 
-.save v(y) v(xmod.line_ip) v(xmod.a)
+.save v(y) v(xmod.line_ip) v(xmod.a) i(vmeter_mod)
 .csparam tlo={tlo}
 .csparam tedge={tedge}
 .csparam tsim={tstop+0.2n}
@@ -72,7 +75,7 @@ Cload_ppre PPRE 0 175f
 tran 10p $&tsim
 set wr_singlescale
 set wr_vecnames
-wrdata modulator.dat v(y) v(xmod.line_ip) v(xmod.a)
+wrdata modulator.dat v(y) v(xmod.line_ip) v(xmod.a) i(vmeter_mod)
 echo "lo_hz 915e6" > modulator.timing
 echo "rail_volts $&rail_volts" >> modulator.timing
 echo "edge_seconds $&tedge" >> modulator.timing

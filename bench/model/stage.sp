@@ -20,13 +20,12 @@
 .param tstep=20p
 
 * EDGES OF Y
-* The modulator run sets the 10-90 % times. The source ramps are 1.25 times longer, so that the
-* 10-90 % part of a linear ramp matches them.
+* The modulator run sets the 10-90 % times of the held edges. The source ramps are 1.25 times
+* longer, so that the 10-90 % part of a linear ramp matches them.
 .param y_rise=40p
 .param y_fall=40p
 .param ramp_rise={1.25*y_rise}
 .param ramp_fall={1.25*y_fall}
-.param y_ohm=57
 
 * SUPPLIES
 Vrail RAIL 0 {vdd}
@@ -39,13 +38,15 @@ Vmeter_vbat CELLR VBAT 0
 Xdec VBAT VDRV VDD 0 decoupling
 
 * INPUTS
-* The pulse train ends low after its last period, and the hold source in series then takes Y high
-* at the next rising edge and low again for the down resistance. The source resistance is the
-* latch's output stage (XMP8 and the XMN12, XMN13 pair).
-Vy_pulses SRC_PULSES 0 PULSE(0 {vdd} 0 {ramp_rise} {ramp_fall} {tlo/2-(ramp_rise+ramp_fall)/2} {tlo} {pulses})
-Vy_hold SRC_Y SRC_PULSES PWL(0 0 {pulses*tlo} 0 {pulses*tlo+ramp_rise} {vdd} {low_periods*tlo} {vdd}
+* The bench places two sources folded from the modulator run, averaged over its settled periods:
+* Vy_wave (SRC_WAVE to ground) repeats Y's own period for the pulse train, so that Y keeps the
+* latch's edge shape and the driver's kick on it, and Imod draws the modulator's supply current
+* from VDD for the whole run. A ramp source loses the shape, and the rail without the modulator
+* sits 9 mV high at tt, which together left the drain 5 ps closer to 50 % duty than in the macro.
+* The wave starts a quarter period before a rising edge and ends low after its last period. The
+* hold source in series then takes Y high at the next period and low again for the down resistance.
+Vy_hold Y SRC_WAVE PWL(0 0 {pulses*tlo} 0 {pulses*tlo+ramp_rise} {vdd} {low_periods*tlo} {vdd}
 + {low_periods*tlo+ramp_fall} 0)
-Ry SRC_Y Y {y_ohm}
 Ven SRC_EN 0 PWL(0 0 {en_periods*tlo} 0 {en_periods*tlo+0.2n} {vdd})
 Ren SRC_EN EN 50
 Vtest SRC_TEST 0 0
@@ -96,7 +97,7 @@ let out_amps = i(vmeter_test) + i(vmeter_pad)
 let in_amps = -out_amps
 set wr_singlescale
 set wr_vecnames
-wrdata stage.dat v(y) v(xcore.drain) v(xcore.rso) v(vbat) out_amps in_amps
+wrdata stage.dat v(y) v(xcore.drain) v(xcore.rso) v(vbat) v(pad) out_amps in_amps
 echo "lo_hz 915e6" > stage.timing
 echo "rail_volts $&rail_volts" >> stage.timing
 echo "test_amps $test_amps" >> stage.timing
