@@ -1,4 +1,5 @@
 import cmath
+import dataclasses
 import math
 import os
 import re
@@ -10,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from jewpa import post
-from jewpa.measure import MeasureError, clip, mean, read_timing, read_waves
+from jewpa.measure import MeasureError, clip, mean, phasor, read_timing, read_waves
 
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "bench" / "model"
@@ -23,12 +24,12 @@ SET_QUADRANT = 3  # IP sets Y, so the set path runs from LINE_IP through A
 NOISE_HIGH_HZ = 100e9
 SLEW_LEVELS = (0.3, 0.7)
 MIN_COHERENCE = 0.99  # of the edge times over the settled periods
-PULSES = 34  # Y periods of the stage deck
-FOLD_STEP = 0.25e-12
-Y_TOLERANCE = 1e-3  # volts, for the corners of the folded Y
-SUPPLY_HARMONICS = 10
+PULSES = 93  # Y periods of the stage deck, one past the last quadrant window
+Y_TOLERANCE = 1e-3  # volts, for the corners of Y's source
 PAD_SAMPLES = 4000  # of the model's pad wave over one period
 SOURCE_PASSES = 2
+SKEW_SPAN = 20e-12  # searched either side of the skew that matches the pad crossings
+SKEW_STEP = 0.25e-12
 SUPPLY = "i(vmeter_mod)"
 
 
@@ -359,16 +360,7 @@ def modulator_figures(folder):
     return lo_hz, quadrants, slews
 
 
-# WAVES FOR THE STAGE DECK
-
-def folded(time, values, starts, period, step=FOLD_STEP):
-    """(time from 0, values) over one period, the mean of the periods that begin at starts. The samples
-    sit half a step inside the period, so that a source made from them has no corner on a period
-    boundary, where the deck's other sources have theirs and ngspice stalls on the pair."""
-    count = math.ceil(period / step)
-    grid = (np.arange(count) + 0.5) * period / count
-    return grid, np.mean([np.interp(start + grid, time, values) for start in starts], axis=0)
-
+# SOURCES FOR THE STAGE DECK
 
 def simplified(time, values, tolerance):
     """The fewest samples, ends kept, whose linear interpolation stays within tolerance of values."""
@@ -389,62 +381,48 @@ def simplified(time, values, tolerance):
     return time[keep], values[keep]
 
 
-def modulator_waves(folder):
-    """(time, Y volts, supply amps) over one LO period of the modulator run, averaged over the settled
-    periods of every quadrant. The period starts a quarter period ahead of Y's rising mid-rail crossing,
-    where Y is low, so each quadrant's periods line up on that edge."""
+def modulator_drive(folder, end):
+    """(time, Y volts) of the modulator run up to a quarter period after Y's last fall before end, where
+    Y is low, and the modulator's mean supply current over the quadrant windows."""
     path = folder / "modulator.timing"
     settings, windows = read_settings(path)
     waves = read_waves(folder / "modulator.dat")
     lo_hz, rail = setting(settings, "lo_hz", path), setting(settings, "rail_volts", path)
     period = 1 / lo_hz
-    y, amps = waves["v(y)"], waves[SUPPLY]
 
-    starts = []
+    falls = crossings(waves.time, waves["v(y)"], rail / 2, -1)
+    falls = falls[falls + period / 4 <= min(end, waves.time[-1])]
+    if not len(falls):
+        raise MeasureError(f"Y never falls before {end * 1e9:.4f} ns")
+    cut = falls[-1] + period / 4
+    inside = waves.time < cut
+    time, volts = np.r_[waves.time[inside], cut], np.r_[waves["v(y)"][inside], np.interp(cut, waves.time, waves["v(y)"])]
+
+    amps = []
     for k in range(QUADRANTS):
         if str(k) not in windows:
             raise MeasureError(f"{path}: no window {k}")
-        start, stop = (bound * period for bound in windows[str(k)])
-        rises = crossings(waves.time, y, rail / 2, 1) - period / 4
-        starts += list(rises[(rises >= start) & (rises + period <= stop)])
-    if not starts:
-        raise MeasureError(f"{path}: no whole period of Y inside the windows")
-
-    time, volts = folded(waves.time, y, starts, period)
-    _, current = folded(waves.time, amps, starts, period)
-    if volts[0] > 0.1 * rail:
-        raise MeasureError(f"Y is at {volts[0]:.4g} V a quarter period before its rising edge, not low")
-    return time, volts, current
+        amps.append(mean(waves.time, waves[SUPPLY], *(bound * period for bound in windows[str(k)])))
+    return time, volts, float(np.mean(amps))
 
 
-def pwl_source(element, time, values, period, count, tolerance):
-    """Lines of a PWL source that repeats one period of values count times and then holds the last value."""
+def pwl_source(element, time, values, tolerance):
+    """Lines of a PWL source through the corners of values, to tolerance."""
     time, values = simplified(time, values, tolerance)
     # Corner times are rounded to the femtosecond. At full precision ngspice stalled on one corner at tt.
-    pairs = [f"{(repeat * period + at) * 1e12:.3f}p {value:.6g}" for repeat in range(count)
-             for at, value in zip(time, values)]
+    pairs = [f"{at * 1e12:.3f}p {value:.6g}" for at, value in zip(time, values)]
     rows = [" ".join(pairs[index:index + 8]) for index in range(0, len(pairs), 8)]
     lines = [f"{element} PWL({rows[0]}", *(f"+ {row}" for row in rows[1:])]
     lines[-1] += ")"
     return lines
 
 
-def harmonic_sources(prefix, nodes, time, values, period, harmonics=SUPPLY_HARMONICS):
-    """Lines of a DC source and one sine source a harmonic, whose sum is the Fourier series of one period
-    of values sampled evenly."""
-    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
-    lines = [f"{prefix}0 {nodes} DC {values.mean():.6g}"]
-    for harmonic in range(1, harmonics + 1):
-        coefficient = 2 * np.mean(values * np.exp(-2j * math.pi * harmonic * time / period))
-        # SIN with a phase of 90 degrees starts as a cosine
-        phase = math.degrees(cmath.phase(coefficient)) + 90
-        lines.append(f"{prefix}{harmonic} {nodes} SIN(0 {abs(coefficient):.6g} {harmonic / period:.9g} 0 0 {phase:.6g})")
-    return lines
-
-
 # OUTPUT STAGE
 
 def stage_figures(folder):
+    """Per quadrant window (lists in quadrant order): the delays from Y to the drain's and the pad's
+    mid-swing crossings and the pad's |V2 / V1|. Over all windows: the drain's 10-90 % times and the
+    cell voltage. And the static resistances."""
     path = folder / "stage.timing"
     settings, windows = read_settings(path)
     waves = read_waves(folder / "stage.dat")
@@ -452,28 +430,34 @@ def stage_figures(folder):
     if not test_amps > 0:
         raise MeasureError(f"{path}: the test current {test_amps:.4g} A is not positive")
     period = 1 / lo_hz
-    for name in ("settled", "up", "down"):
+    names = [f"quadrant{k}" for k in range(QUADRANTS)]
+    for name in (*names, "up", "down"):
         if name not in windows:
             raise MeasureError(f"{path}: no window {name}")
-    start, stop = (bound * period for bound in windows["settled"])
-    count = round((stop - start) * lo_hz)
 
-    y_edges = edges(waves.time, waves["v(y)"], 0.0, rail, start, stop)
-    base, top = levels(waves.time, waves["v(xcore.drain)"], start, stop)
-    # Drain edges just past the window still answer Y edges inside it.
-    drain_edges = edges(waves.time, waves["v(xcore.drain)"], base, top, start, stop + period)
-    for name, found in (("Y", y_edges), ("the drain", drain_edges)):
-        if len(found[1]) < count or len(found[-1]) < count:
-            raise MeasureError(f"{name} has {len(found[1])} rising and {len(found[-1])} falling edges in {count} "
-                               "LO periods")
-
-    pad_base, pad_top = levels(waves.time, waves["v(pad)"], start, stop)
-    pad_edges = edges(waves.time, waves["v(pad)"], pad_base, pad_top, start, stop + period)
-    delays, pad_delays = {}, {}
-    for direction in (1, -1):
-        causes = np.column_stack([y_edges[direction][:, 0], np.full(len(y_edges[direction]), direction)])
-        delays[direction] = float(following_delays(causes, tagged(drain_edges)).mean())
-        pad_delays[direction] = float(following_delays(causes, tagged(pad_edges)).mean())
+    found = {name: [] for name in ("rise_delay", "fall_delay", "pad_rise_delay", "pad_fall_delay", "pad_harmonic2",
+                                   "rise_s", "fall_s", "cell_volts")}
+    for name in names:
+        start, stop = (bound * period for bound in windows[name])
+        count = round((stop - start) * lo_hz)
+        y_edges = edges(waves.time, waves["v(y)"], 0.0, rail, start, stop)
+        if len(y_edges[1]) < count or len(y_edges[-1]) < count:
+            raise MeasureError(f"{name}: Y has {len(y_edges[1])} rising and {len(y_edges[-1])} falling edges in "
+                               f"{count} LO periods")
+        for node, prefix in (("v(xcore.drain)", ""), ("v(pad)", "pad_")):
+            base, top = levels(waves.time, waves[node], start, stop)
+            # Edges just past the window still answer Y edges inside it.
+            answers = tagged(edges(waves.time, waves[node], base, top, start, stop + period))
+            for direction, word in ((1, "rise"), (-1, "fall")):
+                causes = np.column_stack([y_edges[direction][:, 0], np.full(len(y_edges[direction]), direction)])
+                found[f"{prefix}{word}_delay"].append(float(following_delays(causes, answers).mean()))
+            if not prefix:
+                inside = edges(waves.time, waves[node], base, top, start, stop)
+                found["rise_s"].append(float(inside[1][:, 1].mean()))
+                found["fall_s"].append(float(inside[-1][:, 1].mean()))
+        first, second = (phasor(waves.time, waves["v(pad)"], start, stop, harmonic * lo_hz) for harmonic in (1, 2))
+        found["pad_harmonic2"].append(abs(second) / abs(first))
+        found["cell_volts"].append(mean(waves.time, waves["v(vbat)"], start, stop))
 
     resistances = {}
     for name, high, low, current in (("up", "v(vbat)", "v(xcore.rso)", "out_amps"),
@@ -486,32 +470,22 @@ def stage_figures(folder):
                                f"positive from {high} to {low}")
         resistances[name] = volts / amps
 
-    inside = lambda rows: rows[(rows[:, 0] >= start) & (rows[:, 0] < stop)]
-    return {
-        "cell_volts": mean(waves.time, waves["v(vbat)"], start, stop),
-        "up_ohm": resistances["up"],
-        "down_ohm": resistances["down"],
-        "rise_s": float(inside(drain_edges[1])[:, 1].mean()),
-        "fall_s": float(inside(drain_edges[-1])[:, 1].mean()),
-        "rise_delay": delays[1],
-        "fall_delay": delays[-1],
-        "pad_rise_delay": pad_delays[1],
-        "pad_fall_delay": pad_delays[-1],
-        "test_amps": test_amps,
-    }
+    for name in ("rise_s", "fall_s", "cell_volts"):
+        found[name] = float(np.mean(found[name]))
+    return {**found, "up_ohm": resistances["up"], "down_ohm": resistances["down"], "test_amps": test_amps}
 
 
 # SOURCE TIMING
 
-def model_pad_lags(params, count=PAD_SAMPLES):
-    """(rise, fall) lags of the model's pad crossings behind its source crossings, in quadrant 0."""
+def model_pad_lags(params, quadrant, count=PAD_SAMPLES):
+    """(rise, fall) lags of the model's pad crossings behind its source crossings."""
     from jewpa import model
     period = params.period
-    time, volts = model.pad_wave(params, 0, count)
+    time, volts = model.pad_wave(params, quadrant, count)
     time, volts = np.r_[time, time + period, time + 2 * period], np.tile(volts, 3)
     base, top = levels(time, volts, time[0], time[-1])
     lags = []
-    for direction, source in ((1, params.drain[0][0]), (-1, params.drain[0][1])):
+    for direction, source in zip((1, -1), params.drain[quadrant]):
         # the nearest crossing, since an edge can reach the pad's mid-level ahead of the source
         found = crossings(time, volts, (base + top) / 2, direction) - source - period
         lags.append(float(found[np.argmin(np.abs(found))]))
@@ -519,21 +493,47 @@ def model_pad_lags(params, count=PAD_SAMPLES):
 
 
 def source_delays(path, lo_hz, quadrants, stage, block, pad):
-    """(rise, fall) delays from Y to the source crossings of the model that put its pad crossings where
-    the stage deck has them.
+    """([rise], [fall]) delays from Y to the model's source crossings, one pair a quadrant.
 
-    The model's source is an ideal ramp, so its pad crossings lag it by more than the stage's pad lags
-    its drain, and by a different amount on each edge. Taken as measured at the drain, the difference
-    moved the model's pad duty by 0.3 ps at tt, which is worth 0.4 dB of H2 near 50 % duty. Each pass
-    writes a trial parameter file to path.
+    The model's source is an ideal linear ramp, while the drain's edges are curved and its resistance
+    changes through each edge, so the drain's own crossings give the model's H2 to within 3 dB only
+    (too high at ss_cold, too low at tt). The mean of each pair puts the model's pad crossings where the
+    stage deck has them, averaged over the quadrants, so that the quadrature stays the latch's own. The
+    skew between the pair then gives the model the stage deck's pad H2 in that quadrant, taking the
+    solution nearest the skew of the pad crossings. Each pass writes a trial parameter file to path.
     """
     from jewpa import model
-    rise, fall = stage["rise_delay"], stage["fall_delay"]
+    rise, fall = list(stage["rise_delay"]), list(stage["fall_delay"])
     for _ in range(SOURCE_PASSES):
-        lines = parameter_lines(lo_hz, quadrants, {**stage, "rise_delay": rise, "fall_delay": fall}, block, pad)
-        path.write_text("\n".join(lines) + "\n")
-        lags = model_pad_lags(model.read_parameters(path))
-        rise, fall = stage["pad_rise_delay"] - lags[0], stage["pad_fall_delay"] - lags[1]
+        path.write_text("\n".join(parameter_lines(lo_hz, quadrants, {**stage, "rise_delay": rise, "fall_delay": fall},
+                                                  block, pad)) + "\n")
+        params = model.read_parameters(path)
+        for k in range(QUADRANTS):
+            lags = model_pad_lags(params, k)
+            rise[k], fall[k] = stage["pad_rise_delay"][k] - lags[0], stage["pad_fall_delay"][k] - lags[1]
+
+    centres = np.full(QUADRANTS, (np.mean(rise) + np.mean(fall)) / 2)
+    crossing_skews = np.array(fall) - np.array(rise)
+    latch = np.array([quadrants[k][:2] for k in range(QUADRANTS)])
+    offsets = np.arange(-SKEW_SPAN, SKEW_SPAN + SKEW_STEP / 2, SKEW_STEP)
+    ratios = []
+    for offset in offsets:
+        skews = crossing_skews + offset
+        drain = np.column_stack([latch[:, 0] + centres - skews / 2, latch[:, 1] + centres + skews / 2]) % params.period
+        phasors = model.quadrant_phasors(dataclasses.replace(params, drain=tuple(map(tuple, drain))))
+        ratios.append(np.abs(phasors[:, 1]) / np.abs(phasors[:, 0]))
+    ratios = np.array(ratios)  # offset, quadrant
+
+    for k in range(QUADRANTS):
+        error = ratios[:, k] - stage["pad_harmonic2"][k]
+        changes = np.nonzero(np.sign(error[:-1]) != np.sign(error[1:]))[0]
+        if len(changes):
+            roots = offsets[changes] - error[changes] * SKEW_STEP / (error[changes + 1] - error[changes])
+            skew = crossing_skews[k] + roots[np.argmin(np.abs(roots))]
+        else:
+            # below the model's least H2, which is then taken
+            skew = crossing_skews[k] + offsets[np.argmin(np.abs(error))]
+        rise[k], fall[k] = centres[k] - skew / 2, centres[k] + skew / 2
     return rise, fall
 
 
@@ -630,7 +630,8 @@ def parameter_lines(lo_hz, quadrants, stage, block, pad):
     ]
     lines += [f"latch {k} {rise:.9g} {fall:.9g}" for k, (rise, fall, *_) in sorted(quadrants.items())]
     for k, (rise, fall, *_) in sorted(quadrants.items()):
-        lines.append(f"drain {k} {(rise + stage['rise_delay']) % period:.9g} {(fall + stage['fall_delay']) % period:.9g}")
+        drain_rise, drain_fall = rise + stage["rise_delay"][k], fall + stage["fall_delay"][k]
+        lines.append(f"drain {k} {drain_rise % period:.9g} {drain_fall % period:.9g}")
     return lines
 
 
@@ -674,10 +675,8 @@ def run(folder, header, netlist):
     rise = np.mean([quadrant[2] for quadrant in quadrants.values()])
     fall = np.mean([quadrant[3] for quadrant in quadrants.values()])
 
-    time, volts, amps = modulator_waves(folder)
-    sources = ["* MODULATOR RUN",
-               *pwl_source("Vy_wave SRC_WAVE 0", time, volts, 1 / lo_hz, PULSES, Y_TOLERANCE),
-               *harmonic_sources("Imod", "VDD 0", time, amps, 1 / lo_hz)]
+    time, volts, amps = modulator_drive(folder, PULSES / lo_hz)
+    sources = ["* MODULATOR RUN", *pwl_source("Vy_wave SRC_WAVE 0", time, volts, Y_TOLERANCE), f"Imod VDD 0 DC {amps:.6g}"]
     runner.run("stage", DECKS / "stage.sp", {"y_rise": rise, "y_fall": fall, "pulses": PULSES}, sources)
     stage = stage_figures(folder)
 
@@ -723,8 +722,10 @@ def run(folder, header, netlist):
             raise MeasureError(f"{name} came out as {value}")
     notes = [f"{stage} noise {volts * 1e3:.4g} mV rms, slew {slew * 1e-9:.4g} V/ns, {volts / slew * 1e15:.4g} fs"
              for stage, (volts, slew) in stages.items()]
-    notes.append(f"delays from Y {drain_delays[0] * 1e12:.2f} and {drain_delays[1] * 1e12:.2f} ps to the drain, "
-                 f"{stage['rise_delay'] * 1e12:.2f} and {stage['fall_delay'] * 1e12:.2f} ps to the model's source")
+    for k in range(QUADRANTS):
+        notes.append(f"quadrant {k}: delays from Y {drain_delays[0][k] * 1e12:.2f} and {drain_delays[1][k] * 1e12:.2f} ps "
+                     f"to the drain, {stage['rise_delay'][k] * 1e12:.2f} and {stage['fall_delay'][k] * 1e12:.2f} ps to "
+                     f"the model's source, stage deck's pad H2 {20 * math.log10(stage['pad_harmonic2'][k]):.2f} dBc")
     notes.append(f"stage resistances up {stage['up_ohm']:.4g} ohm and down {stage['down_ohm']:.4g} ohm at "
                  f"{stage['test_amps'] * 1e3:.4g} mA")
     notes.append(f"CPU {sum(runner.cpu.values()) / 60:.2f} minutes in all")

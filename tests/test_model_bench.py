@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import os
 import subprocess
@@ -126,7 +127,7 @@ def write_modulator_case(folder, latch=LATCH, windows=None):
     time, y, line, a = sampled(stop, trapezoids(rises, falls, 75e-12, 50e-12, 0.0, 1.2, stop),
                                trapezoids(rises - 0.2 * PERIOD, falls - 0.3 * PERIOD, 60e-12, 60e-12, 0.0, 1.2, stop),
                                trapezoids(rises - 0.1 * PERIOD, falls - 0.1 * PERIOD, 150e-12, 150e-12, 0.0, 1.2, stop))
-    amps = 2e-3 + 1e-3 * np.cos(4 * np.pi * LO_HZ * (time - np.interp(time, rises, rises)))
+    amps = 2e-3 + 1e-3 * np.cos(4 * np.pi * LO_HZ * time)
     write_dat(folder / "modulator.dat", {"time": time, "v(y)": y, "v(xmod.line_ip)": 1.2 - line, "v(xmod.a)": a,
                                          "i(vmeter_mod)": amps})
     windows = windows or [f"window {k} {10 + 10 * k} {16 + 10 * k}" for k in range(4)]
@@ -161,15 +162,14 @@ def test_modulator_refuses_bad_windows(tmp_path, windows, message):
         model_bench.modulator_figures(tmp_path)
 
 
-def test_modulator_waves_line_up_on_the_rising_edge(tmp_path):
+def test_modulator_drive_ends_low_after_a_fall(tmp_path):
     write_modulator_case(tmp_path)
-    time, volts, amps = model_bench.modulator_waves(tmp_path)
-    assert time[0] > 0 and time[-1] < PERIOD
-    assert np.interp(PERIOD / 4, time, volts) == pytest.approx(0.6, abs=1e-3)
-    assert volts[0] == pytest.approx(0.0, abs=1e-9) and volts.max() == pytest.approx(1.2, abs=1e-9)
-    # every quadrant's fall lies within 0.002 of a period of the mean high time
-    high = time[volts > 0.6]
-    assert high[-1] - high[0] == pytest.approx(0.4995 * PERIOD, abs=0.003 * PERIOD)
+    time, volts, amps = model_bench.modulator_drive(tmp_path, 40.9 * PERIOD)
+    last_fall = max(fall for fall in (EDGE / 2 + (period + 0.749) * PERIOD for period in range(36, 46))
+                    if fall + PERIOD / 4 <= 40.9 * PERIOD)
+    assert time[-1] == pytest.approx(last_fall + PERIOD / 4, abs=1e-15)
+    assert volts[-1] == pytest.approx(0.0, abs=1e-9) and volts.max() == pytest.approx(1.2, abs=1e-9)
+    assert amps == pytest.approx(2e-3, rel=1e-3)
 
 
 def test_modulator_refuses_missing_waveforms(tmp_path):
@@ -183,6 +183,8 @@ def test_modulator_refuses_missing_waveforms(tmp_path):
 
 def write_stage_case(folder, up_ohm=31.0, down_ohm=33.0, delays=(230e-12, 240e-12), pad_delays=(236e-12, 247e-12),
                      invert=False):
+    """Y, the drain and the pad over 34 LO periods and the held levels after them. The pad's ramps are both
+    90 ps, so its harmonics have a closed form."""
     rises = (np.arange(0, 34) + 0.1) * PERIOD
     falls = rises + 0.5 * PERIOD
     stop = 48 * PERIOD
@@ -191,7 +193,7 @@ def write_stage_case(folder, up_ohm=31.0, down_ohm=33.0, delays=(230e-12, 240e-1
         drain_rises, drain_falls = falls + delays[1], rises + PERIOD + delays[0]
     time, y, drain, pad = sampled(stop, trapezoids(rises, falls, 70e-12, 50e-12, 0.0, 1.2, stop),
                                   trapezoids(drain_rises, drain_falls, 90e-12, 110e-12, 0.05, 1.4, stop),
-                                  trapezoids(rises + pad_delays[0], falls + pad_delays[1], 80e-12, 100e-12, -0.4, 0.4,
+                                  trapezoids(rises + pad_delays[0], falls + pad_delays[1], 90e-12, 90e-12, -0.4, 0.4,
                                              stop))
     held = time >= 34 * PERIOD
     high = time < 41 * PERIOD
@@ -207,8 +209,9 @@ def write_stage_case(folder, up_ohm=31.0, down_ohm=33.0, delays=(230e-12, 240e-1
         "in_amps": np.where(high, -amps, amps),
     })
     # The resistance windows stay clear of the steps of the case, where its samples would ramp.
-    lines = ["lo_hz 915e6", "rail_volts 1.2", "test_amps 0.00775", "window settled 16 32", "window up 39 40",
-             "window down 46 47"]
+    lines = ["lo_hz 915e6", "rail_volts 1.2", "test_amps 0.00775", *(f"window quadrant{k} {4 + 7 * k} {10 + 7 * k}"
+                                                                      for k in range(4)),
+             "window up 39 40", "window down 46 47"]
     (folder / "stage.timing").write_text("\n".join(lines) + "\n")
 
 
@@ -220,10 +223,15 @@ def test_stage_figures(tmp_path):
     assert found["cell_volts"] == pytest.approx(1.49, rel=1e-9)
     assert found["rise_s"] == pytest.approx(72e-12, rel=1e-6)
     assert found["fall_s"] == pytest.approx(88e-12, rel=1e-6)
-    assert found["rise_delay"] == pytest.approx(230e-12, abs=1e-16)
-    assert found["fall_delay"] == pytest.approx(240e-12, abs=1e-16)
-    assert found["pad_rise_delay"] == pytest.approx(236e-12, abs=1e-16)
-    assert found["pad_fall_delay"] == pytest.approx(247e-12, abs=1e-16)
+    assert found["rise_delay"] == pytest.approx([230e-12] * 4, abs=1e-16)
+    assert found["fall_delay"] == pytest.approx([240e-12] * 4, abs=1e-16)
+    assert found["pad_rise_delay"] == pytest.approx([236e-12] * 4, abs=1e-16)
+    assert found["pad_fall_delay"] == pytest.approx([247e-12] * 4, abs=1e-16)
+    # trapezoid pulses: the lines scale as sin(n pi duty) / n times sinc(n pi ramp / period)
+    duty, ramp = 0.5 + 11e-12 / PERIOD, 90e-12 / PERIOD
+    sinc = lambda x: math.sin(x) / x
+    ratio = abs(math.sin(2 * math.pi * duty)) / (2 * math.sin(math.pi * duty)) * sinc(2 * math.pi * ramp) / sinc(math.pi * ramp)
+    assert found["pad_harmonic2"] == pytest.approx([ratio] * 4, rel=1e-6)
     assert found["test_amps"] == 0.00775
 
 
@@ -246,7 +254,7 @@ def test_stage_refuses_a_swapped_resistance_window(tmp_path):
 def test_parameter_lines_add_the_stage_delays():
     quadrants = {k: (rise * PERIOD, fall * PERIOD, 60e-12, 40e-12) for k, (rise, fall) in LATCH.items()}
     stage = {"cell_volts": 1.49, "up_ohm": 31.0, "down_ohm": 33.0, "rise_s": 72e-12, "fall_s": 88e-12,
-             "rise_delay": 0.1 * PERIOD, "fall_delay": 0.2 * PERIOD}
+             "rise_delay": [0.1 * PERIOD] * 3 + [0.15 * PERIOD], "fall_delay": [0.2 * PERIOD] * 4}
     lines = model_bench.parameter_lines(LO_HZ, quadrants, stage, 20e-12, 0.47e-12)
     entries = {tuple(line.split()[:2]) if line.split()[0] in ("latch", "drain") else line.split()[0]:
                [float(word) for word in line.split()[1:]] for line in lines}
@@ -255,35 +263,44 @@ def test_parameter_lines_add_the_stage_delays():
     assert entries[("latch", "0")][1:] == pytest.approx([0.998 * PERIOD, 0.498 * PERIOD], rel=1e-8)
     assert entries[("drain", "0")][1:] == pytest.approx([0.098 * PERIOD, 0.698 * PERIOD], rel=1e-6)
     assert entries[("drain", "2")][1:] == pytest.approx([0.6 * PERIOD, 0.202 * PERIOD], rel=1e-6)
+    assert entries[("drain", "3")][1:] == pytest.approx([0.4 * PERIOD, 0.949 * PERIOD], rel=1e-6)
     assert len(lines) == 18
 
 
-def test_source_delays_put_the_model_pad_crossings_on_the_stage_deck_ones(tmp_path):
+def test_source_delays_give_the_stage_deck_pad_crossings_and_h2(tmp_path):
     quadrants = {k: (rise * PERIOD, fall * PERIOD, 60e-12, 40e-12) for k, (rise, fall) in LATCH.items()}
     stage = {"cell_volts": 1.49, "up_ohm": 31.0, "down_ohm": 36.0, "rise_s": 72e-12, "fall_s": 95e-12,
-             "rise_delay": 230e-12, "fall_delay": 236e-12}
+             "rise_delay": [230e-12, 231.5e-12, 228.5e-12, 230e-12], "fall_delay": [236e-12, 234.5e-12, 237.5e-12, 236e-12]}
     path = tmp_path / "model.params"
     path.write_text("\n".join(model_bench.parameter_lines(LO_HZ, quadrants, stage, 20e-12, 0.47e-12)) + "\n")
-    lags = model_bench.model_pad_lags(model.read_parameters(path))
-    assert abs(lags[0]) < 30e-12 and abs(lags[1]) < 30e-12 and lags[0] != pytest.approx(lags[1], abs=0.1e-12)
+    params = model.read_parameters(path)
+    lags = [model_bench.model_pad_lags(params, k) for k in range(4)]
+    assert all(abs(rise) < 30e-12 and abs(fall) < 30e-12 for rise, fall in lags)
+    assert lags[0][0] != pytest.approx(lags[0][1], abs=0.1e-12)
+    phasors = model.quadrant_phasors(params)
 
-    # drain delays 2 ps off what the model needs are corrected from the pad delays
-    stage.update(pad_rise_delay=230e-12 + lags[0], pad_fall_delay=236e-12 + lags[1],
-                 rise_delay=228e-12, fall_delay=238e-12)
+    # drain delays 2 ps off what the model needs are corrected from the pad delays and the H2, with
+    # the same centre in every quadrant
+    truth = (list(stage["rise_delay"]), list(stage["fall_delay"]))
+    stage.update(pad_rise_delay=[delay + lag for delay, (lag, _) in zip(truth[0], lags)],
+                 pad_fall_delay=[delay + lag for delay, (_, lag) in zip(truth[1], lags)],
+                 pad_harmonic2=list(np.abs(phasors[:, 1]) / np.abs(phasors[:, 0])),
+                 rise_delay=[delay - 2e-12 for delay in truth[0]], fall_delay=[delay + 2e-12 for delay in truth[1]])
     rise, fall = model_bench.source_delays(path, LO_HZ, quadrants, stage, 20e-12, 0.47e-12)
-    assert rise == pytest.approx(230e-12, abs=0.01e-12)
-    assert fall == pytest.approx(236e-12, abs=0.01e-12)
+    assert rise == pytest.approx(truth[0], abs=0.02e-12)
+    assert fall == pytest.approx(truth[1], abs=0.02e-12)
+
+    # an H2 the model cannot reach gives its least
+    stage["pad_harmonic2"][2] = 1e-6
+    rise, fall = model_bench.source_delays(path, LO_HZ, quadrants, stage, 20e-12, 0.47e-12)
+    least = [(skew, model.quadrant_phasors(dataclasses.replace(params, drain=tuple(
+        (quadrants[k][0] + (rise[k] + fall[k]) / 2 - skew / 2, quadrants[k][1] + (rise[k] + fall[k]) / 2 + skew / 2)
+        for k in range(4))))[2]) for skew in (fall[2] - rise[2] + offset for offset in (-0.25e-12, 0, 0.25e-12))]
+    ratios = [abs(row[1]) / abs(row[0]) for _, row in least]
+    assert ratios[1] <= min(ratios[0], ratios[2])
 
 
-# WAVES FOR THE STAGE DECK
-
-def test_folded_averages_the_periods():
-    time = np.linspace(0, 5 * PERIOD, 5001)
-    values = np.sin(2 * np.pi * LO_HZ * time) + time / PERIOD
-    grid, mean = model_bench.folded(time, values, [PERIOD, 2 * PERIOD, 3 * PERIOD], PERIOD, step=PERIOD / 100)
-    assert len(grid) == 100 and grid[0] == pytest.approx(PERIOD / 200)
-    assert mean == pytest.approx(np.sin(2 * np.pi * LO_HZ * grid) + 2 + grid / PERIOD, abs=1e-4)
-
+# SOURCES FOR THE STAGE DECK
 
 def test_simplified_keeps_the_corners():
     time = np.linspace(0, 1e-9, 1001)
@@ -296,25 +313,13 @@ def test_simplified_keeps_the_corners():
     assert np.abs(np.interp(time, kept_time, kept) - smooth).max() <= 1e-3
 
 
-def test_pwl_source_repeats_the_period():
-    time = np.array([0.1e-9, 0.4e-9, 0.5e-9, 1.0e-9])
-    lines = model_bench.pwl_source("Vy A 0", time, [0.0, 0.0, 1.2, 1.2], 1.1e-9, 3, 1e-3)
-    assert lines[0].startswith("Vy A 0 PWL(100.000p 0 400.000p 0 500.000p 1.2 1000.000p 1.2 1200.000p 0 ")
-    assert lines[-1].endswith(")") and all(line.startswith("+ ") for line in lines[1:])
-    words = " ".join(lines).replace("Vy A 0 PWL(", "").replace("+ ", "").rstrip(")").split()
-    times = [float(word.rstrip("p")) * 1e-12 for word in words[::2]]
-    assert len(times) == 12 and times[-1] == pytest.approx(3.2e-9) and np.all(np.diff(times) > 0)
-
-
-def test_harmonic_sources_rebuild_the_wave():
-    time = (np.arange(1000) + 0.5) * PERIOD / 1000
-    values = 2e-3 + 1e-3 * np.cos(2 * np.pi * LO_HZ * time - 0.5) + 0.4e-3 * np.sin(6 * np.pi * LO_HZ * time)
-    lines = model_bench.harmonic_sources("Imod", "VDD 0", time, values, PERIOD, harmonics=3)
-    assert lines[0] == "Imod0 VDD 0 DC 0.002"
-    words = [line.split("SIN(")[1].rstrip(")").split() for line in lines[1:]]
-    rebuilt = 2e-3 + sum(float(amplitude) * np.sin(2 * np.pi * float(hertz) * time + np.radians(float(phase)))
-                         for _, amplitude, hertz, _, _, phase in words)
-    assert rebuilt == pytest.approx(values, abs=1e-9)
+def test_pwl_source_lines():
+    time = np.linspace(0, 2e-9, 2001)
+    values = np.interp(time, [0, 0.1e-9, 0.4e-9, 0.5e-9, 1.0e-9, 1.2e-9, 2e-9], [0, 0, 0, 1.2, 1.2, 0, 0])
+    lines = model_bench.pwl_source("Vy A 0", time, values, 1e-3)
+    assert lines == ["Vy A 0 PWL(0.000p 0 400.000p 0 500.000p 1.2 1000.000p 1.2 1200.000p 0 2000.000p 0)"]
+    many = model_bench.pwl_source("Vy A 0", time, np.sin(2 * np.pi * time / 1e-9), 1e-4)
+    assert len(many) > 2 and many[-1].endswith(")") and all(line.startswith("+ ") for line in many[1:])
 
 
 # NOISE

@@ -4,12 +4,14 @@
 .include ../../circuit/decoupling.spice
 
 * TIMING
-* Times in LO periods. Each quadrant lasts ten periods and is measured over its last six.
+* Times in LO periods, on the transmit bench's schedule: EN at 4, the first deviation edge at 32
+* and one every 20 periods after it. Each quadrant is measured from four periods after its start
+* to its end, as there, so that the stage deck sees Y with the same steps.
 .param tlo={1/915e6}
 .param tedge=0.1n
-.param en_periods=2
-.param first_periods=6
-.param quad_periods=10
+.param en_periods=4
+.param first_periods=12
+.param quad_periods=20
 .param tquad={quad_periods*tlo}
 .param tfirst={first_periods*tlo}
 .param tstop={tfirst+4*tquad}
@@ -66,7 +68,7 @@ Cload_ppre PPRE 0 175f
 .save v(y) v(xmod.line_ip) v(xmod.a) i(vmeter_mod)
 .csparam tlo={tlo}
 .csparam tedge={tedge}
-.csparam tsim={tstop+0.2n}
+.csparam tsim={tstop+tlo}
 .csparam first_periods={first_periods}
 .csparam quad_periods={quad_periods}
 .csparam rail_volts={vdd}
@@ -81,7 +83,7 @@ echo "rail_volts $&rail_volts" >> modulator.timing
 echo "edge_seconds $&tedge" >> modulator.timing
 let k = 0
 while k < 4
-  let start = first_periods + (k + 1) * quad_periods - 6
+  let start = first_periods + k * quad_periods + 4
   let stop = first_periods + (k + 1) * quad_periods
   echo "window $&k $&start $&stop" >> modulator.timing
   let k = k + 1

@@ -6,15 +6,17 @@
 .include ../../circuit/decoupling.spice
 
 * TIMING
-* Times in LO periods. EN rises at period 4 and the edges are measured over periods 16 to 32, as
-* in the output stage bench. Y then stops, high from period 34 and low from period 41, and each
-* static resistance is read over the seventh period after its edge.
+* Times in LO periods. EN rises at period 4 and Y follows the modulator run, which keeps the
+* transmit bench's schedule, so the edges are measured over its four quadrant windows, the last
+* ending at period 92. Y then stops, high from period 93 and low from period 107, and each static
+* resistance is read over the fourteenth period after its edge. At ss_cold the up resistance still
+* falls from 97 to 83 ohm between the fourth and the seventh.
 .param settled_periods=16
 .param tlo={1/915e6}
 .param en_periods=4
-.param pulses=34
-.param low_periods=41
-.param stop_periods=48
+.param pulses=93
+.param low_periods=107
+.param stop_periods=121
 .param test_amps=2m
 .param load_ohm=50
 .param tstep=20p
@@ -38,13 +40,12 @@ Vmeter_vbat CELLR VBAT 0
 Xdec VBAT VDRV VDD 0 decoupling
 
 * INPUTS
-* The bench places two sources folded from the modulator run, averaged over its settled periods:
-* Vy_wave (SRC_WAVE to ground) repeats Y's own period for the pulse train, so that Y keeps the
-* latch's edge shape and the driver's kick on it, and Imod draws the modulator's supply current
-* from VDD for the whole run. A ramp source loses the shape, and the rail without the modulator
-* sits 9 mV high at tt, which together left the drain 5 ps closer to 50 % duty than in the macro.
-* The wave starts a quarter period before a rising edge and ends low after its last period. The
-* hold source in series then takes Y high at the next period and low again for the down resistance.
+* The bench places two sources from the modulator run. Vy_wave (SRC_WAVE to ground) is Y itself up
+* to its last low level before the pulses end, so that Y keeps the latch's edge shape, the driver's
+* kick on it and its steps at the deviation edges. Imod draws the modulator's mean supply current
+* from VDD. With a ramp source and no modulator current the drain sat 5 ps closer to 50 % duty
+* than in the macro at tt. The hold source in series then takes Y high and low again for the
+* static resistances.
 Vy_hold Y SRC_WAVE PWL(0 0 {pulses*tlo} 0 {pulses*tlo+ramp_rise} {vdd} {low_periods*tlo} {vdd}
 + {low_periods*tlo+ramp_fall} 0)
 Ven SRC_EN 0 PWL(0 0 {en_periods*tlo} 0 {en_periods*tlo+0.2n} {vdd})
@@ -84,7 +85,7 @@ Itest ITEST 0 PWL(0 0 {pulses*tlo} 0 {pulses*tlo+ramp_rise} {test_amps} {low_per
 .control
 * TEST CURRENT
 * The stack's resistance grows with its current, by about a fifth from 2 to 9 mA at tt. A first run up
-* to the end of the settled window finds the mean load current while switching, and the whole run
+* to the end of the first quadrant window finds the mean load current while switching, and the whole run
 * is repeated with that as the test current.
 tran $&tstep $&settled_to
 let load_amps = abs(v(pad)) / load_ohm
@@ -101,8 +102,14 @@ wrdata stage.dat v(y) v(xcore.drain) v(xcore.rso) v(vbat) v(pad) out_amps in_amp
 echo "lo_hz 915e6" > stage.timing
 echo "rail_volts $&rail_volts" >> stage.timing
 echo "test_amps $test_amps" >> stage.timing
-echo "window settled 16 32" >> stage.timing
-echo "window up 40 41" >> stage.timing
-echo "window down 47 48" >> stage.timing
+let k = 0
+while k < 4
+  let start = 12 + 20 * k + 4
+  let stop = 12 + 20 * (k + 1)
+  echo "window quadrant$&k $&start $&stop" >> stage.timing
+  let k = k + 1
+end
+echo "window up 106 107" >> stage.timing
+echo "window down 120 121" >> stage.timing
 .endc
 .end
