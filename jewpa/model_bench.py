@@ -24,7 +24,7 @@ SET_QUADRANT = 3  # IP sets Y, so the set path runs from LINE_IP through A
 NOISE_HIGH_HZ = 100e9
 SLEW_LEVELS = (0.3, 0.7)
 MIN_COHERENCE = 0.99  # of the edge times over the settled periods
-PULSES = 93  # Y periods of the stage deck, one past the last quadrant window
+PULSES = 93  # LO periods of the stage deck, one past the last quadrant window
 Y_TOLERANCE = 1e-3  # volts, for the corners of Y's source
 PAD_SAMPLES = 4000  # of the model's pad wave over one period
 SOURCE_PASSES = 2
@@ -382,28 +382,23 @@ def simplified(time, values, tolerance):
 
 
 def modulator_drive(folder, end):
-    """(time, Y volts) of the modulator run up to a quarter period after Y's last fall before end, where
-    Y is low, and the modulator's mean supply current over the quadrant windows."""
+    """(time, Y volts) of the modulator run up to end, and the modulator's mean supply current over the
+    quadrant windows."""
     path = folder / "modulator.timing"
     settings, windows = read_settings(path)
     waves = read_waves(folder / "modulator.dat")
-    lo_hz, rail = setting(settings, "lo_hz", path), setting(settings, "rail_volts", path)
-    period = 1 / lo_hz
-
-    falls = crossings(waves.time, waves["v(y)"], rail / 2, -1)
-    falls = falls[falls + period / 4 <= min(end, waves.time[-1])]
-    if not len(falls):
-        raise MeasureError(f"Y never falls before {end * 1e9:.4f} ns")
-    cut = falls[-1] + period / 4
-    inside = waves.time < cut
-    time, volts = np.r_[waves.time[inside], cut], np.r_[waves["v(y)"][inside], np.interp(cut, waves.time, waves["v(y)"])]
+    period = 1 / setting(settings, "lo_hz", path)
+    if waves.time[-1] < end:
+        raise MeasureError(f"{folder / 'modulator.dat'} ends at {waves.time[-1] * 1e9:.4f} ns, before "
+                           f"{end * 1e9:.4f} ns")
+    inside = waves.time <= end
 
     amps = []
     for k in range(QUADRANTS):
         if str(k) not in windows:
             raise MeasureError(f"{path}: no window {k}")
         amps.append(mean(waves.time, waves[SUPPLY], *(bound * period for bound in windows[str(k)])))
-    return time, volts, float(np.mean(amps))
+    return waves.time[inside], waves["v(y)"][inside], float(np.mean(amps))
 
 
 def pwl_source(element, time, values, tolerance):
@@ -421,22 +416,29 @@ def pwl_source(element, time, values, tolerance):
 
 def stage_figures(folder):
     """Per quadrant window (lists in quadrant order): the delays from Y to the drain's and the pad's
-    mid-swing crossings and the pad's |V2 / V1|. Over all windows: the drain's 10-90 % times and the
-    cell voltage. And the static resistances."""
+    mid-swing crossings and the pad's |V2 / V1|. Over all windows: the drain's 10-90 % times, the cell
+    voltage and the source resistances.
+
+    Each resistance is the mean drop over the mean load current in the middle half of every high or
+    low part of the drain, so it is taken at the stack's own current and gate drive while switching.
+    Read with Y held static instead, it drifted by a fifth over the fourth to the fourteenth period
+    as the coupled P gate relaxed, which moved the model's power by up to 0.6 dB.
+    """
     path = folder / "stage.timing"
     settings, windows = read_settings(path)
     waves = read_waves(folder / "stage.dat")
-    lo_hz, rail, test_amps = (setting(settings, name, path) for name in ("lo_hz", "rail_volts", "test_amps"))
-    if not test_amps > 0:
-        raise MeasureError(f"{path}: the test current {test_amps:.4g} A is not positive")
+    lo_hz, rail = setting(settings, "lo_hz", path), setting(settings, "rail_volts", path)
     period = 1 / lo_hz
     names = [f"quadrant{k}" for k in range(QUADRANTS)]
-    for name in (*names, "up", "down"):
+    for name in names:
         if name not in windows:
             raise MeasureError(f"{path}: no window {name}")
+    drain, source_end, amps = waves["v(xcore.drain)"], waves["v(xcore.rso)"], waves["i(vmeter_pad)"]
+    drops = {"up": waves["v(vbat)"] - source_end, "down": source_end}
 
     found = {name: [] for name in ("rise_delay", "fall_delay", "pad_rise_delay", "pad_fall_delay", "pad_harmonic2",
                                    "rise_s", "fall_s", "cell_volts")}
+    plateaus = {"up": ([], []), "down": ([], [])}  # drops, currents
     for name in names:
         start, stop = (bound * period for bound in windows[name])
         count = round((stop - start) * lo_hz)
@@ -447,32 +449,35 @@ def stage_figures(folder):
         for node, prefix in (("v(xcore.drain)", ""), ("v(pad)", "pad_")):
             base, top = levels(waves.time, waves[node], start, stop)
             # Edges just past the window still answer Y edges inside it.
-            answers = tagged(edges(waves.time, waves[node], base, top, start, stop + period))
+            found_edges = edges(waves.time, waves[node], base, top, start, stop + period)
+            answers = tagged(found_edges)
             for direction, word in ((1, "rise"), (-1, "fall")):
                 causes = np.column_stack([y_edges[direction][:, 0], np.full(len(y_edges[direction]), direction)])
                 found[f"{prefix}{word}_delay"].append(float(following_delays(causes, answers).mean()))
-            if not prefix:
-                inside = edges(waves.time, waves[node], base, top, start, stop)
-                found["rise_s"].append(float(inside[1][:, 1].mean()))
-                found["fall_s"].append(float(inside[-1][:, 1].mean()))
+            if prefix:
+                continue
+            inside = edges(waves.time, drain, base, top, start, stop)
+            found["rise_s"].append(float(inside[1][:, 1].mean()))
+            found["fall_s"].append(float(inside[-1][:, 1].mean()))
+            crossings_in_order = answers[np.argsort(answers[:, 0])]
+            for (begin, direction), (end, _) in zip(crossings_in_order[:-1], crossings_in_order[1:]):
+                side = "up" if direction > 0 else "down"
+                quarter = (end - begin) / 4
+                plateaus[side][0].append(mean(waves.time, drops[side], begin + quarter, end - quarter))
+                plateaus[side][1].append(mean(waves.time, amps if side == "up" else -amps, begin + quarter, end - quarter))
         first, second = (phasor(waves.time, waves["v(pad)"], start, stop, harmonic * lo_hz) for harmonic in (1, 2))
         found["pad_harmonic2"].append(abs(second) / abs(first))
         found["cell_volts"].append(mean(waves.time, waves["v(vbat)"], start, stop))
 
-    resistances = {}
-    for name, high, low, current in (("up", "v(vbat)", "v(xcore.rso)", "out_amps"),
-                                     ("down", "v(xcore.rso)", "0", "in_amps")):
-        begin, end = (bound * period for bound in windows[name])
-        volts = mean(waves.time, waves[high] - waves[low], begin, end)
-        amps = mean(waves.time, waves[current], begin, end)
-        if volts <= 0 or amps <= 0:
-            raise MeasureError(f"{name} resistance: drop {volts:.4g} V and current {amps:.4g} A, but both must be "
-                               f"positive from {high} to {low}")
-        resistances[name] = volts / amps
-
     for name in ("rise_s", "fall_s", "cell_volts"):
         found[name] = float(np.mean(found[name]))
-    return {**found, "up_ohm": resistances["up"], "down_ohm": resistances["down"], "test_amps": test_amps}
+    for side, (volts, currents) in plateaus.items():
+        volts, currents = float(np.mean(volts)), float(np.mean(currents))
+        if volts <= 0 or currents <= 0:
+            raise MeasureError(f"{side} resistance: drop {volts:.4g} V and current {currents:.4g} A while switching, "
+                               "but both must be positive")
+        found[f"{side}_ohm"], found[f"{side}_amps"] = volts / currents, currents
+    return found
 
 
 # SOURCE TIMING
@@ -672,12 +677,9 @@ def run(folder, header, netlist):
 
     runner.run("modulator", DECKS / "modulator.sp")
     lo_hz, quadrants, slews = modulator_figures(folder)
-    rise = np.mean([quadrant[2] for quadrant in quadrants.values()])
-    fall = np.mean([quadrant[3] for quadrant in quadrants.values()])
-
     time, volts, amps = modulator_drive(folder, PULSES / lo_hz)
-    sources = ["* MODULATOR RUN", *pwl_source("Vy_wave SRC_WAVE 0", time, volts, Y_TOLERANCE), f"Imod VDD 0 DC {amps:.6g}"]
-    runner.run("stage", DECKS / "stage.sp", {"y_rise": rise, "y_fall": fall, "pulses": PULSES}, sources)
+    sources = ["* MODULATOR RUN", *pwl_source("Vy_wave Y 0", time, volts, Y_TOLERANCE), f"Imod VDD 0 DC {amps:.6g}"]
+    runner.run("stage", DECKS / "stage.sp", {"pulses": PULSES}, sources)
     stage = stage_figures(folder)
 
     block_lines, pad_lines = core_capacitors(Path(netlist).read_text())
@@ -726,8 +728,8 @@ def run(folder, header, netlist):
         notes.append(f"quadrant {k}: delays from Y {drain_delays[0][k] * 1e12:.2f} and {drain_delays[1][k] * 1e12:.2f} ps "
                      f"to the drain, {stage['rise_delay'][k] * 1e12:.2f} and {stage['fall_delay'][k] * 1e12:.2f} ps to "
                      f"the model's source, stage deck's pad H2 {20 * math.log10(stage['pad_harmonic2'][k]):.2f} dBc")
-    notes.append(f"stage resistances up {stage['up_ohm']:.4g} ohm and down {stage['down_ohm']:.4g} ohm at "
-                 f"{stage['test_amps'] * 1e3:.4g} mA")
+    notes.append(f"stage resistances while switching up {stage['up_ohm']:.4g} ohm at {stage['up_amps'] * 1e3:.4g} mA "
+                 f"and down {stage['down_ohm']:.4g} ohm at {stage['down_amps'] * 1e3:.4g} mA")
     notes.append(f"CPU {sum(runner.cpu.values()) / 60:.2f} minutes in all")
     return [f"{name} = {value:.6g}" for name, value in figures], notes
 

@@ -162,14 +162,14 @@ def test_modulator_refuses_bad_windows(tmp_path, windows, message):
         model_bench.modulator_figures(tmp_path)
 
 
-def test_modulator_drive_ends_low_after_a_fall(tmp_path):
+def test_modulator_drive(tmp_path):
     write_modulator_case(tmp_path)
     time, volts, amps = model_bench.modulator_drive(tmp_path, 40.9 * PERIOD)
-    last_fall = max(fall for fall in (EDGE / 2 + (period + 0.749) * PERIOD for period in range(36, 46))
-                    if fall + PERIOD / 4 <= 40.9 * PERIOD)
-    assert time[-1] == pytest.approx(last_fall + PERIOD / 4, abs=1e-15)
-    assert volts[-1] == pytest.approx(0.0, abs=1e-9) and volts.max() == pytest.approx(1.2, abs=1e-9)
+    assert time[0] == 0 and time[-1] <= 40.9 * PERIOD < time[-1] + PERIOD / 50
+    assert volts.min() == pytest.approx(0.0, abs=1e-9) and volts.max() == pytest.approx(1.2, abs=1e-9)
     assert amps == pytest.approx(2e-3, rel=1e-3)
+    with pytest.raises(MeasureError, match="ends at"):
+        model_bench.modulator_drive(tmp_path, 50 * PERIOD)
 
 
 def test_modulator_refuses_missing_waveforms(tmp_path):
@@ -183,11 +183,12 @@ def test_modulator_refuses_missing_waveforms(tmp_path):
 
 def write_stage_case(folder, up_ohm=31.0, down_ohm=33.0, delays=(230e-12, 240e-12), pad_delays=(236e-12, 247e-12),
                      invert=False):
-    """Y, the drain and the pad over 34 LO periods and the held levels after them. The pad's ramps are both
-    90 ps, so its harmonics have a closed form."""
+    """Y, the drain and the pad over 34 LO periods, with a load current of 2 mA out of the stage while the
+    drain is high and 2.5 mA into it while low. The pad's ramps are both 90 ps, so its harmonics have a
+    closed form."""
     rises = (np.arange(0, 34) + 0.1) * PERIOD
     falls = rises + 0.5 * PERIOD
-    stop = 48 * PERIOD
+    stop = 34 * PERIOD
     drain_rises, drain_falls = rises + delays[0], falls + delays[1]
     if invert:
         drain_rises, drain_falls = falls + delays[1], rises + PERIOD + delays[0]
@@ -195,23 +196,17 @@ def write_stage_case(folder, up_ohm=31.0, down_ohm=33.0, delays=(230e-12, 240e-1
                                   trapezoids(drain_rises, drain_falls, 90e-12, 110e-12, 0.05, 1.4, stop),
                                   trapezoids(rises + pad_delays[0], falls + pad_delays[1], 90e-12, 90e-12, -0.4, 0.4,
                                              stop))
-    held = time >= 34 * PERIOD
-    high = time < 41 * PERIOD
-    amps = np.where(held, 2e-3, 0.0)
+    high = drain > 0.725
     write_dat(folder / "stage.dat", {
         "time": time,
         "v(y)": y,
         "v(xcore.drain)": drain,
-        "v(xcore.rso)": np.where(held, np.where(high, 1.5 - up_ohm * amps, down_ohm * amps), 0.7),
-        "v(vbat)": np.where(held, 1.5, 1.49),
+        "v(xcore.rso)": np.where(high, 1.49 - up_ohm * 2e-3, down_ohm * 2.5e-3),
+        "v(vbat)": np.full_like(time, 1.49),
         "v(pad)": pad,
-        "out_amps": np.where(high, amps, -amps),
-        "in_amps": np.where(high, -amps, amps),
+        "i(vmeter_pad)": np.where(high, 2e-3, -2.5e-3),
     })
-    # The resistance windows stay clear of the steps of the case, where its samples would ramp.
-    lines = ["lo_hz 915e6", "rail_volts 1.2", "test_amps 0.00775", *(f"window quadrant{k} {4 + 7 * k} {10 + 7 * k}"
-                                                                      for k in range(4)),
-             "window up 39 40", "window down 46 47"]
+    lines = ["lo_hz 915e6", "rail_volts 1.2", *(f"window quadrant{k} {4 + 7 * k} {10 + 7 * k}" for k in range(4))]
     (folder / "stage.timing").write_text("\n".join(lines) + "\n")
 
 
@@ -232,7 +227,8 @@ def test_stage_figures(tmp_path):
     sinc = lambda x: math.sin(x) / x
     ratio = abs(math.sin(2 * math.pi * duty)) / (2 * math.sin(math.pi * duty)) * sinc(2 * math.pi * ramp) / sinc(math.pi * ramp)
     assert found["pad_harmonic2"] == pytest.approx([ratio] * 4, rel=1e-6)
-    assert found["test_amps"] == 0.00775
+    assert found["up_amps"] == pytest.approx(2e-3, rel=1e-9)
+    assert found["down_amps"] == pytest.approx(2.5e-3, rel=1e-9)
 
 
 def test_stage_refuses_an_inverted_drain(tmp_path):
@@ -241,10 +237,8 @@ def test_stage_refuses_an_inverted_drain(tmp_path):
         model_bench.stage_figures(tmp_path)
 
 
-def test_stage_refuses_a_swapped_resistance_window(tmp_path):
-    write_stage_case(tmp_path)
-    timing = tmp_path / "stage.timing"
-    timing.write_text(timing.read_text().replace("window up 39 40", "window up 46 47"))
+def test_stage_refuses_a_negative_resistance(tmp_path):
+    write_stage_case(tmp_path, up_ohm=-5.0)
     with pytest.raises(MeasureError, match="up resistance: .* both must be positive"):
         model_bench.stage_figures(tmp_path)
 

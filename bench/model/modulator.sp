@@ -68,7 +68,7 @@ Cload_ppre PPRE 0 175f
 .save v(y) v(xmod.line_ip) v(xmod.a) i(vmeter_mod)
 .csparam tlo={tlo}
 .csparam tedge={tedge}
-.csparam tsim={tstop+tlo}
+.csparam tsim={tstop+tlo+0.2n}
 .csparam first_periods={first_periods}
 .csparam quad_periods={quad_periods}
 .csparam rail_volts={vdd}
