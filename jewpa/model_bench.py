@@ -1,4 +1,5 @@
 import cmath
+import dataclasses
 import math
 import os
 import re
@@ -10,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from jewpa import post
-from jewpa.measure import MeasureError, clip, mean, read_timing, read_waves
+from jewpa.measure import MeasureError, clip, mean, phasor, read_timing, read_waves
 
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "bench" / "model"
@@ -22,7 +23,14 @@ QUADRANTS = 4
 SET_QUADRANT = 3  # IP sets Y, so the set path runs from LINE_IP through A
 NOISE_HIGH_HZ = 100e9
 SLEW_LEVELS = (0.3, 0.7)
-MIN_COHERENCE = 0.99  # of the edge times over the settled periods
+MIN_COHERENCE = 0.99  # of the edge times over a quadrant window
+PULSES = 93  # LO periods of the stage deck, one past the last quadrant window
+Y_TOLERANCE = 1e-3  # volts, for the corners of Y's source
+PAD_SAMPLES = 4000  # of the model's pad wave over one period
+SOURCE_PASSES = 2
+SKEW_SPAN = 20e-12  # searched either side of the skew that matches the pad crossings
+SKEW_STEP = 0.25e-12
+SUPPLY = "i(vmeter_mod)"
 
 
 class SimulationError(RuntimeError):
@@ -352,58 +360,186 @@ def modulator_figures(folder):
     return lo_hz, quadrants, slews
 
 
+# SOURCES FOR THE STAGE DECK
+
+def simplified(time, values, tolerance):
+    """The fewest samples, ends kept, whose linear interpolation stays within tolerance of values."""
+    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
+    keep, spans = {0, len(time) - 1}, [(0, len(time) - 1)]
+    while spans:
+        first, last = spans.pop()
+        if last - first < 2:
+            continue
+        inner = slice(first + 1, last)
+        line = values[first] + (values[last] - values[first]) * (time[inner] - time[first]) / (time[last] - time[first])
+        errors = np.abs(values[inner] - line)
+        worst = first + 1 + int(np.argmax(errors))
+        if errors[worst - first - 1] > tolerance:
+            keep.add(worst)
+            spans += [(first, worst), (worst, last)]
+    keep = sorted(keep)
+    return time[keep], values[keep]
+
+
+def modulator_drive(folder, end):
+    """(time, Y volts) of the modulator run up to end, and the modulator's mean supply current over the
+    quadrant windows."""
+    path = folder / "modulator.timing"
+    settings, windows = read_settings(path)
+    waves = read_waves(folder / "modulator.dat")
+    period = 1 / setting(settings, "lo_hz", path)
+    if waves.time[-1] < end:
+        raise MeasureError(f"{folder / 'modulator.dat'} ends at {waves.time[-1] * 1e9:.4f} ns, before "
+                           f"{end * 1e9:.4f} ns")
+    inside = waves.time <= end
+
+    amps = []
+    for k in range(QUADRANTS):
+        if str(k) not in windows:
+            raise MeasureError(f"{path}: no window {k}")
+        amps.append(mean(waves.time, waves[SUPPLY], *(bound * period for bound in windows[str(k)])))
+    return waves.time[inside], waves["v(y)"][inside], float(np.mean(amps))
+
+
+def pwl_source(element, time, values, tolerance):
+    """Lines of a PWL source through the corners of values, to tolerance."""
+    time, values = simplified(time, values, tolerance)
+    # Corner times are rounded to the femtosecond. At full precision ngspice stalled on one corner at tt.
+    pairs = [f"{at * 1e12:.3f}p {value:.6g}" for at, value in zip(time, values)]
+    rows = [" ".join(pairs[index:index + 8]) for index in range(0, len(pairs), 8)]
+    lines = [f"{element} PWL({rows[0]}", *(f"+ {row}" for row in rows[1:])]
+    lines[-1] += ")"
+    return lines
+
+
 # OUTPUT STAGE
 
 def stage_figures(folder):
+    """Per quadrant window (lists in quadrant order): the delays from Y to the drain's and the pad's
+    mid-swing crossings and the pad's |V2 / V1|. Over all windows: the drain's 10-90 % times, the cell
+    voltage and the source resistances.
+
+    Each resistance is the mean drop over the mean load current in the middle half of every high or
+    low part of the drain, so it is taken at the stack's own current and gate drive while switching.
+    Read with Y held static instead, it drifted by a fifth over the fourth to the fourteenth period
+    as the coupled P gate relaxed, which moved the model's power by up to 0.6 dB.
+    """
     path = folder / "stage.timing"
     settings, windows = read_settings(path)
     waves = read_waves(folder / "stage.dat")
-    lo_hz, rail, test_amps = (setting(settings, name, path) for name in ("lo_hz", "rail_volts", "test_amps"))
-    if not test_amps > 0:
-        raise MeasureError(f"{path}: the test current {test_amps:.4g} A is not positive")
+    lo_hz, rail = setting(settings, "lo_hz", path), setting(settings, "rail_volts", path)
     period = 1 / lo_hz
-    for name in ("settled", "up", "down"):
+    names = [f"quadrant{k}" for k in range(QUADRANTS)]
+    for name in names:
         if name not in windows:
             raise MeasureError(f"{path}: no window {name}")
-    start, stop = (bound * period for bound in windows["settled"])
-    count = round((stop - start) * lo_hz)
+    drain, source_end, amps = waves["v(xcore.drain)"], waves["v(xcore.rso)"], waves["i(vmeter_pad)"]
+    drops = {"up": waves["v(vbat)"] - source_end, "down": source_end}
 
-    y_edges = edges(waves.time, waves["v(y)"], 0.0, rail, start, stop)
-    base, top = levels(waves.time, waves["v(xcore.drain)"], start, stop)
-    # Drain edges just past the window still answer Y edges inside it.
-    drain_edges = edges(waves.time, waves["v(xcore.drain)"], base, top, start, stop + period)
-    for name, found in (("Y", y_edges), ("the drain", drain_edges)):
-        if len(found[1]) < count or len(found[-1]) < count:
-            raise MeasureError(f"{name} has {len(found[1])} rising and {len(found[-1])} falling edges in {count} "
-                               "LO periods")
+    found = {name: [] for name in ("rise_delay", "fall_delay", "pad_rise_delay", "pad_fall_delay", "pad_harmonic2",
+                                   "rise_s", "fall_s", "cell_volts")}
+    plateaus = {"up": ([], []), "down": ([], [])}  # drops, currents
+    for name in names:
+        start, stop = (bound * period for bound in windows[name])
+        count = round((stop - start) * lo_hz)
+        y_edges = edges(waves.time, waves["v(y)"], 0.0, rail, start, stop)
+        if len(y_edges[1]) < count or len(y_edges[-1]) < count:
+            raise MeasureError(f"{name}: Y has {len(y_edges[1])} rising and {len(y_edges[-1])} falling edges in "
+                               f"{count} LO periods")
+        for node, prefix in (("v(xcore.drain)", ""), ("v(pad)", "pad_")):
+            base, top = levels(waves.time, waves[node], start, stop)
+            # Edges just past the window still answer Y edges inside it.
+            found_edges = edges(waves.time, waves[node], base, top, start, stop + period)
+            answers = tagged(found_edges)
+            for direction, word in ((1, "rise"), (-1, "fall")):
+                causes = np.column_stack([y_edges[direction][:, 0], np.full(len(y_edges[direction]), direction)])
+                found[f"{prefix}{word}_delay"].append(float(following_delays(causes, answers).mean()))
+            if prefix:
+                continue
+            inside = edges(waves.time, drain, base, top, start, stop)
+            found["rise_s"].append(float(inside[1][:, 1].mean()))
+            found["fall_s"].append(float(inside[-1][:, 1].mean()))
+            crossings_in_order = answers[np.argsort(answers[:, 0])]
+            for (begin, direction), (end, _) in zip(crossings_in_order[:-1], crossings_in_order[1:]):
+                side = "up" if direction > 0 else "down"
+                quarter = (end - begin) / 4
+                plateaus[side][0].append(mean(waves.time, drops[side], begin + quarter, end - quarter))
+                plateaus[side][1].append(mean(waves.time, amps if side == "up" else -amps, begin + quarter, end - quarter))
+        first, second = (phasor(waves.time, waves["v(pad)"], start, stop, harmonic * lo_hz) for harmonic in (1, 2))
+        found["pad_harmonic2"].append(abs(second) / abs(first))
+        found["cell_volts"].append(mean(waves.time, waves["v(vbat)"], start, stop))
 
-    delays = {}
-    for direction in (1, -1):
-        causes = np.column_stack([y_edges[direction][:, 0], np.full(len(y_edges[direction]), direction)])
-        delays[direction] = float(following_delays(causes, tagged(drain_edges)).mean())
+    for name in ("rise_s", "fall_s", "cell_volts"):
+        found[name] = float(np.mean(found[name]))
+    for side, (volts, currents) in plateaus.items():
+        volts, currents = float(np.mean(volts)), float(np.mean(currents))
+        if volts <= 0 or currents <= 0:
+            raise MeasureError(f"{side} resistance: drop {volts:.4g} V and current {currents:.4g} A while switching, "
+                               "but both must be positive")
+        found[f"{side}_ohm"], found[f"{side}_amps"] = volts / currents, currents
+    return found
 
-    resistances = {}
-    for name, high, low, current in (("up", "v(vbat)", "v(xcore.rso)", "out_amps"),
-                                     ("down", "v(xcore.rso)", "0", "in_amps")):
-        begin, end = (bound * period for bound in windows[name])
-        volts = mean(waves.time, waves[high] - waves[low], begin, end)
-        amps = mean(waves.time, waves[current], begin, end)
-        if volts <= 0 or amps <= 0:
-            raise MeasureError(f"{name} resistance: drop {volts:.4g} V and current {amps:.4g} A, but both must be "
-                               f"positive from {high} to {low}")
-        resistances[name] = volts / amps
 
-    inside = lambda rows: rows[(rows[:, 0] >= start) & (rows[:, 0] < stop)]
-    return {
-        "cell_volts": mean(waves.time, waves["v(vbat)"], start, stop),
-        "up_ohm": resistances["up"],
-        "down_ohm": resistances["down"],
-        "rise_s": float(inside(drain_edges[1])[:, 1].mean()),
-        "fall_s": float(inside(drain_edges[-1])[:, 1].mean()),
-        "rise_delay": delays[1],
-        "fall_delay": delays[-1],
-        "test_amps": test_amps,
-    }
+# SOURCE TIMING
+
+def model_pad_lags(params, quadrant, count=PAD_SAMPLES):
+    """(rise, fall) lags of the model's pad crossings behind its source crossings."""
+    from jewpa import model
+    period = params.period
+    time, volts = model.pad_wave(params, quadrant, count)
+    time, volts = np.r_[time, time + period, time + 2 * period], np.tile(volts, 3)
+    base, top = levels(time, volts, time[0], time[-1])
+    lags = []
+    for direction, source in zip((1, -1), params.drain[quadrant]):
+        # the nearest crossing, since an edge can reach the pad's mid-level ahead of the source
+        found = crossings(time, volts, (base + top) / 2, direction) - source - period
+        lags.append(float(found[np.argmin(np.abs(found))]))
+    return tuple(lags)
+
+
+def source_delays(path, lo_hz, quadrants, stage, block, pad):
+    """([rise], [fall]) delays from Y to the model's source crossings, one pair a quadrant.
+
+    The model's source is an ideal linear ramp, while the drain's edges are curved and its resistance
+    changes through each edge, so the drain's own crossings give the model's H2 to within 3 dB only
+    (too high at ss_cold, too low at tt). The mean of each pair puts the model's pad crossings where the
+    stage deck has them, averaged over the quadrants, so that the quadrature stays the latch's own. The
+    skew between the pair then gives the model the stage deck's pad H2 in that quadrant, taking the
+    solution nearest the skew of the pad crossings. Each pass writes a trial parameter file to path.
+    """
+    from jewpa import model
+    rise, fall = list(stage["rise_delay"]), list(stage["fall_delay"])
+    for _ in range(SOURCE_PASSES):
+        path.write_text("\n".join(parameter_lines(lo_hz, quadrants, {**stage, "rise_delay": rise, "fall_delay": fall},
+                                                  block, pad)) + "\n")
+        params = model.read_parameters(path)
+        for k in range(QUADRANTS):
+            lags = model_pad_lags(params, k)
+            rise[k], fall[k] = stage["pad_rise_delay"][k] - lags[0], stage["pad_fall_delay"][k] - lags[1]
+
+    centres = np.full(QUADRANTS, (np.mean(rise) + np.mean(fall)) / 2)
+    crossing_skews = np.array(fall) - np.array(rise)
+    latch = np.array([quadrants[k][:2] for k in range(QUADRANTS)])
+    offsets = np.arange(-SKEW_SPAN, SKEW_SPAN + SKEW_STEP / 2, SKEW_STEP)
+    ratios = []
+    for offset in offsets:
+        skews = crossing_skews + offset
+        drain = np.column_stack([latch[:, 0] + centres - skews / 2, latch[:, 1] + centres + skews / 2]) % params.period
+        phasors = model.quadrant_phasors(dataclasses.replace(params, drain=tuple(map(tuple, drain))))
+        ratios.append(np.abs(phasors[:, 1]) / np.abs(phasors[:, 0]))
+    ratios = np.array(ratios)  # offset, quadrant
+
+    for k in range(QUADRANTS):
+        error = ratios[:, k] - stage["pad_harmonic2"][k]
+        changes = np.nonzero(np.sign(error[:-1]) != np.sign(error[1:]))[0]
+        if len(changes):
+            roots = offsets[changes] - error[changes] * SKEW_STEP / (error[changes + 1] - error[changes])
+            skew = crossing_skews[k] + roots[np.argmin(np.abs(roots))]
+        else:
+            # below the model's least H2, which is then taken
+            skew = crossing_skews[k] + offsets[np.argmin(np.abs(error))]
+        rise[k], fall[k] = centres[k] - skew / 2, centres[k] + skew / 2
+    return rise, fall
 
 
 # CAPACITANCE
@@ -499,7 +635,8 @@ def parameter_lines(lo_hz, quadrants, stage, block, pad):
     ]
     lines += [f"latch {k} {rise:.9g} {fall:.9g}" for k, (rise, fall, *_) in sorted(quadrants.items())]
     for k, (rise, fall, *_) in sorted(quadrants.items()):
-        lines.append(f"drain {k} {(rise + stage['rise_delay']) % period:.9g} {(fall + stage['fall_delay']) % period:.9g}")
+        drain_rise, drain_fall = rise + stage["rise_delay"][k], fall + stage["fall_delay"][k]
+        lines.append(f"drain {k} {drain_rise % period:.9g} {drain_fall % period:.9g}")
     return lines
 
 
@@ -540,15 +677,18 @@ def run(folder, header, netlist):
 
     runner.run("modulator", DECKS / "modulator.sp")
     lo_hz, quadrants, slews = modulator_figures(folder)
-    rise = np.mean([quadrant[2] for quadrant in quadrants.values()])
-    fall = np.mean([quadrant[3] for quadrant in quadrants.values()])
-
-    runner.run("stage", DECKS / "stage.sp", {"y_rise": rise, "y_fall": fall})
+    time, volts, amps = modulator_drive(folder, PULSES / lo_hz)
+    sources = ["* MODULATOR RUN", *pwl_source("Vy_wave Y 0", time, volts, Y_TOLERANCE), f"Imod VDD 0 DC {amps:.6g}"]
+    runner.run("stage", DECKS / "stage.sp", {"pulses": PULSES}, sources)
     stage = stage_figures(folder)
 
     block_lines, pad_lines = core_capacitors(Path(netlist).read_text())
     runner.run("pad", DECKS / "pad.sp", extra=["* PA_CORE ON RFOUT", *block_lines, *pad_lines])
     block, pad = capacitance_figures(folder)
+
+    drain_delays = (stage["rise_delay"], stage["fall_delay"])
+    params = folder / "model.params"
+    stage["rise_delay"], stage["fall_delay"] = source_delays(params, lo_hz, quadrants, stage, block, pad)
 
     runner.run("noise", DECKS / "noise.sp")
     rail = float(os.environ.get("SIGNOFF_VDD", "nan"))
@@ -559,7 +699,6 @@ def run(folder, header, netlist):
     # picoseconds never sees. The latch's two stages would otherwise give 13 mV instead of 1 mV.
     stages = noise_stages(folder, slews, lo_hz / 2, NOISE_HIGH_HZ, rail)
 
-    params = folder / "model.params"
     params.write_text("\n".join(parameter_lines(lo_hz, quadrants, stage, block, pad)) + "\n")
 
     from jewpa import model
@@ -585,8 +724,12 @@ def run(folder, header, netlist):
             raise MeasureError(f"{name} came out as {value}")
     notes = [f"{stage} noise {volts * 1e3:.4g} mV rms, slew {slew * 1e-9:.4g} V/ns, {volts / slew * 1e15:.4g} fs"
              for stage, (volts, slew) in stages.items()]
-    notes.append(f"stage resistances up {stage['up_ohm']:.4g} ohm and down {stage['down_ohm']:.4g} ohm at "
-                 f"{stage['test_amps'] * 1e3:.4g} mA")
+    for k in range(QUADRANTS):
+        notes.append(f"quadrant {k}: delays from Y {drain_delays[0][k] * 1e12:.2f} and {drain_delays[1][k] * 1e12:.2f} ps "
+                     f"to the drain, {stage['rise_delay'][k] * 1e12:.2f} and {stage['fall_delay'][k] * 1e12:.2f} ps to "
+                     f"the model's source, stage deck's pad H2 {20 * math.log10(stage['pad_harmonic2'][k]):.2f} dBc")
+    notes.append(f"stage resistances while switching up {stage['up_ohm']:.4g} ohm at {stage['up_amps'] * 1e3:.4g} mA "
+                 f"and down {stage['down_ohm']:.4g} ohm at {stage['down_amps'] * 1e3:.4g} mA")
     notes.append(f"CPU {sum(runner.cpu.values()) / 60:.2f} minutes in all")
     return [f"{name} = {value:.6g}" for name, value in figures], notes
 

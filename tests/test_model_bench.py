@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import os
 import subprocess
@@ -8,7 +9,7 @@ import numpy as np
 import pytest
 
 from conftest import LO_HZ, PERIOD, uneven_times, write_dat
-from jewpa import model_bench
+from jewpa import model, model_bench
 from jewpa.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -126,7 +127,9 @@ def write_modulator_case(folder, latch=LATCH, windows=None):
     time, y, line, a = sampled(stop, trapezoids(rises, falls, 75e-12, 50e-12, 0.0, 1.2, stop),
                                trapezoids(rises - 0.2 * PERIOD, falls - 0.3 * PERIOD, 60e-12, 60e-12, 0.0, 1.2, stop),
                                trapezoids(rises - 0.1 * PERIOD, falls - 0.1 * PERIOD, 150e-12, 150e-12, 0.0, 1.2, stop))
-    write_dat(folder / "modulator.dat", {"time": time, "v(y)": y, "v(xmod.line_ip)": 1.2 - line, "v(xmod.a)": a})
+    amps = 2e-3 + 1e-3 * np.cos(4 * np.pi * LO_HZ * time)
+    write_dat(folder / "modulator.dat", {"time": time, "v(y)": y, "v(xmod.line_ip)": 1.2 - line, "v(xmod.a)": a,
+                                         "i(vmeter_mod)": amps})
     windows = windows or [f"window {k} {10 + 10 * k} {16 + 10 * k}" for k in range(4)]
     lines = ["lo_hz 915e6", "rail_volts 1.2", f"edge_seconds {EDGE:g}", *windows]
     (folder / "modulator.timing").write_text("\n".join(lines) + "\n")
@@ -159,6 +162,16 @@ def test_modulator_refuses_bad_windows(tmp_path, windows, message):
         model_bench.modulator_figures(tmp_path)
 
 
+def test_modulator_drive(tmp_path):
+    write_modulator_case(tmp_path)
+    time, volts, amps = model_bench.modulator_drive(tmp_path, 40.9 * PERIOD)
+    assert time[0] == 0 and time[-1] <= 40.9 * PERIOD < time[-1] + PERIOD / 50
+    assert volts.min() == pytest.approx(0.0, abs=1e-9) and volts.max() == pytest.approx(1.2, abs=1e-9)
+    assert amps == pytest.approx(2e-3, rel=1e-3)
+    with pytest.raises(MeasureError, match="ends at"):
+        model_bench.modulator_drive(tmp_path, 50 * PERIOD)
+
+
 def test_modulator_refuses_missing_waveforms(tmp_path):
     write_modulator_case(tmp_path)
     (tmp_path / "modulator.dat").unlink()
@@ -168,30 +181,32 @@ def test_modulator_refuses_missing_waveforms(tmp_path):
 
 # OUTPUT STAGE
 
-def write_stage_case(folder, up_ohm=31.0, down_ohm=33.0, delays=(230e-12, 240e-12), invert=False):
+def write_stage_case(folder, up_ohm=31.0, down_ohm=33.0, delays=(230e-12, 240e-12), pad_delays=(236e-12, 247e-12),
+                     invert=False):
+    """Y, the drain and the pad over 34 LO periods, with a load current of 2 mA out of the stage while the
+    drain is high and 2.5 mA into it while low. The pad's ramps are both 90 ps, so its harmonics have a
+    closed form."""
     rises = (np.arange(0, 34) + 0.1) * PERIOD
     falls = rises + 0.5 * PERIOD
-    stop = 48 * PERIOD
+    stop = 34 * PERIOD
     drain_rises, drain_falls = rises + delays[0], falls + delays[1]
     if invert:
         drain_rises, drain_falls = falls + delays[1], rises + PERIOD + delays[0]
-    time, y, drain = sampled(stop, trapezoids(rises, falls, 70e-12, 50e-12, 0.0, 1.2, stop),
-                             trapezoids(drain_rises, drain_falls, 90e-12, 110e-12, 0.05, 1.4, stop))
-    held = time >= 34 * PERIOD
-    high = time < 41 * PERIOD
-    amps = np.where(held, 2e-3, 0.0)
+    time, y, drain, pad = sampled(stop, trapezoids(rises, falls, 70e-12, 50e-12, 0.0, 1.2, stop),
+                                  trapezoids(drain_rises, drain_falls, 90e-12, 110e-12, 0.05, 1.4, stop),
+                                  trapezoids(rises + pad_delays[0], falls + pad_delays[1], 90e-12, 90e-12, -0.4, 0.4,
+                                             stop))
+    high = drain > 0.725
     write_dat(folder / "stage.dat", {
         "time": time,
         "v(y)": y,
         "v(xcore.drain)": drain,
-        "v(xcore.rso)": np.where(held, np.where(high, 1.5 - up_ohm * amps, down_ohm * amps), 0.7),
-        "v(vbat)": np.where(held, 1.5, 1.49),
-        "out_amps": np.where(high, amps, -amps),
-        "in_amps": np.where(high, -amps, amps),
+        "v(xcore.rso)": np.where(high, 1.49 - up_ohm * 2e-3, down_ohm * 2.5e-3),
+        "v(vbat)": np.full_like(time, 1.49),
+        "v(pad)": pad,
+        "i(vmeter_pad)": np.where(high, 2e-3, -2.5e-3),
     })
-    # The resistance windows stay clear of the steps of the case, where its samples would ramp.
-    lines = ["lo_hz 915e6", "rail_volts 1.2", "test_amps 0.00775", "window settled 16 32", "window up 39 40",
-             "window down 46 47"]
+    lines = ["lo_hz 915e6", "rail_volts 1.2", *(f"window quadrant{k} {4 + 7 * k} {10 + 7 * k}" for k in range(4))]
     (folder / "stage.timing").write_text("\n".join(lines) + "\n")
 
 
@@ -203,9 +218,17 @@ def test_stage_figures(tmp_path):
     assert found["cell_volts"] == pytest.approx(1.49, rel=1e-9)
     assert found["rise_s"] == pytest.approx(72e-12, rel=1e-6)
     assert found["fall_s"] == pytest.approx(88e-12, rel=1e-6)
-    assert found["rise_delay"] == pytest.approx(230e-12, abs=1e-16)
-    assert found["fall_delay"] == pytest.approx(240e-12, abs=1e-16)
-    assert found["test_amps"] == 0.00775
+    assert found["rise_delay"] == pytest.approx([230e-12] * 4, abs=1e-16)
+    assert found["fall_delay"] == pytest.approx([240e-12] * 4, abs=1e-16)
+    assert found["pad_rise_delay"] == pytest.approx([236e-12] * 4, abs=1e-16)
+    assert found["pad_fall_delay"] == pytest.approx([247e-12] * 4, abs=1e-16)
+    # trapezoid pulses: the lines scale as sin(n pi duty) / n times sinc(n pi ramp / period)
+    duty, ramp = 0.5 + 11e-12 / PERIOD, 90e-12 / PERIOD
+    sinc = lambda x: math.sin(x) / x
+    ratio = abs(math.sin(2 * math.pi * duty)) / (2 * math.sin(math.pi * duty)) * sinc(2 * math.pi * ramp) / sinc(math.pi * ramp)
+    assert found["pad_harmonic2"] == pytest.approx([ratio] * 4, rel=1e-6)
+    assert found["up_amps"] == pytest.approx(2e-3, rel=1e-9)
+    assert found["down_amps"] == pytest.approx(2.5e-3, rel=1e-9)
 
 
 def test_stage_refuses_an_inverted_drain(tmp_path):
@@ -214,10 +237,8 @@ def test_stage_refuses_an_inverted_drain(tmp_path):
         model_bench.stage_figures(tmp_path)
 
 
-def test_stage_refuses_a_swapped_resistance_window(tmp_path):
-    write_stage_case(tmp_path)
-    timing = tmp_path / "stage.timing"
-    timing.write_text(timing.read_text().replace("window up 39 40", "window up 46 47"))
+def test_stage_refuses_a_negative_resistance(tmp_path):
+    write_stage_case(tmp_path, up_ohm=-5.0)
     with pytest.raises(MeasureError, match="up resistance: .* both must be positive"):
         model_bench.stage_figures(tmp_path)
 
@@ -227,7 +248,7 @@ def test_stage_refuses_a_swapped_resistance_window(tmp_path):
 def test_parameter_lines_add_the_stage_delays():
     quadrants = {k: (rise * PERIOD, fall * PERIOD, 60e-12, 40e-12) for k, (rise, fall) in LATCH.items()}
     stage = {"cell_volts": 1.49, "up_ohm": 31.0, "down_ohm": 33.0, "rise_s": 72e-12, "fall_s": 88e-12,
-             "rise_delay": 0.1 * PERIOD, "fall_delay": 0.2 * PERIOD}
+             "rise_delay": [0.1 * PERIOD] * 3 + [0.15 * PERIOD], "fall_delay": [0.2 * PERIOD] * 4}
     lines = model_bench.parameter_lines(LO_HZ, quadrants, stage, 20e-12, 0.47e-12)
     entries = {tuple(line.split()[:2]) if line.split()[0] in ("latch", "drain") else line.split()[0]:
                [float(word) for word in line.split()[1:]] for line in lines}
@@ -236,7 +257,63 @@ def test_parameter_lines_add_the_stage_delays():
     assert entries[("latch", "0")][1:] == pytest.approx([0.998 * PERIOD, 0.498 * PERIOD], rel=1e-8)
     assert entries[("drain", "0")][1:] == pytest.approx([0.098 * PERIOD, 0.698 * PERIOD], rel=1e-6)
     assert entries[("drain", "2")][1:] == pytest.approx([0.6 * PERIOD, 0.202 * PERIOD], rel=1e-6)
+    assert entries[("drain", "3")][1:] == pytest.approx([0.4 * PERIOD, 0.949 * PERIOD], rel=1e-6)
     assert len(lines) == 18
+
+
+def test_source_delays_give_the_stage_deck_pad_crossings_and_h2(tmp_path):
+    quadrants = {k: (rise * PERIOD, fall * PERIOD, 60e-12, 40e-12) for k, (rise, fall) in LATCH.items()}
+    stage = {"cell_volts": 1.49, "up_ohm": 31.0, "down_ohm": 36.0, "rise_s": 72e-12, "fall_s": 95e-12,
+             "rise_delay": [230e-12, 231.5e-12, 228.5e-12, 230e-12], "fall_delay": [236e-12, 234.5e-12, 237.5e-12, 236e-12]}
+    path = tmp_path / "model.params"
+    path.write_text("\n".join(model_bench.parameter_lines(LO_HZ, quadrants, stage, 20e-12, 0.47e-12)) + "\n")
+    params = model.read_parameters(path)
+    lags = [model_bench.model_pad_lags(params, k) for k in range(4)]
+    assert all(abs(rise) < 30e-12 and abs(fall) < 30e-12 for rise, fall in lags)
+    assert lags[0][0] != pytest.approx(lags[0][1], abs=0.1e-12)
+    phasors = model.quadrant_phasors(params)
+
+    # drain delays 2 ps off what the model needs are corrected from the pad delays and the H2, with
+    # the same centre in every quadrant
+    truth = (list(stage["rise_delay"]), list(stage["fall_delay"]))
+    stage.update(pad_rise_delay=[delay + lag for delay, (lag, _) in zip(truth[0], lags)],
+                 pad_fall_delay=[delay + lag for delay, (_, lag) in zip(truth[1], lags)],
+                 pad_harmonic2=list(np.abs(phasors[:, 1]) / np.abs(phasors[:, 0])),
+                 rise_delay=[delay - 2e-12 for delay in truth[0]], fall_delay=[delay + 2e-12 for delay in truth[1]])
+    rise, fall = model_bench.source_delays(path, LO_HZ, quadrants, stage, 20e-12, 0.47e-12)
+    assert rise == pytest.approx(truth[0], abs=0.02e-12)
+    assert fall == pytest.approx(truth[1], abs=0.02e-12)
+
+    # an H2 the model cannot reach gives its least
+    stage["pad_harmonic2"][2] = 1e-6
+    rise, fall = model_bench.source_delays(path, LO_HZ, quadrants, stage, 20e-12, 0.47e-12)
+    least = [(skew, model.quadrant_phasors(dataclasses.replace(params, drain=tuple(
+        (quadrants[k][0] + (rise[k] + fall[k]) / 2 - skew / 2, quadrants[k][1] + (rise[k] + fall[k]) / 2 + skew / 2)
+        for k in range(4))))[2]) for skew in (fall[2] - rise[2] + offset for offset in (-0.25e-12, 0, 0.25e-12))]
+    ratios = [abs(row[1]) / abs(row[0]) for _, row in least]
+    assert ratios[1] <= min(ratios[0], ratios[2])
+
+
+# SOURCES FOR THE STAGE DECK
+
+def test_simplified_keeps_the_corners():
+    time = np.linspace(0, 1e-9, 1001)
+    values = np.interp(time, [0, 0.3e-9, 0.4e-9, 1e-9], [0, 0, 1.2, 1.2])
+    kept_time, kept = model_bench.simplified(time, values, 1e-3)
+    assert kept_time == pytest.approx([0, 0.3e-9, 0.4e-9, 1e-9], abs=1e-15)
+    smooth = np.sin(2 * np.pi * time / 1e-9)
+    kept_time, kept = model_bench.simplified(time, smooth, 1e-3)
+    assert 10 < len(kept_time) < 100
+    assert np.abs(np.interp(time, kept_time, kept) - smooth).max() <= 1e-3
+
+
+def test_pwl_source_lines():
+    time = np.linspace(0, 2e-9, 2001)
+    values = np.interp(time, [0, 0.1e-9, 0.4e-9, 0.5e-9, 1.0e-9, 1.2e-9, 2e-9], [0, 0, 0, 1.2, 1.2, 0, 0])
+    lines = model_bench.pwl_source("Vy A 0", time, values, 1e-3)
+    assert lines == ["Vy A 0 PWL(0.000p 0 400.000p 0 500.000p 1.2 1000.000p 1.2 1200.000p 0 2000.000p 0)"]
+    many = model_bench.pwl_source("Vy A 0", time, np.sin(2 * np.pi * time / 1e-9), 1e-4)
+    assert len(many) > 2 and many[-1].endswith(")") and all(line.startswith("+ ") for line in many[1:])
 
 
 # NOISE

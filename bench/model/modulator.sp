@@ -4,12 +4,14 @@
 .include ../../circuit/decoupling.spice
 
 * TIMING
-* Times in LO periods. Each quadrant lasts ten periods and is measured over its last six.
+* Times in LO periods, on the transmit bench's schedule: EN at 4, the first deviation edge at 32
+* and one every 20 periods after it. Each quadrant is measured from four periods after its start
+* to its end, as there, so that the stage deck sees Y with the same steps.
 .param tlo={1/915e6}
 .param tedge=0.1n
-.param en_periods=2
-.param first_periods=6
-.param quad_periods=10
+.param en_periods=4
+.param first_periods=12
+.param quad_periods=20
 .param tquad={quad_periods*tlo}
 .param tfirst={first_periods*tlo}
 .param tstop={tfirst+4*tquad}
@@ -51,7 +53,10 @@ Rtx SRC_TX TX 50
 Ven SRC_EN 0 PWL(0 0 {en_periods*tlo} 0 {en_periods*tlo+0.2n} {vdd})
 Ren SRC_EN EN 50
 
-Xmod LO_IP LO_IN LO_QP LO_QN DEV_I DEV_Q TX EN Y VDD 0 modulator
+* The modulator's own supply current is metered for the stage deck, which draws it from the
+* shared rail as the macro does.
+Vmeter_mod VDD VDD_MOD 0
+Xmod LO_IP LO_IN LO_QP LO_QN DEV_I DEV_Q TX EN Y VDD_MOD 0 modulator
 
 * LOAD
 * The driver chains as the load of Y, with the gate capacitance of the last drivers on their
@@ -60,10 +65,10 @@ Xdrv Y EN NPRE PPRE VDRV 0 pa_driver
 Cload_npre NPRE 0 46f
 Cload_ppre PPRE 0 175f
 
-.save v(y) v(xmod.line_ip) v(xmod.a)
+.save v(y) v(xmod.line_ip) v(xmod.a) i(vmeter_mod)
 .csparam tlo={tlo}
 .csparam tedge={tedge}
-.csparam tsim={tstop+0.2n}
+.csparam tsim={tstop+tlo+0.2n}
 .csparam first_periods={first_periods}
 .csparam quad_periods={quad_periods}
 .csparam rail_volts={vdd}
@@ -72,13 +77,13 @@ Cload_ppre PPRE 0 175f
 tran 10p $&tsim
 set wr_singlescale
 set wr_vecnames
-wrdata modulator.dat v(y) v(xmod.line_ip) v(xmod.a)
+wrdata modulator.dat v(y) v(xmod.line_ip) v(xmod.a) i(vmeter_mod)
 echo "lo_hz 915e6" > modulator.timing
 echo "rail_volts $&rail_volts" >> modulator.timing
 echo "edge_seconds $&tedge" >> modulator.timing
 let k = 0
 while k < 4
-  let start = first_periods + (k + 1) * quad_periods - 6
+  let start = first_periods + k * quad_periods + 4
   let stop = first_periods + (k + 1) * quad_periods
   echo "window $&k $&start $&stop" >> modulator.timing
   let k = k + 1

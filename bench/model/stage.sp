@@ -6,27 +6,14 @@
 .include ../../circuit/decoupling.spice
 
 * TIMING
-* Times in LO periods. EN rises at period 4 and the edges are measured over periods 16 to 32, as
-* in the output stage bench. Y then stops, high from period 34 and low from period 41, and each
-* static resistance is read over the seventh period after its edge.
-.param settled_periods=16
+* Times in LO periods. EN rises at period 4 and Y follows the modulator run, which keeps the
+* transmit bench's schedule, so the edges are measured over its four quadrant windows, the last
+* ending at period 92. The run goes one period further for the last drain edges.
 .param tlo={1/915e6}
 .param en_periods=4
-.param pulses=34
-.param low_periods=41
-.param stop_periods=48
-.param test_amps=2m
+.param pulses=93
 .param load_ohm=50
 .param tstep=20p
-
-* EDGES OF Y
-* The modulator run sets the 10-90 % times. The source ramps are 1.25 times longer, so that the
-* 10-90 % part of a linear ramp matches them.
-.param y_rise=40p
-.param y_fall=40p
-.param ramp_rise={1.25*y_rise}
-.param ramp_fall={1.25*y_fall}
-.param y_ohm=57
 
 * SUPPLIES
 Vrail RAIL 0 {vdd}
@@ -39,13 +26,10 @@ Vmeter_vbat CELLR VBAT 0
 Xdec VBAT VDRV VDD 0 decoupling
 
 * INPUTS
-* The pulse train ends low after its last period, and the hold source in series then takes Y high
-* at the next rising edge and low again for the down resistance. The source resistance is the
-* latch's output stage (XMP8 and the XMN12, XMN13 pair).
-Vy_pulses SRC_PULSES 0 PULSE(0 {vdd} 0 {ramp_rise} {ramp_fall} {tlo/2-(ramp_rise+ramp_fall)/2} {tlo} {pulses})
-Vy_hold SRC_Y SRC_PULSES PWL(0 0 {pulses*tlo} 0 {pulses*tlo+ramp_rise} {vdd} {low_periods*tlo} {vdd}
-+ {low_periods*tlo+ramp_fall} 0)
-Ry SRC_Y Y {y_ohm}
+* The bench places two sources from the modulator run. Vy_wave (Y to ground) is Y itself, so that
+* Y keeps the latch's edge shape, the driver's kick on it and its steps at the deviation edges, and
+* Imod draws the modulator's mean supply current from VDD. With a ramp source and no modulator
+* current the drain sat 5 ps closer to 50 % duty than in the macro at tt.
 Ven SRC_EN 0 PWL(0 0 {en_periods*tlo} 0 {en_periods*tlo+0.2n} {vdd})
 Ren SRC_EN EN 50
 Vtest SRC_TEST 0 0
@@ -56,8 +40,7 @@ Xbias VCASN VCASP VCLAMP VBAT 0 pa_bias
 Xcore NPRE PPRE EN VCASN VCASP VCLAMP RFOUT VBAT VDRV 0 pa_core
 
 * LOADS
-* The pad as in the transmit bench, with the detector idle on it. The test current leaves the R_S
-* end while Y is held high and enters it while Y is held low.
+* The pad as in the transmit bench, with the detector idle on it.
 Xdet RFOUT TEST TDET TREF VDD 0 detector
 Cw_rfout RFOUT 0 50f
 Vmeter_pad RFOUT PAD 0
@@ -67,41 +50,25 @@ Rdet TDET 0 1meg
 Cdet TDET 0 5p
 Rref TREF 0 1meg
 Cref TREF 0 5p
-Vmeter_test xcore.rso ITEST 0
-Itest ITEST 0 PWL(0 0 {pulses*tlo} 0 {pulses*tlo+ramp_rise} {test_amps} {low_periods*tlo} {test_amps}
-+ {low_periods*tlo+ramp_fall} {-test_amps})
 
-.save v(y) v(xcore.drain) v(xcore.rso) v(vbat) v(pad) i(vmeter_pad) i(vmeter_test)
-.csparam tlo={tlo}
+.save v(y) v(xcore.drain) v(xcore.rso) v(vbat) v(pad) i(vmeter_pad)
 .csparam tstep={tstep}
-.csparam tsim={stop_periods*tlo+0.2n}
+.csparam tsim={pulses*tlo}
 .csparam rail_volts={vdd}
-.csparam load_ohm={load_ohm}
-.csparam settled_from={settled_periods*tlo}
-.csparam settled_to={2*settled_periods*tlo}
 
 .control
-* TEST CURRENT
-* The stack's resistance grows with its current, by about a fifth from 2 to 9 mA at tt. A first run up
-* to the end of the settled window finds the mean load current while switching, and the whole run
-* is repeated with that as the test current.
-tran $&tstep $&settled_to
-let load_amps = abs(v(pad)) / load_ohm
-meas tran switching_amps avg load_amps from=$&settled_from to=$&settled_to
-set test_amps = "$&switching_amps"
-alterparam test_amps = $test_amps
-reset
 tran $&tstep $&tsim
-let out_amps = i(vmeter_test) + i(vmeter_pad)
-let in_amps = -out_amps
 set wr_singlescale
 set wr_vecnames
-wrdata stage.dat v(y) v(xcore.drain) v(xcore.rso) v(vbat) out_amps in_amps
+wrdata stage.dat v(y) v(xcore.drain) v(xcore.rso) v(vbat) v(pad) i(vmeter_pad)
 echo "lo_hz 915e6" > stage.timing
 echo "rail_volts $&rail_volts" >> stage.timing
-echo "test_amps $test_amps" >> stage.timing
-echo "window settled 16 32" >> stage.timing
-echo "window up 40 41" >> stage.timing
-echo "window down 47 48" >> stage.timing
+let k = 0
+while k < 4
+  let start = 12 + 20 * k + 4
+  let stop = 12 + 20 * (k + 1)
+  echo "window quadrant$&k $&start $&stop" >> stage.timing
+  let k = k + 1
+end
 .endc
 .end
