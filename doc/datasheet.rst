@@ -168,7 +168,51 @@ The currents are means over a window of each state in the transient of the enabl
 idle, transmit) and the testmode bench (test), at tt with a 1.5 V cell and a 1.2 V rail, pa_core
 extracted and the other blocks schematic.
 
-@@STATES@@
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - Rail
+     - EN
+     - TEST
+     - VBAT
+     - VDRV
+     - VDD
+   * - Sleep
+     - 0 V
+     - low
+     - low
+     - 1.03 uA
+     - 0
+     - 0
+   * - Idle
+     - on
+     - low
+     - low
+     - 1.03 uA
+     - 0.4 uA
+     - under 0.2 uA
+   * - Transmit
+     - on
+     - high
+     - low
+     - 4.40 mA
+     - 1.90 mA
+     - 1.86 mA
+   * - Test
+     - on
+     - high
+     - high
+     - 4.40 mA
+     - 1.90 mA
+     - 1.93 mA
+
+Sleep is read over the first four LO periods of the enable bench's main run, which starts settled
+from its operating point with the rail at 0. Idle is read over periods 2 to 8 of its reference
+run, which starts with the rail up and EN low, because the main run's short idle stretch still
+carries MP1's gate relaxing after the rail's rise; idle VDRV and VDD are good to about 0.2 uA.
+Transmit is read over the 32 periods before TEST rises in the main run, and test over periods 104
+to 136 of the testmode bench (runs of ``make plot-runs``, 2026-12-20).
 
 In sleep and idle only the cascode divider of pa_bias draws from the cell. The drain node floats
 in both, which is safe because both cascode gates stay valid whenever the cell is present.

@@ -733,10 +733,10 @@ corner it is given and runs the transistor-level transmit deck beside the model:
 - ``modulator.sp``: the modulator level with the driver chains as Y's load, DEV stepped through the
   four quadrant states with TX high. Each quadrant's Y crossings and 10-90 % edges are averaged over
   its settled periods.
-- ``stage.sp``: pa_driver, pa_core (extracted) and pa_bias, Y driven through 57 ohm with the
-  modulator's edges. It gives the delays from Y to the drain, the drain's edges, the mean cell
-  voltage, and the static up and down resistances. The stage runs twice, because the resistances
-  are read at the mean load current of the first run rather than at a fixed test current.
+- ``stage.sp``: pa_driver, pa_core (extracted) and pa_bias on the transmit bench's schedule, Y
+  driven by the modulator deck's own Y wave, and the modulator's supply current drawn from the
+  shared rail as a source of ten harmonics. It gives the drain's edges, the mean cell voltage, the
+  up and down resistances while switching, and the pad's crossings and H2 in each quadrant.
 - ``pad.sp``: an AC run of pa_core's capacitors on RFOUT as the netlist lists them, with the idle
   detector, the wire load and the bench pad, which gives C_B and the pad capacitance at the corner.
 - ``noise.sp``: .noise of the LO buffer, the XOR and the latch on the set path, each biased at its
@@ -745,14 +745,136 @@ corner it is given and runs the transistor-level transmit deck beside the model:
   analysis and its devices are silent in transient, so this is an estimate. Below f_LO/2 a stage
   held at its switching point shows its full DC gain, which an edge never sees.
 
-**Resistance at the load current.** At the 2 mA test current of the stage bench the resistances at
-tt were 31.3 and 31.2 ohm and the model gave 0.54 dB more power than the transistors. The switches
-carry about 7.7 mA while switching into the load, and there the resistances are 35.3 and 35.8 ohm
-and the model agrees within 0.10 dB (model runs at tt of the bench's development). At ss_cold,
-where the switches barely leave saturation at 4.4 mA, the same reading gives 70.8 and 80.4 ohm and
-the model reads 0.42 dB under the transistors.
+**What the decks must see.** The first cut drove the stage deck's Y from a linear-ramp source
+and read static resistances with Y held and a test current. Power agreed (0.05 to 0.42 dB at the
+five corners), but the model's H2 was -43.7 dBc at tt against -34.1 dBc from the transistors, and
+-32.9 against -34.0 at ss_cold (model runs of the first cut). Timing Y and the drain in scratch
+copies of both decks at tt showed why. In the whole macro the drain's fall lags its rise by 6.0 ps
+more than Y's edges do, and the stage deck gave 0.9 ps. A DC load on the shared 5 ohm rail alone
+brought that to 1.8 ps, and the modulator deck's own Y wave with that load to 5.4 ps, with H2 at
+the R_S end going from -41.6 to -35.5 dBc. The latch's real edge shape and the drivers' kick back
+onto Y matter, and the rail that the modulator and the drivers share carries about 9 mV of the
+modulator's current. The modulator deck's Y matches the macro's Y within 0.3 ps at every level,
+and VBAT's ripple is the same in both decks.
 
-@@MODEL_RESULTS@@
+The transmit bench's quadrants also never settle. After each deviation edge the drain's duty
+swings and decays over about ten LO periods, and each window starts four periods after the edge,
+so the quadrants differ (at ss_cold -36.6, -35.2, -34.0 and -35.7 dBc). The decks therefore run on
+the transmit bench's schedule. With the drain's crossings alone the trapezoid source still missed
+the stage deck's own H2 by up to 3 dB, because the stage's edges are not ramps. Three attempts
+were recorded (runs at tt and ss_cold of the model bench's development, H2 error is the model's
+H2 less the transmit deck's):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - H2 error tt
+     - H2 error ss_cold
+     - Power error tt / ss_cold
+   * - First cut, ramp source for Y, static resistances
+     - -9.7 dB
+     - +1.1 dB
+     - 0.10 / 0.42 dB
+   * - 1: stage driven by the modulator deck's Y, the modulator's current on the rail
+     - -1.8 dB
+     - +0.2 dB
+     - 0.08 / 0.44 dB
+   * - 2: the current as ten sine sources, the model's source centred on the stage deck's pad crossings
+     - -0.8 dB
+     - -1.3 dB
+     - 0.08 / 0.45 dB
+   * - 3: both decks on the transmit schedule, each quadrant's skew from the stage deck's pad H2
+     - -0.7 dB
+     - +0.5 dB
+     - 0.08 / 0.67 dB
+
+The third attempt broke two figures, which we then mended. Each quadrant had its own timing
+centre, which put -64 dBc of image into the model, so one centre is now shared by all quadrants and
+only the skew differs. The static resistances drifted by a fifth while MP1's coupled gate relaxed
+with Y held, so the up and down resistances are now read over the middle half of each drain level
+while the stage switches (34.4 and 37.1 ohm at tt at about 8.4 mA). Note that the model's H2 then
+follows the stage deck's by construction. Its agreement shows that the split into a modulator
+deck and a stage deck keeps what sets H2 in the macro, not that a trapezoid predicts H2 on its own.
+The drain entries of the parameter file are the model's source crossings, so ``duty_drain_pct`` is
+the source's duty.
+
+**Results.** The bench at every corner, pa_core extracted and the other blocks schematic (model
+bench runs ``final_*`` of 2026-12-20, made from the code that CI runs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model power
+     - Transistors
+     - Power error
+     - Model H2
+     - Transistor H2
+     - Image
+     - Jitter estimate
+     - CPU
+   * - tt
+     - 4.59 dBm
+     - 4.52 dBm
+     - 0.08 dB
+     - -34.7 dBc
+     - -34.1 dBc
+     - -92.8 dBc
+     - 86 fs
+     - 4.3 min
+   * - ss_cold
+     - -0.22 dBm
+     - -0.33 dBm
+     - 0.12 dB
+     - -33.5 dBc
+     - -34.0 dBc
+     - -93.4 dBc
+     - 72 fs
+     - 3.9 min
+   * - ff_hot
+     - 5.28 dBm
+     - 5.20 dBm
+     - 0.08 dB
+     - -38.5 dBc
+     - -38.5 dBc
+     - -104.8 dBc
+     - 98 fs
+     - 4.6 min
+   * - sf_hot
+     - 4.31 dBm
+     - 4.20 dBm
+     - 0.10 dB
+     - -31.6 dBc
+     - -31.4 dBc
+     - -91.9 dBc
+     - 114 fs
+     - 3.8 min
+   * - fs_cold
+     - 1.49 dBm
+     - 1.40 dBm
+     - 0.09 dB
+     - -31.8 dBc
+     - -32.3 dBc
+     - -76.4 dBc
+     - 70 fs
+     - 5.6 min
+
+The spurs of the staircase read -9.54 dBc at f_LO - 3f and -13.98 dBc at f_LO + 5f (TX high) at
+every corner, the quadrature error stays under 0.03 deg, and the image is set by the small
+differences of amplitude between the bench's short quadrants. The image row (stretch, -20 dBc)
+is met with over 56 dB to spare. The model's power is the lowest quadrant's, as the transmit
+bench's is, at each corner's own cell voltage. The CPU times were taken with a load average near
+11 on eight cores, and fs_cold is over the 5 minutes planned.
+
+**Second circuit fault.** ``tests/faults/lo_line_load.patch`` types the wire load of the LO_QP line
+as 100 fF where 10 fF was estimated. On the modulator block bench at tt it makes that line 32 ps
+late, and the two quadrants whose latch edges it starts reach 52.4 % and 47.6 % duty. signoff's
+fault check caught it with harmonic2 at every corner (-22.7 to -17.0 dBc). The model bench with
+the patch applied gave:
+
+@@FAULT_TABLE@@
+
 
 Simulation
 ----------

@@ -18,6 +18,9 @@ DEV_I DEV_Q TX --[dev_buffer]--DI,DIB,DQP,DQPB-->[xor_rf x4]--A,AB,B,BB-->[setre
 EN gates lo_buffer, pa_driver and MP1's gate divider                 TEST: [detector] and replica on RFOUT --> TDET, TREF
 ```
 
+The datasheet, with each block's topology, the states and their currents, the characteristics
+over corners and mismatch and the main plots, is `doc/datasheet.rst`.
+
 The circuit is hand-written SPICE in `circuit/`, one block a file, on sg13_lv_nmos, sg13_lv_pmos,
 rppd and cap_cmim only. Device sizes come from the project's own tables in `tables/`. The design
 choices and every failure met on the way are in `doc/design_notes.rst`, and the review of the plan
@@ -47,8 +50,8 @@ and the mismatch rows use the kit's mismatch models with fixed seeds.
 | testmode_mismatch | at most 2 dB | 0.80 dB | ss_cold and ff_hot, 8 samples each | met |
 | function_typical | at most 30 deg | 0.10 deg | tt | met |
 | function | at most 30 deg | 0.32 deg | fs_cold | met |
-| model_agreement | at most 0.5 dB | not built | | pending |
-| image | at most -20 dBc (stretch) | not built | | pending |
+| model_agreement | at most 0.5 dB | 0.12 dB | ss_cold | met |
+| image | at most -20 dBc (stretch) | -76.4 dBc | fs_cold, model | met |
 
 At tt with a 1.5 V cell the pad power is +4.52 dBm and H2 -34.1 dBc, and the currents are 4.46
 mA from the cell, 1.91 mA on VDRV and 1.86 mA on VDD (same run). At each corner's own cell
@@ -63,6 +66,15 @@ The specification allows no device more than 1.32 V. The row device_voltage cove
 that can reach the cell or the pad. The enable bench also prints the stress of the driver devices,
 which see only the internal rail. They reach 1.374 V at fs_cold and 1.370 V at ff_hot from edge
 overshoot on the 1.3 V rail, and this stands open in `signoff/pending`.
+
+The model (`jewpa/model.py`) builds the pad's spectrum over a whole 190 kHz deviation period from
+each quadrant's phasors, with parameters that its bench (`model`, decks in `bench/model/`) takes
+from block simulations of the modulator, the stage and the pad at the same corner. Against the
+transistor-level transmit deck that the same bench runs, its power agrees within 0.08 to 0.12 dB and
+its H2 within 0.7 dB at the five corners. It puts the image at -76 dBc or lower, the staircase
+spurs at -9.5 and -14 dBc, and the edge jitter of the LO path at 70 to 114 fs, an estimate from
+.noise because ngspice has no periodic noise analysis. The design notes give the method and the
+second planted fault, a slow LO line, which harmonic2 catches and which moves the model's image.
 
 The rows still unmet, and the parts not built yet, are listed with their reasons in
 `signoff/pending`, which CI prints.
@@ -139,6 +151,8 @@ The tests are the unit tests of the measurement code, `signoff run` on every con
 device tables), `make sweep-mismatch` (every mismatch row at every corner, transmit with 30 samples,
 enable and testmode with 8, many CPU hours), `make sweep-supply` (transmit at tt over the cell's range
 at -20, 27 and 85 C), both with tables under `build/sweep/`, `make testmode-fit` (the test-mode curve,
-`tables/testmode_curve.csv`), `make layout` (`build/gds/pa_core.gds`) and `make layout-png`
+`tables/testmode_curve.csv`), `make crossed` (every block bench and the transmit bench at corners
+that cross process, temperature, rails and passives), `make plot-runs` and `make plots` (the
+datasheet's runs at tt and its plots), `make layout` (`build/gds/pa_core.gds`) and `make layout-png`
 (`doc/pa_core_layout.png`). The layout is built in a venv made from `$PYTHON_EXE`, the Python that
 holds KLayout's module, with gdstk from PyPI.
