@@ -873,7 +873,49 @@ late, and the two quadrants whose latch edges it starts reach 52.4 % and 47.6 % 
 fault check caught it with harmonic2 at every corner (-22.7 to -17.0 dBc). The model bench with
 the patch applied gave:
 
-@@FAULT_TABLE@@
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, no fault
+     - tt, fault
+     - ss_cold, no fault
+     - ss_cold, fault
+   * - Latch duty, worst quadrant
+     - 49.98 %
+     - 52.40 %
+     - 49.84 %
+     - 46.37 %
+   * - Quadrature error
+     - 0.01 deg
+     - 6.29 deg
+     - 0.01 deg
+     - 8.95 deg
+   * - Image
+     - -92.8 dBc
+     - -25.3 dBc
+     - -93.4 dBc
+     - -22.3 dBc
+   * - Model H2
+     - -34.7 dBc
+     - -20.4 dBc
+     - -33.5 dBc
+     - -17.3 dBc
+   * - Transistor H2
+     - -34.1 dBc
+     - -20.7 dBc
+     - -34.0 dBc
+     - -17.0 dBc
+   * - Power error
+     - 0.08 dB
+     - 0.09 dB
+     - 0.12 dB
+     - 0.12 dB
+
+The runs with the fault are model bench runs at tt and ss_cold on a copy with the patch applied
+(2026-12-20). The slow line moves the image by about 70 dB, to within 2.3 dB of the stretch limit at
+ss_cold, but the image row is a stretch row, which signoff's fault check does not measure, so the
+slip is sized to fail harmonic2.
 
 
 Simulation
