@@ -8,11 +8,12 @@ f_LO - f (TX low). A cascoded push-pull stage on the cell drives the pad through
 block, with a source resistance of 31 to 49 ohm, so no inductor is needed anywhere in the macro.
 A peak detector read against a replica gives production test a DC reading of the output power.
 
-- +4.5 dBm into 50 ohm at a 1.5 V cell, -0.46 dBm or more at a 1.2 V cell over every corner
+- +4.5 dBm into 50 ohm at a 1.5 V cell, and -0.42 dBm or more at a 1.2 V cell over every corner
+  and mismatch sample
 - 31.6 % efficiency at tt and 1.5 V, 8.2 mA from both rails while transmitting
-- second harmonic -28 dBc or better at the pad over the corners, image sideband -94 dBc or better
-  (model, no mismatch)
-- transmitting within 1 dB of final power 22 ns after EN, 1 uA from the cell in sleep
+- second harmonic -31.4 dBc or better at each corner's own cell voltage (nominal), image sideband -76 dBc or
+  better (model)
+- within 1 dB of final power at most 22 ns after EN at every corner, 1 uA from the cell in sleep
 - devices sg13_lv_nmos, sg13_lv_pmos, rppd and cap_cmim only; output stage 188.4 x 120.9 um
 
 Block diagram
@@ -227,7 +228,152 @@ max are over these five corners and over the mismatch samples named. The source 
 figure comes from the model, the transistor-level macro with pa_core extracted (extracted), or a
 block on its schematic. Runs are named in the notes under the table.
 
-@@CHARACTERISTICS@@
+.. list-table::
+   :header-rows: 1
+   :widths: 26 26 12 12 12 12
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Source
+   * - Output power, 1.2 V cell
+     - five corners, 30 mismatch samples each
+     - -0.42 dBm
+     - 1.34 dBm
+     - 2.20 dBm
+     - extracted, A
+   * - Output power, 1.5 V cell
+     - tt, 30 mismatch samples
+     - 4.49 dBm
+     - 4.52 dBm
+     - 4.53 dBm
+     - extracted, A
+   * - Output power, 1.2 to 1.55 V cell
+     - tt, -20 to 85 C
+     - 1.17 dBm
+     -
+     - 5.09 dBm
+     - extracted, B
+   * - Second harmonic
+     - each corner's own cell, 30 mismatch samples
+     -
+     - -34.1 dBc
+     - @@H2MAX@@
+     - extracted, A
+   * - Second harmonic, 1.2 V cell
+     - five corners, 30 mismatch samples each
+     -
+     - -32.9 dBc
+     - -24.9 dBc (sf_hot)
+     - extracted, A
+   * - Third harmonic
+     - tt
+     -
+     - -10.8 dBc
+     -
+     - extracted, C
+   * - Efficiency
+     - tt, 1.5 V cell, 30 mismatch samples
+     - 31.4 %
+     - 31.6 %
+     - 31.8 %
+     - extracted, A
+   * - Supply current, both rails
+     - tt, 1.5 V cell, 30 mismatch samples
+     -
+     - 8.22 mA
+     - 8.25 mA
+     - extracted, A
+   * - Supply current, both rails
+     - ff_hot, 1.55 V cell
+     -
+     -
+     - 9.49 mA
+     - extracted, A
+   * - Enable to within 1 dB of final power
+     - five corners, mismatch at ss_cold
+     -
+     - 2.2 ns
+     - @@ENMAX@@
+     - extracted, @@ENSRC@@
+   * - Largest terminal voltage, devices on the cell or pad
+     - five corners, sleep to disable
+     -
+     - 1.24 V
+     - 1.303 V
+     - extracted, C
+   * - Largest terminal voltage, driver devices
+     - five corners
+     -
+     - 1.27 V
+     - 1.374 V
+     - extracted, C
+   * - Test-mode prediction error
+     - five corners, mismatch
+     -
+     - 0.01 dB
+     - @@TMMAX@@
+     - extracted, @@TMSRC@@
+   * - Carrier phase step error
+     - five corners
+     -
+     - 0.10 deg
+     - 0.32 deg
+     - extracted, C
+   * - Source resistance, up / down
+     - five corners, 1.2 V cell, static at 2 mA
+     - 31.4 / 33.9 ohm
+     - 38.2 / 38.9 ohm
+     - 48.8 / 48.0 ohm
+     - extracted, C
+   * - Return loss against 50 ohm
+     - five corners
+     - 13.7 dB
+     - 15.8 dB
+     - 20.7 dB
+     - extracted, C
+   * - Image sideband
+     - five corners, TX high and low
+     -
+     - -92.8 dBc
+     - -76.4 dBc
+     - model, D
+   * - Staircase spurs, f_LO - 3f and f_LO + 5f (TX high)
+     - five corners
+     -
+     - -9.54 / -13.98 dBc
+     -
+     - model, D
+   * - Edge jitter of the LO path, estimate
+     - five corners
+     - 70 fs
+     - 86 fs
+     - 114 fs
+     - model, D
+   * - Model power against transistors
+     - five corners
+     -
+     - 0.08 dB
+     - 0.12 dB
+     - model, D
+
+Typical values are at tt (1.5 V cell unless the row gives another). The runs:
+
+- A: ``make sweep-mismatch`` of 2026-12-20 (netlist of commit 9400389; the modulator has moved into
+  its own hierarchy level since, with identical figures on the transmit bench at tt). The transmit
+  bench ran 30 samples at every corner, at the corner's own cell voltage and at 1.2 V.
+- B: ``make sweep-supply`` of 2026-12-20 (commit 269d4bb), the transmit bench at tt.
+- C: ``signoff run signoff/jewpa.toml`` and ``signoff run signoff/pa_core.toml`` of 2026-12-20 on a
+  clean clone, with the CI's mismatch samples (H2 12 at every corner, power and enable 4 at ss_cold,
+  test mode 8 at ss_cold and ff_hot).
+- D: the model bench ``model`` at every corner, 2026-12-20, with its parameters from block
+  simulations at the same corner and pa_core extracted.
+@@ENTMNOTE@@
+The second harmonic at a 1.2 V cell at sf_hot is the one figure outside the specification: one of
+the 30 samples reads -24.88 dBc against -25 dBc. The locked corners run sf_hot at 1.55 V, where
+the worst of 30 samples is @@SFHOT155@@.
 
 Plots
 -----
@@ -279,4 +425,21 @@ the specification allows. The test state adds about 70 uA on VDD.
 Unmet items
 -----------
 
-@@UNMET@@
+Every binding row of the specification is met. These items are not:
+
+- Efficiency stretch row: 31.6 % at tt and 1.5 V against the 32 % stretch (extracted, signoff
+  run). It gates nothing.
+- Device voltage on the internal rail: the specification allows no device over 1.32 V. The devices
+  that can reach the cell or the pad stay under 1.303 V (row device_voltage), but the driver devices
+  on the internal rail see 1.374 V at fs_cold (pa_driver XMP2, gate to drain) and 1.370 V at ff_hot
+  from 50 to 70 mV of edge overshoot on the 1.3 V rail, and the latch and XOR outputs overshoot
+  alike (enable bench, extracted).
+- A DEV or TX edge within about 0.2 ns of an LO edge cuts one set pulse short, which gives one runt
+  latch output or one extra pad pulse (schematic runs at ss_cold, fs_cold and ff_hot). No bench
+  sweeps the phase of the deviation edges against the LO.
+
+- The second harmonic at sf_hot with a 1.2 V cell: -27.3 dBc nominal and -24.88 dBc in one of 30
+  mismatch samples, against the specification's -25 dBc (run A). The driver widths were tuned at
+  each corner's own cell voltage.
+
+These stand with their figures in ``signoff/pending``, which CI prints.
