@@ -96,10 +96,10 @@ testmode-fit: $(PYTHON)
 	$(PYTHON) -m jewpa.testmode_fit fit build/testmode-fit/spec/testmode/*
 
 # PLOTS
-# make plots only reads recorded runs, and fails on any that is missing. The sweeps above and
-# plot-runs make them.
+# make plots only reads recorded runs, and fails on any that is missing. The supply sweep, a whole
+# signoff run of jewpa (for H2 with its mismatch samples) and plot-runs make them.
 SUPPLY_SWEEP ?= build/sweep/supply
-MISMATCH_SWEEP ?= build/sweep/mismatch/transmit
+HARMONIC2_RUN ?= build/signoff/jewpa
 ENABLE_RUN ?= build/plots/enable/spec/enable/tt
 TESTMODE_RUNS ?= build/plots/testmode
 MODEL_PARAMETERS ?= build/plots/model/spec/model/tt/model.params
@@ -110,7 +110,7 @@ plot-runs: $(PYTHON) layout
 
 plots: $(PYTHON)
 	$(PYTHON) -m jewpa.plots power $(SUPPLY_SWEEP)/spec/values.csv doc/power_vs_cell.png
-	$(PYTHON) -m jewpa.plots harmonic2 $(MISMATCH_SWEEP)/spec/values.csv doc/harmonic2_corners.png
+	$(PYTHON) -m jewpa.plots harmonic2 $(HARMONIC2_RUN)/spec/values.csv doc/harmonic2_corners.png
 	$(PYTHON) -m jewpa.plots enable $(ENABLE_RUN) doc/enable_transient.png
 	$(PYTHON) -m jewpa.plots testmode tables/testmode_curve.csv $(TESTMODE_RUNS) doc/testmode_curve.png
 	$(PYTHON) -m jewpa.plots model $(MODEL_PARAMETERS) doc/model_spectrum.png

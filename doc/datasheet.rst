@@ -379,7 +379,8 @@ Plots
 -----
 
 The plots are made by ``make plots`` (``jewpa/plots.py``) from the recorded runs named in each
-caption, and committed with their generator. ``make plot-runs`` remakes the runs at tt that the
+caption, and committed with their generator. The model's spectrum was drawn from the parameters of
+the model bench's run at tt (2026-12-20), which ``make plot-runs`` repeats. ``make plot-runs`` remakes the runs at tt that the
 plots read.
 
 .. figure:: power_vs_cell.png
@@ -389,8 +390,9 @@ plots read.
 
 .. figure:: harmonic2_corners.png
 
-   Second harmonic at each corner, nominal and the spread of the mismatch samples (``make
-   sweep-mismatch``, 2026-12-20, 30 samples at each corner, pa_core extracted).
+   Second harmonic at each corner's own cell voltage, nominal and the 12 mismatch samples of the
+   row harmonic2_mismatch (signoff run on a clean clone of 2026-12-20, pa_core extracted). The
+   30-sample sweep is in the table above.
 
 .. figure:: model_spectrum.png
 

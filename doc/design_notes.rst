@@ -611,6 +611,135 @@ flows then.
 - The first R_S pieces stood 0.6 um apart, each with its own pSD, EXTBlock and SalBlock, which
   failed pSD.b, EXTB.b, EXTB.c and Sal.b. These layers now run on across the gaps.
 
+Long sweeps
+-----------
+
+These sweeps run outside CI. Their figures are the transistor-level macro with pa_core extracted,
+on the netlist of commit 9400389; the modulator has moved into its own hierarchy level since, with
+identical figures on the transmit bench at tt.
+
+**Supply.** ``make sweep-supply`` (2026-12-20, commit 269d4bb): the transmit bench at tt with the
+cell at 1.2 to 1.55 V and at -20, 27 and 85 C, 15 runs, all of which ran.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Power -20 / 27 / 85 C
+     - H2 -20 / 27 / 85 C
+     - Efficiency -20 / 27 / 85 C
+     - Supply -20 / 27 / 85 C
+   * - 1.2 V
+     - 1.41 / 1.34 / 1.17 dBm
+     - -34.7 / -32.9 / -30.6 dBc
+     - 23.5 / 23.0 / 22.2 %
+     - 6.84 / 6.86 / 6.88 mA
+   * - 1.3 V
+     - 2.78 / 2.63 / 2.39 dBm
+     - -36.3 / -33.9 / -31.5 dBc
+     - 27.4 / 26.6 / 25.4 %
+     - 7.36 / 7.35 / 7.33 mA
+   * - 1.4 V
+     - 3.84 / 3.66 / 3.38 dBm
+     - -37.0 / -34.2 / -32.1 dBc
+     - 30.4 / 29.4 / 28.0 %
+     - 7.83 / 7.80 / 7.74 mA
+   * - 1.5 V
+     - 4.71 / 4.52 / 4.21 dBm
+     - -35.8 / -34.1 / -33.2 dBc
+     - 32.7 / 31.6 / 30.1 %
+     - 8.27 / 8.22 / 8.13 mA
+   * - 1.55 V
+     - 5.09 / 4.89 / 4.58 dBm
+     - -34.7 / -33.3 / -33.5 dBc
+     - 33.7 / 32.6 / 31.0 %
+     - 8.49 / 8.43 / 8.32 mA
+
+signoff judges the efficiency rows at every cell voltage of the sweep and reports them missed at
+1.2 V (22.2 to 23.5 %), though the specification sets efficiency at 1.5 V only, so the target
+ignores the verdict.
+
+**Mismatch.** ``make sweep-mismatch`` (started 2026-12-20): the transmit bench with 30 samples at
+every corner, at the corner's own cell voltage (the H2 rows) and at 1.2 V (the power rows). signoff
+runs ss_cold and fs_cold twice, since their own cell is 1.2 V, with identical figures. Worst sample
+in brackets:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, cell
+     - H2 nominal
+     - H2 worst
+     - Power nominal
+     - Power lowest
+     - Efficiency
+     - Supply
+   * - tt, 1.5 V
+     - -34.1 dBc
+     - -27.1 dBc (20)
+     - 4.52 dBm
+     - 4.49 dBm
+     - 31.4 to 31.8 %
+     - 8.17 to 8.25 mA
+   * - tt, 1.2 V
+     - -32.9 dBc
+     - -28.3 dBc (3)
+     - 1.34 dBm
+     - 1.30 dBm
+     - 22.8 to 23.2 %
+     - 6.80 to 6.89 mA
+   * - ss_cold, 1.2 V
+     - -34.0 dBc
+     - -28.5 dBc (7)
+     - -0.33 dBm
+     - -0.42 dBm (20)
+     - 20.0 to 20.3 %
+     - 5.60 to 5.66 mA
+   * - ff_hot, 1.55 V
+     - -38.5 dBc
+     - -30.9 dBc (3)
+     - 5.20 dBm
+     - 5.18 dBm
+     - 30.9 to 31.3 %
+     - 9.38 to 9.49 mA
+   * - ff_hot, 1.2 V
+     - -32.3 dBc
+     - -28.1 dBc (3)
+     - 2.18 dBm
+     - 2.14 dBm
+     - 23.0 to 23.5 %
+     - 7.89 to 8.00 mA
+   * - sf_hot, 1.55 V
+     - -31.4 dBc
+     - @@SFHOTWORST@@
+     - 4.20 dBm
+     - @@SFHOTPMIN@@
+     - @@SFHOTEFF@@
+     - @@SFHOTSUP@@
+   * - sf_hot, 1.2 V
+     - -27.3 dBc
+     - -24.88 dBc (20), missed
+     - 0.58 dBm
+     - 0.46 dBm (20)
+     - 21.9 to 22.4 %
+     - 6.23 to 6.33 mA
+   * - fs_cold, 1.2 V
+     - -32.3 dBc
+     - -28.7 dBc (7)
+     - 1.40 dBm
+     - 1.37 dBm
+     - 21.2 to 21.7 %
+     - 7.21 to 7.29 mA
+
+Every figure holds its limit but one. At sf_hot with a 1.2 V cell, sample 20 gives -24.88 dBc of
+H2 against -25 dBc, and samples 3 and 10 give -25.23 and -25.34 dBc. CI's row harmonic2_mismatch
+takes 12 samples at each corner's own cell and the power rows take H2 at 1.2 V only at the nominal,
+so no locked row sees this case. Sample 20 is also the worst H2 at tt (1.5 V) and at sf_hot (1.55
+V). At sf the stage's up and down resistances differ most (37.4 and 48.0 ohm at 1.2 V), and the
+driver widths were tuned at each corner's own cell only. The case stands in ``signoff/pending``.
+
+@@ENTMSWEEP@@
+
 Crossed corners
 ---------------
 
@@ -986,6 +1115,13 @@ with eight cores, the spec check of ``signoff run signoff/jewpa.toml`` took 37 m
 whole ``make signoff``, with the stage configuration running beside it, 39.5 minutes. The whole
 ``.ci/run`` on a clean clone then took 41.9 minutes of wall time, and 44.1 minutes on the next
 commit, with the same figures (all 2026-12-20).
+
+The model bench then added five runs of 3.8 to 5.6 CPU minutes each, and the second fault a clean
+and a planted set of five transmit runs each. ``.ci/run`` on a clean clone of commit 118a4f8
+passed with both configurations at SIGNOFF PASS and the same figures as the model bench runs
+above. It took 103 minutes of wall time, but the long sweeps were running beside it with a load
+average near 20 on eight cores, so that time says little about an idle machine. From the CPU
+added, we expect about 50 minutes there.
 
 - ngspice never steps further than the tstep of ``tran``. With 2 ps the transmit run stepped at 1.9
   ps everywhere and took 227 s of CPU; with 20 ps the truncation error sets the step and the run
