@@ -62,6 +62,12 @@ voltage, H2 is:
 | Nominal | -34.1 dBc | -34.0 dBc | -38.5 dBc | -31.4 dBc | -32.3 dBc |
 | Worst of 12 mismatch samples | -27.2 dBc | -28.5 dBc | -30.9 dBc | -27.2 dBc | -28.7 dBc |
 
+The longer mismatch sweep (`make sweep-mismatch`, 30 samples at every corner, at the corner's own
+cell and at 1.2 V) found one case outside the specification: at sf_hot with a 1.2 V cell, one sample
+reads -24.88 dBc of H2 against -25 dBc (nominal -27.3 dBc). No locked row takes H2 there, and the
+case stands in `signoff/pending`. The design notes hold the sweeps, and the crossed corners, where
+nothing failed.
+
 The specification allows no device more than 1.32 V. The row device_voltage covers the devices
 that can reach the cell or the pad. The enable bench also prints the stress of the driver devices,
 which see only the internal rail. They reach 1.374 V at fs_cold and 1.370 V at ff_hot from edge
