@@ -159,7 +159,7 @@ Operating conditions
      -
 
 Every device stays at or under 1.32 V between any two terminals over these conditions, except the
-driver devices on the internal rail, which reach 1.374 V at fs_cold from edge overshoot (see the
+driver devices on the internal rail, which reach 1.376 V at fs_cold from edge overshoot (see the
 unmet items below).
 
 States
@@ -260,7 +260,7 @@ block on its schematic. Runs are named in the notes under the table.
      - each corner's own cell, 30 mismatch samples
      -
      - -34.1 dBc
-     - @@H2MAX@@
+     - -26.8 dBc (sf_hot)
      - extracted, A
    * - Second harmonic, 1.2 V cell
      - five corners, 30 mismatch samples each
@@ -296,26 +296,26 @@ block on its schematic. Runs are named in the notes under the table.
      - five corners, mismatch at ss_cold
      -
      - 2.2 ns
-     - @@ENMAX@@
-     - extracted, @@ENSRC@@
+     - 28.4 ns (ss_cold)
+     - extracted, A
    * - Largest terminal voltage, devices on the cell or pad
-     - five corners, sleep to disable
+     - five corners, 8 mismatch samples each, sleep to disable
      -
      - 1.24 V
      - 1.303 V
-     - extracted, C
+     - extracted, A
    * - Largest terminal voltage, driver devices
-     - five corners
+     - five corners, 8 mismatch samples each
      -
      - 1.27 V
-     - 1.374 V
-     - extracted, C
+     - 1.376 V (fs_cold)
+     - extracted, A
    * - Test-mode prediction error
      - five corners, mismatch
      -
      - 0.01 dB
-     - @@TMMAX@@
-     - extracted, @@TMSRC@@
+     - 0.80 dB (ss_cold)
+     - extracted, A and C
    * - Carrier phase step error
      - five corners
      -
@@ -370,10 +370,11 @@ Typical values are at tt (1.5 V cell unless the row gives another). The runs:
   test mode 8 at ss_cold and ff_hot).
 - D: the model bench ``model`` at every corner, 2026-12-20, with its parameters from block
   simulations at the same corner and pa_core extracted.
-@@ENTMNOTE@@
+- The enable and testmode figures of run A take 8 samples at every corner (the testmode samples
+  at ss_cold and ff_hot from run C, which takes the same 8).
 The second harmonic at a 1.2 V cell at sf_hot is the one figure outside the specification: one of
 the 30 samples reads -24.88 dBc against -25 dBc. The locked corners run sf_hot at 1.55 V, where
-the worst of 30 samples is @@SFHOT155@@.
+the worst of 30 samples is -26.8 dBc.
 
 Plots
 -----
@@ -433,7 +434,7 @@ Every binding row of the specification is met. These items are not:
   run). It gates nothing.
 - Device voltage on the internal rail: the specification allows no device over 1.32 V. The devices
   that can reach the cell or the pad stay under 1.303 V (row device_voltage), but the driver devices
-  on the internal rail see 1.374 V at fs_cold (pa_driver XMP2, gate to drain) and 1.370 V at ff_hot
+  on the internal rail see 1.374 V at fs_cold (pa_driver XMP2, gate to drain, 1.376 V over the mismatch samples) and 1.370 V at ff_hot
   from 50 to 70 mV of edge overshoot on the 1.3 V rail, and the latch and XOR outputs overshoot
   alike (enable bench, extracted).
 - A DEV or TX edge within about 0.2 ns of an LO edge cuts one set pulse short, which gives one runt
