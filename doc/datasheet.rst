@@ -158,9 +158,10 @@ Operating conditions
      - 50 ohm with 0.3 pF of pad
      -
 
-Every device stays at or under 1.32 V between any two terminals over these conditions, except the
-driver devices on the internal rail, which reach 1.376 V at fs_cold from edge overshoot (see the
-unmet items below).
+Every device that can reach the cell or the pad stays at or under 1.32 V between any two terminals
+over these conditions. Devices on the internal rail do not: the driver devices reach 1.376 V at
+fs_cold from edge overshoot, and the latch and XOR outputs overshoot alike (see the unmet items
+below).
 
 States
 ------

@@ -750,7 +750,7 @@ the same 8 samples at ss_cold and ff_hot, so we took those from the signoff run 
 save time. Five enable runs (ss_cold samples 1 to 4 and tt sample 8) stopped at the 30 minute
 time-out after their priority had been lowered. ss_cold samples 1 to 4 are the samples of CI's row
 enable_mismatch, which gave 19.7 to 24.0 ns in that signoff run, and tt sample 8 ran again alone
-(@@TT8@@). Worst sample in brackets:
+(2.19 ns, 1.242 V and 1.267 V, while samples 1 to 7 reproduced the sweep's figures). Worst sample in brackets:
 
 .. list-table::
    :header-rows: 1
