@@ -912,10 +912,17 @@ corner it is given and runs the transistor-level transmit deck beside the model:
 - ``modulator.sp``: the modulator level with the driver chains as Y's load, DEV stepped through the
   four quadrant states with TX high. Each quadrant's Y crossings and 10-90 % edges are averaged over
   its settled periods.
-- ``stage.sp``: pa_driver, pa_core (extracted) and pa_bias on the transmit bench's schedule, Y
-  driven by the modulator deck's own Y wave, and the modulator's supply current drawn from the
-  shared rail as a source of ten harmonics. It gives the drain's edges, the mean cell voltage, the
-  up and down resistances while switching, and the pad's crossings and H2 in each quadrant.
+- ``stage.sp``: pa_driver, pa_core (extracted), pa_bias and the idle detector on the transmit
+  bench's schedule. Y is forced to the modulator deck's own Y wave (a PWL voltage source with no
+  series resistance), and the modulator's mean supply current is drawn from the shared rail by a DC
+  current source. It gives the drain's edges, the mean cell voltage, the up and down resistances
+  while switching, and the pad's crossings and H2 in each quadrant.
+
+  The Y source breaks the rule that every bench input has a real source impedance, on purpose. The
+  recorded wave already holds the latch's output impedance and the drivers' kick back onto Y, so a
+  series resistor would count them twice. The DC current source leaves out the modulator's ripple
+  on the rail. Both are bench stand-ins for the modulator in a block deck, and neither is part of
+  the macro.
 - ``pad.sp``: an AC run of pa_core's capacitors on RFOUT as the netlist lists them, with the idle
   detector, the wire load and the bench pad, which gives C_B and the pad capacitance at the corner.
 - ``noise.sp``: .noise of the LO buffer, the XOR and the latch on the set path, each biased at its

@@ -62,8 +62,8 @@ voltage, H2 is:
 | Nominal | -34.1 dBc | -34.0 dBc | -38.5 dBc | -31.4 dBc | -32.3 dBc |
 | Worst of 12 mismatch samples | -27.2 dBc | -28.5 dBc | -30.9 dBc | -27.2 dBc | -28.7 dBc |
 
-The longer mismatch sweep (`make sweep-mismatch`, 30 samples at every corner, at the corner's own
-cell and at 1.2 V) found one case outside the specification: at sf_hot with a 1.2 V cell, one sample
+The longer mismatch sweep (`make sweep-mismatch` of 2026-12-20, pa_core extracted, 30 samples at
+every corner, at the corner's own cell and at 1.2 V) found one case outside the specification: at sf_hot with a 1.2 V cell, one sample
 reads -24.88 dBc of H2 against -25 dBc (nominal -27.3 dBc). No locked row takes H2 there, and the
 case stands in `signoff/pending`. The design notes hold the sweeps, and the crossed corners, where
 nothing failed.
@@ -76,8 +76,9 @@ overshoot on the 1.3 V rail, and this stands open in `signoff/pending`.
 The model (`jewpa/model.py`) builds the pad's spectrum over a whole 190 kHz deviation period from
 each quadrant's phasors, with parameters that its bench (`model`, decks in `bench/model/`) takes
 from block simulations of the modulator, the stage and the pad at the same corner. Against the
-transistor-level transmit deck that the same bench runs, its power agrees within 0.08 to 0.12 dB and
-its H2 within 0.7 dB at the five corners. It puts the image at -76 dBc or lower, the staircase
+transistor-level transmit deck that the same bench runs (pa_core extracted), its power agrees
+within 0.08 to 0.12 dB and its H2 within 0.7 dB at the five corners (bench `model` in the signoff
+run above). It puts the image at -76 dBc or lower, the staircase
 spurs at -9.5 and -14 dBc, and the edge jitter of the LO path at 70 to 114 fs, an estimate from
 .noise because ngspice has no periodic noise analysis. The design notes give the method and the
 second planted fault, a slow LO line, which harmonic2 catches and which moves the model's image.
