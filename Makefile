@@ -2,7 +2,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all test unit signoff pending transmit sweep-mismatch sweep-supply crossed testmode-fit plot-runs plots layout layout-png clean
+.PHONY: all test unit signoff pending transmit settled sweep-mismatch sweep-supply crossed testmode-fit plot-runs plots layout layout-png clean
 
 all: test
 
@@ -61,6 +61,18 @@ pending:
 # MAIN JOB
 transmit: $(PYTHON)
 	signoff sim signoff/jewpa.toml transmit --corner tt --samples 0
+
+# SETTLED STAGE
+# The transmit bench as CI runs it, against the same runs with every quadrant 114 LO periods long
+# (over 500 ns after EN), measured over its last 8 periods, with MP1's gate and the cascode gates
+# saved. The comparison fails where a quadrant's power differs by more than 0.2 dB or its H2 by more
+# than 1 dB. The sims' own verdicts are ignored, because the comparison is the record.
+LONG_PERIODS := 114
+settled: $(PYTHON) layout
+	-signoff sim signoff/jewpa.toml transmit -j $(SWEEP_JOBS) --corner $(ALL_CORNERS) --samples 0 --out build/settled/short
+	-signoff sim signoff/jewpa.toml transmit -j $(SWEEP_JOBS) --corner $(ALL_CORNERS) --samples 0 \
+	  --at quad_periods=$(LONG_PERIODS) --at measure_periods=8 --at save_gates=1 --out build/settled/long
+	$(PYTHON) -m jewpa.settled build/settled/short build/settled/long
 
 # LONG SWEEPS
 # Each writes its tables under build/sweep/ (spec/table.md and spec/values.csv of every bench), for

@@ -5,6 +5,8 @@
 .param ten={4*tlo}
 .param quad_periods=20
 .param first_periods=12
+.param measure_periods=16
+.param save_gates=0
 .param tquad={quad_periods*tlo}
 .param tfirst={first_periods*tlo}
 .param tstop={tfirst+4*tquad}
@@ -35,9 +37,11 @@ Vdev_q SRC_DQ 0 PWL(0 {vdd*dev_q(0)} {tfirst+tquad} {vdd*dev_q(0)} {tfirst+tquad
 Vtx SRC_TX 0 {vdd}
 Ven SRC_EN 0 PWL(0 0 {ten} 0 {ten+0.2n} {vdd})
 Vtest SRC_TEST 0 0
-.save v(rfout) i(vmeter_vbat) i(vmeter_vdrv) i(vmeter_vdd)
+.save v(rfout) i(vmeter_vbat) i(vmeter_vdrv) i(vmeter_vdd) v(xdut.xcore.pgate) v(xdut.vcasn) v(xdut.vcasp)
 .csparam first_periods={first_periods}
 .csparam quad_periods={quad_periods}
+.csparam measure_periods={measure_periods}
+.csparam save_gates={save_gates}
 .csparam tsim={tstop+0.2n}
 * ngspice never steps further than tstep, so tstep only caps the step; the truncation error
 * sets it below that.
@@ -51,11 +55,14 @@ tran $&tstep $&tsim
 set wr_singlescale
 set wr_vecnames
 wrdata transmit.dat v(rfout) i(vmeter_vbat) i(vmeter_vdrv) i(vmeter_vdd)
+if save_gates
+  wrdata gates.dat v(xdut.xcore.pgate) v(xdut.vcasn) v(xdut.vcasp)
+end
 echo "lo_hz 915e6" > transmit.timing
 echo "load_ohm 50" >> transmit.timing
 let k = 0
 while k < 4
-  let start = first_periods + k*quad_periods + 4
+  let start = first_periods + (k+1)*quad_periods - measure_periods
   let stop = first_periods + (k+1)*quad_periods
   echo "window quadrant$&k $&start $&stop" >> transmit.timing
   let k = k + 1

@@ -40,7 +40,8 @@ def harmonic_figures(phasors, load_ohm):
 
 
 def transmit_figures(waves, timing, currents_required=True):
-    watts, figures = harmonic_figures(window_phasors(waves, timing), timing.load_ohm)
+    phasors = window_phasors(waves, timing)
+    watts, figures = harmonic_figures(phasors, timing.load_ohm)
     powers = {name: dbm(value) for name, value in watts.items()}
 
     if currents_required:
@@ -48,6 +49,8 @@ def transmit_figures(waves, timing, currents_required=True):
 
     figures.append(("power_spread_db", max(powers.values()) - min(powers.values())))
     figures += [(f"power_dbm_{name}", value) for name, value in powers.items()]
+    figures += [(f"harmonic2_dbc_{name}", 20 * math.log10(abs(second) / abs(first)))
+                for name, (first, second, _) in phasors.items()]
     return figures
 
 

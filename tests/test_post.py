@@ -83,6 +83,12 @@ def test_transmit_figures(tmp_path, order):
     for k, value in enumerate(watts):
         assert found[f"power_dbm_q{k + 1}"] == pytest.approx(dbm(value), abs=0.01)
     assert found["harmonic2_dbc"] == pytest.approx(20 * math.log10(math.cos(0.47 * math.pi)), abs=0.05)
+    for k, duty in enumerate(duties):
+        second = abs(math.sin(2 * math.pi * duty)) / (2 * math.sin(math.pi * duty))
+        if second > 1e-3:
+            assert found[f"harmonic2_dbc_q{k + 1}"] == pytest.approx(20 * math.log10(second), abs=0.05)
+        else:
+            assert found[f"harmonic2_dbc_q{k + 1}"] < -50
     third = max(abs(math.sin(3 * math.pi * d)) / (3 * math.sin(math.pi * d)) for d in duties)
     assert found["harmonic3_dbc"] == pytest.approx(20 * math.log10(third), abs=0.02)
 
