@@ -47,7 +47,7 @@ Itest TEST 0 PWL(0 0 {pulses*tlo} 0 {pulses*tlo+tedge} {test_amps} {low_periods*
 
 Xdrv Y EN NPRE PPRE VDRV 0 pa_driver
 Xbias VCASN VCASP VCLAMP VBAT 0 pa_bias
-Xcore NPRE PPRE EN VCASN VCASP VCLAMP RFOUT VBAT VDRV 0 pa_core
+Xcore NPRE PPRE VCASN VCASP VCLAMP RFOUT VBAT VDRV 0 pa_core
 
 .save v(rfout) v(vbat) v(xcore.rso) i(vmeter_pad) i(vmeter_test)
 .csparam tlo={tlo}

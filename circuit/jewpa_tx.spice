@@ -13,7 +13,7 @@ Xmod LO_IP LO_IN LO_QP LO_QN DEV_I DEV_Q TX EN Y VDD VSS modulator
 * OUTPUT STAGE
 Xdrv Y EN NPRE PPRE VDRV VSS pa_driver
 Xbias VCASN VCASP VCLAMP VBAT VSS pa_bias
-Xcore NPRE PPRE EN VCASN VCASP VCLAMP RFOUT VBAT VDRV VSS pa_core
+Xcore NPRE PPRE VCASN VCASP VCLAMP RFOUT VBAT VDRV VSS pa_core
 
 * TEST AND SUPPLIES
 Xdet RFOUT TEST TDET TREF VDD VSS detector

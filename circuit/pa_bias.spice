@@ -1,20 +1,28 @@
 .subckt pa_bias VCASN VCASP VCLAMP VBAT VSS
 
 * DIVIDER
-* 5768 squares of rppd at 264 ohm/sq (passives.csv), 1.5 Mohm and 1 uA from 1.5 V. The taps are
-* VCLAMP 0.83, VCASN 0.78 and VCASP 0.22 of the cell.
-XR1 VBAT VCLAMP VSS rppd w=0.5u l=490u                  ; 980 squares, 0.17 of the chain
-XR2 VCLAMP VCASN VSS rppd w=0.5u l=144u                 ; 288 squares
+* 5173 squares of rppd at 264 ohm/sq (passives.csv), 1.37 Mohm and 1.1 uA from 1.5 V. The taps are
+* VCASN 0.78 and VCASP 0.22 of the cell.
+XR1 VBAT VCASN VSS rppd w=0.5u l=634u                   ; 1268 squares, 0.22 of the chain
 XR3 VCASN VCASP VSS rppd w=0.5u l=1615u                 ; 3230 squares
 XR4 VCASP VSS VSS rppd w=0.5u l=635u                    ; 1270 squares, 0.22 of the chain
 
 * DECOUPLING IN THE DIVIDER RATIO
 * Each tap has capacitance to VBAT and to VSS in the ratio of its resistors, so the taps follow a
 * fast rise of the cell at once and the divider sees no step to recover from.
-XC1 VCASN VBAT cap_cmim w=70.6u l=70.6u             ; 7.5 pF
-XC2 VCASN VSS cap_cmim w=37.6u l=37.6u              ; 2.1 pF, 0.78 of 9.6 pF to VBAT
+XC1 VCASN VBAT cap_cmim w=70.6u l=70.6u                 ; 7.5 pF
+XC2 VCASN VSS cap_cmim w=37.6u l=37.6u                  ; 2.1 pF, 0.78 of 9.6 pF to VBAT
 XC3 VCASP VBAT cap_cmim w=37.6u l=37.6u                 ; 2.1 pF
-XC4 VCASP VSS cap_cmim w=70.6u l=70.6u              ; 0.22 of 9.6 pF to VBAT
-XC5 VCLAMP VBAT cap_cmim w=32.7u l=32.7u            ; 1.6 pF
-XC6 VCLAMP VSS cap_cmim w=14.6u l=14.6u             ; 0.32 pF, 0.83 to VBAT
+XC4 VCASP VSS cap_cmim w=70.6u l=70.6u                  ; 0.22 of 9.6 pF to VBAT
+
+* CLAMP REPLICA
+* VCLAMP sits one replica gate voltage under the cell, so the clamp in pa_core passes a forward
+* current set by the ratio of widths at every corner instead of by its threshold. The sink is a
+* long NMOS stack on VCASN, because a resistor for 0.3 to 0.9 uA would need 4 Mohm of rppd.
+XMREP VCLAMP VCLAMP VBAT VBAT sg13_lv_pmos w=0.3u l=0.13u   ; 1/333 of the clamp's width
+XMS1 VCLAMP VCASN S1 VSS sg13_lv_nmos w=0.15u l=10u         ; 0.26 to 0.87 uA over the corners
+XMS2 S1 VCASN S2 VSS sg13_lv_nmos w=0.15u l=10u             ; as XMS1
+XMS3 S2 VCASN S3 VSS sg13_lv_nmos w=0.15u l=10u             ; as XMS1
+XMS4 S3 VCASN VSS VSS sg13_lv_nmos w=0.15u l=10u            ; as XMS1
+XC5 VCLAMP VBAT cap_cmim w=32.7u l=32.7u                    ; 1.6 pF, holds VCLAMP against the clamp's coupling
 .ends pa_bias

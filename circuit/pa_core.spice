@@ -1,4 +1,4 @@
-.subckt pa_core NPRE PPRE EN VCASN VCASP VCLAMP RFOUT VBAT VDRV VSS
+.subckt pa_core NPRE PPRE VCASN VCASP VCLAMP RFOUT VBAT VDRV VSS
 
 * LAST DRIVERS
 * Each last device has a pre-driver of its own. The turn-off devices switch at once, and the
@@ -28,17 +28,13 @@ XMN_PDRV_PD PDRV_PD PPRE VSS VSS sg13_lv_nmos w=7u l=0.13u          ; turns XMN_
 * GATE COUPLING
 XCC PGATE PDRV cap_cmim w=57.7u l=57.7u                      ; 5.0 pF at 1.508 fF/um2, passives.csv
 
-* GATE DIVIDER
-* Mean gate near 0.62 VBAT, that is VBAT less half the coupled swing.
-XRUP VBAT PGATE VSS rppd w=0.5u l=29u                        ; 58 squares, 15 kohm at 264 ohm/sq
-XRLOW PGATE DIVC VSS rppd w=0.5u l=48u                       ; 96 squares, 25 kohm
-XMCAS DIVC VCASN DIVS VSS sg13_lv_nmos w=2u l=0.13u          ; 40 uA at 340 ohm, negligible drop
-XMSW DIVS EN VSS VSS sg13_lv_nmos w=2u l=0.13u          ; as XMCAS
-
-* GATE CLAMP
-* Gate at VBAT less 0.25 V, so that it conducts from about VBAT + 0.1 V and takes the 0.6 mA
-* that C_C couples in when the rail rises with the P drive parked high.
-XMCL VBAT VCLAMP PGATE VBAT sg13_lv_pmos w=100u l=0.13u ng=10   ; 4 uA/um at 0.5 V, mos_gmid.csv
+* GATE CLAMP AND RESTORE
+* MP1's gate has no other DC path. VCLAMP sits one replica gate voltage under the cell (pa_bias), so
+* the clamp passes 120 to 370 uA forward while the gate is low and conducts back into the cell once
+* the gate rises above it. The top of the coupled swing then settles near VBAT + 0.1 V within a few LO
+* periods of EN, where C_C leaves it at VBAT, and no divider pulls the mean elsewhere. The clamp also
+* takes the 0.6 mA that C_C couples in when the rail rises with the P drive parked high.
+XMCL VBAT VCLAMP PGATE VBAT sg13_lv_pmos w=100u l=0.13u ng=10   ; 333 times the replica
 
 * STACK
 * Ron times width at full drive 2047 (P) and 679 (N) ohm um, mos_switch.csv; the P side is

@@ -417,11 +417,9 @@ for x0, y0, y1 in ((mn.x0 - 0.3, mn.y0 + 0.3, plate_split), (mp.x0 - 0.3, plate_
 rect("m4", mp.x0 - 0.3, mp.y0, DRAIN_RIGHT, mp.y1 - 0.52)
 label("m2", "DRAIN", centre, sum(gap) / 2)
 
-# gates: NGATE from its riser at the left, VCASN from XMCAS below
+# gates: NGATE from its riser at the left
 nbar, vcasn = mn.bars["bottom"], mn.bars["top"]
 rect("m1", 32.0, nbar[1][0], nbar[0][1], nbar[1][1])
-rect("m1", 35.0, 12.5, 35.4, vcasn[1][1])
-rect("m1", 35.0, vcasn[1][0], vcasn[0][0], vcasn[1][1])
 label("m1", "VCASN", mn.x0 + 1.0, sum(vcasn[1]) / 2)
 label("m1", "VCASP", centre, sum(mp.bars["bottom"][1]) / 2)
 
@@ -441,38 +439,11 @@ rect("m2", 25.5, clamp.high[0], clamp.x1, clamp.high[1])
 label("m1", "VCLAMP", (clamp.x0 + clamp.x1) / 2, sum(clamp.bar) / 2)
 
 
-# GATE DIVIDER
-# XRLOW stands at the left of the stack with its DIVC end at the bottom, next to XMCAS. XRUP lies
-# above the clamp with its VBAT end at the right.
-place(pcell("rppd", w="0.5u", l="48u", b=0), 25.5, 12.0)
-place(pcell("rppd", w="0.5u", l="29u", b=0), 57.0, 48.75, turn=1)
-xmsw = Mos("nmos", 2, 1, 27.5, 7.5, gate="bottom")
-xmcas = Mos("nmos", 2, 1, 27.5, 10.2, gate="top")
-rect("m2", xmsw.x0, xmsw.high[0], xmsw.x1, xmcas.low[1])
-rect("m2", 25.3, xmcas.high[0], xmcas.x1, xmcas.high[1])
-cuts("via1", 25.655, 11.625, 25.845, 11.815, 0.19, 0.29)
-rect("m2", xmsw.x0, xmsw.low[0], 29.8, xmsw.low[1])
-rect("m2", 29.2, 0.3, 29.8, xmsw.low[1])
-xmsw.gate_bar(24.0, xmsw.x1)
-xmcas.gate_bar(xmcas.x0, 35.4)
-label("m1", "EN", 24.2, sum(xmsw.bar) / 2)
-label("m2", "DIVS", 27.9, (xmsw.high[0] + xmcas.low[1]) / 2)
-label("m2", "DIVC", 26.5, sum(xmcas.high) / 2)
-
-# VBAT end of XRUP, from the rail past the top of R_S
-rect("m2", 49.3, mp.y1 + 3.2, 50.2, 47.7)
-rect("m2", 49.3, 47.1, 57.43, 47.7)
-cuts("via1", 57.1, 47.25, 57.3, 47.55, 0.19, 0.29)
-rect("m1", 56.97, 47.1, 57.43, 49.0)
-
-
 # PGATE
-# A Metal3 spine left of the stack collects the gate strap of MP1, the clamp, both resistors and,
-# through a Metal4 bus, the top plate of C_C.
-rect("m3", 25.4, pgate_bar[1][0] - 0.1, 28.0, 60.45)
+# A Metal3 spine left of the stack collects the gate strap of MP1 and the clamp and, through a
+# Metal4 bus, the top plate of C_C.
+rect("m3", 25.4, pgate_bar[1][0] - 0.1, 28.0, 54.5)
 stack("m2", "m3", 25.5, clamp.high[0], 26.9, clamp.high[1])
-stack("m1", "m3", 25.45, 60.13, 26.05, 60.55)
-stack("m1", "m3", 27.4, 48.77, 27.87, 49.23)
 rect("m4", 25.4, 52.5, 33.0, 54.5)
 cuts("via3", 25.45, 52.55, 27.95, 54.45, 0.19, 0.29)
 rect("m5", 29.0, 52.5, 33.0, 60.8)
@@ -519,7 +490,7 @@ label("m5", "RSO", STEP - 0.3, (rs_bottom + rs_top) / 2)
 # VDRV (XMC_NGATE's gate) takes the top track next to its rail. The sources join the VSS rail below
 # the NMOS and a VDRV rail over the well tie above the PMOS, and the inputs are taken at the left
 # edge.
-RIGHT = 22.2  # clear of XMSW's gate and XRLOW
+RIGHT = 22.2  # clear of the PGATE spine
 GAP = 0.8
 SLOTS = ((0.15, 0.4), (0.85, 0.9), (2.05, 0.9))  # gate, drain and source: offset, width
 TRACK, NGATE_TRACK, SPACE = 1.0, 2.0, 0.6
@@ -636,7 +607,7 @@ for column, column_width in zip(columns, widths):
     x += column_width + GAP
 drivers_right = x
 if drivers_right > 24.0:
-    raise SystemExit(f"the drivers reach x = {drivers_right:.2f} um, into XRLOW at 25.3 um")
+    raise SystemExit(f"the drivers reach x = {drivers_right:.2f} um, into the PGATE spine at 25.4 um")
 
 # rails and well tie
 ptap(EDGE + 0.3, 0.3, 44.0, 0.9)

@@ -45,7 +45,7 @@ Cw_en EN 0 20f
 
 Xdrv Y EN NPRE PPRE VDRV 0 pa_driver
 Xbias VCASN VCASP VCLAMP VBAT 0 pa_bias
-Xcore NPRE PPRE EN VCASN VCASP VCLAMP RFOUT VBAT VDRV 0 pa_core
+Xcore NPRE PPRE VCASN VCASP VCLAMP RFOUT VBAT VDRV 0 pa_core
 Xdec VBAT VDRV VDD 0 decoupling
 
 * PAD

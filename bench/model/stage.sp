@@ -37,7 +37,7 @@ Rtest SRC_TEST TEST 50
 
 Xdrv Y EN NPRE PPRE VDRV 0 pa_driver
 Xbias VCASN VCASP VCLAMP VBAT 0 pa_bias
-Xcore NPRE PPRE EN VCASN VCASP VCLAMP RFOUT VBAT VDRV 0 pa_core
+Xcore NPRE PPRE VCASN VCASP VCLAMP RFOUT VBAT VDRV 0 pa_core
 
 * LOADS
 * The pad as in the transmit bench, with the detector idle on it.
