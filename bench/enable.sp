@@ -46,13 +46,7 @@ Cforce_vcasn xdut.vcasn 0 {force_bias ? 1u : 1f}
 Cforce_vcasp xdut.vcasp 0 {force_bias ? 1u : 1f}
 Cforce_vclamp xdut.vclamp 0 {force_bias ? 1u : 1f}
 
-.save v(rfout) v(vbat) v(en) v(xdut.vcasn) v(xdut.vcasp) v(xdut.vclamp) v(xdut.xcore.pgate) v(xdut.xcore.xp)
-+ v(xdut.xcore.drain) v(xdut.xcore.xn) v(xdut.xcore.ngate) v(xdut.xcore.divc) v(xdut.xcore.divs)
-+ v(xdut.xdet.gdet) v(xdut.xdet.sdet) v(xdut.xdet.ddet) v(xdut.xdet.gref) v(xdut.xdet.sref) v(xdut.xdet.dref)
-+ v(vdrv) v(xdut.y) v(xdut.npre) v(xdut.ppre) v(xdut.xdrv.yb) v(xdut.xdrv.enb) v(xdut.xdrv.n1) v(xdut.xdrv.ns)
-+ v(xdut.xdrv.p1) v(xdut.xdrv.ps) v(xdut.xcore.ngate_pd) v(xdut.xcore.ngate_cas) v(xdut.xcore.ngate_pu)
-+ v(xdut.xcore.pdrv) v(xdut.xcore.pdrv_pu) v(xdut.xcore.pdrv_pd)
-+ i(vmeter_vbat) i(vmeter_vdrv) i(vmeter_vdd)
+.save v(rfout) i(vmeter_vbat) i(vmeter_vdrv) i(vmeter_vdd)
 
 .csparam tlo={tlo}
 .csparam tstep={tstep}
@@ -61,20 +55,13 @@ Cforce_vclamp xdut.vclamp 0 {force_bias ? 1u : 1f}
 .csparam rail_volts={vdd}
 
 .control
-set wr_singlescale
-set wr_vecnames
-
 * STRESSED NODES
-set stressed = ( v(rfout) v(vbat) v(en) v(vdrv) v(xdut.vcasn) v(xdut.vcasp) v(xdut.vclamp) )
-set stressed = ( $stressed v(xdut.xcore.pgate) v(xdut.xcore.xp) v(xdut.xcore.drain) v(xdut.xcore.xn) )
-set stressed = ( $stressed v(xdut.xcore.ngate) v(xdut.xcore.divc) v(xdut.xcore.divs) )
-set stressed = ( $stressed v(xdut.xdet.gdet) v(xdut.xdet.sdet) v(xdut.xdet.ddet) )
-set stressed = ( $stressed v(xdut.xdet.gref) v(xdut.xdet.sref) v(xdut.xdet.dref) )
-set stressed = ( $stressed v(xdut.y) v(xdut.npre) v(xdut.ppre) v(xdut.xdrv.yb) v(xdut.xdrv.enb) )
-set stressed = ( $stressed v(xdut.xdrv.n1) v(xdut.xdrv.ns) v(xdut.xdrv.p1) v(xdut.xdrv.ps) )
-set stressed = ( $stressed v(xdut.xcore.ngate_pd) v(xdut.xcore.ngate_cas) v(xdut.xcore.ngate_pu) )
-set stressed = ( $stressed v(xdut.xcore.pdrv) v(xdut.xcore.pdrv_pu) v(xdut.xcore.pdrv_pd) )
+* Every net of every MOS below Xdut, listed from this deck as run. reset drops the saves that
+* the control block makes, so each stressed run saves them again after its reset.
+shell PYTHONPATH=$ROOT python3 -m jewpa.netlist run.sp --script device_nodes.ng
+source device_nodes.ng
 set supplies = ( i(vmeter_vbat) i(vmeter_vdrv) i(vmeter_vdd) )
+set filetype=binary
 
 * CELL CONNECTION: the cell rises from 0 in 1 us with the rail off
 alterparam cell_ramp=1
@@ -85,8 +72,9 @@ alterparam en_periods=2000
 alterparam test_periods=2100
 alterparam off_periods=2200
 reset
+save $device_nodes
 tran 1n 1.1u
-wrdata connect.dat $stressed
+write connect.raw $device_nodes
 
 * RAIL RISE WITH THE DRAIN NODE HELD LOW, THEN HIGH
 alterparam cell_ramp=0
@@ -94,12 +82,14 @@ alterparam trail=5n
 alterparam force_drain=1
 alterparam drain_level=0
 reset
+save $device_nodes
 tran $&tstep 30n
-wrdata rise_low.dat $stressed
+write rise_low.raw $device_nodes
 alterparam drain_level=1
 reset
+save $device_nodes
 tran $&tstep 30n
-wrdata rise_high.dat $stressed
+write rise_high.raw $device_nodes
 
 * SETTLED REFERENCE: rail up from the start, biases held, EN at period 8
 * The window is 24 to 40 periods after EN, where MP1's mean gate is still settling through its
@@ -112,7 +102,7 @@ alterparam en_periods=8
 reset
 let run_end = 48*tlo + 0.2e-9
 tran $&tstep $&run_end
-wrdata reference.dat v(rfout) $supplies
+write reference.raw v(rfout) $supplies
 
 * MAIN RUN: sleep, rail rise, EN, transmission, TEST, EN falling
 * The settling window ends 278 periods (302 ns) after EN, just past the 300 ns limit. TEST rises
@@ -125,19 +115,20 @@ alterparam en_periods=32
 alterparam test_periods=286
 alterparam off_periods=310
 reset
+save $device_nodes
 let run_end = stop_periods*tlo + 0.2e-9
 tran $&tstep $&run_end
-wrdata enable.dat $stressed $supplies
+write enable.raw $device_nodes v(rfout) $supplies
 
 let edge = 32*tlo + 0.1e-9
 let settle_end = 310*tlo
 echo "lo_hz 915e6" > enable.timing
 echo "load_ohm 50" >> enable.timing
 echo "enable $&edge $&settle_end" >> enable.timing
-echo "reference reference.dat 32 48" >> enable.timing
-echo "stress connect.dat" >> enable.timing
-echo "stress rise_low.dat" >> enable.timing
-echo "stress rise_high.dat" >> enable.timing
+echo "reference reference.raw 32 48" >> enable.timing
+echo "stress connect.raw" >> enable.timing
+echo "stress rise_low.raw" >> enable.timing
+echo "stress rise_high.raw" >> enable.timing
 echo "current vbat i(vmeter_vbat) 1 $&cell_volts" >> enable.timing
 echo "current vdrv i(vmeter_vdrv) 1 $&rail_volts" >> enable.timing
 echo "current vdd i(vmeter_vdd) 1 $&rail_volts" >> enable.timing
@@ -145,9 +136,9 @@ echo "current vdd i(vmeter_vdd) 1 $&rail_volts" >> enable.timing
 * current is still settling when EN rises, because the rail's rise couples MP1's gate over the cell
 * and it relaxes through XRUP and C_C (75 ns). The reference run starts idle with the rail up, and
 * its LO runs from the start, so two periods are left for the first edges.
-echo "state sleep enable.dat 0 4" >> enable.timing
-echo "state idle reference.dat 2 8" >> enable.timing
-echo "state transmit enable.dat 254 286" >> enable.timing
+echo "state sleep enable.raw 0 4" >> enable.timing
+echo "state idle reference.raw 2 8" >> enable.timing
+echo "state transmit enable.raw 254 286" >> enable.timing
 echo "device xmp1 v(xdut.xcore.xp) v(xdut.xcore.pgate) v(vbat) v(vbat)" >> enable.timing
 echo "device xmp2 v(xdut.xcore.drain) v(xdut.vcasp) v(xdut.xcore.xp) v(vbat)" >> enable.timing
 echo "device xmn2 v(xdut.xcore.drain) v(xdut.vcasn) v(xdut.xcore.xn) 0" >> enable.timing
@@ -157,37 +148,10 @@ echo "device xmcascode v(xdut.xcore.divc) v(xdut.vcasn) v(xdut.xcore.divs) 0" >>
 echo "device xmswitch v(xdut.xcore.divs) v(en) 0 0" >> enable.timing
 echo "device xmfollower_det v(xdut.xdet.ddet) v(xdut.xdet.gdet) v(xdut.xdet.sdet) 0" >> enable.timing
 echo "device xmfollower_ref v(xdut.xdet.dref) v(xdut.xdet.gref) v(xdut.xdet.sref) 0" >> enable.timing
-* The drivers see only the internal rail, so their stress is printed apart from the row's.
-echo "rail_device xmn_ngate v(xdut.xcore.ngate_cas) v(xdut.xcore.ngate_pd) 0 0" >> enable.timing
-echo "rail_device xmc_ngate v(xdut.xcore.ngate) v(vdrv) v(xdut.xcore.ngate_cas) 0" >> enable.timing
-echo "rail_device xmp_ngate v(xdut.xcore.ngate) v(xdut.xcore.ngate_pu) v(vdrv) v(vdrv)" >> enable.timing
-echo "rail_device xmp_pdrv v(xdut.xcore.pdrv) v(xdut.xcore.pdrv_pu) v(vdrv) v(vdrv)" >> enable.timing
-echo "rail_device xmn_pdrv v(xdut.xcore.pdrv) v(xdut.xcore.pdrv_pd) 0 0" >> enable.timing
-echo "rail_device xmp_ngate_pd v(xdut.xcore.ngate_pd) v(xdut.npre) v(vdrv) v(vdrv)" >> enable.timing
-echo "rail_device xmn_ngate_pd v(xdut.xcore.ngate_pd) v(xdut.npre) 0 0" >> enable.timing
-echo "rail_device xmp_ngate_pu v(xdut.xcore.ngate_pu) v(xdut.npre) v(vdrv) v(vdrv)" >> enable.timing
-echo "rail_device xmn_ngate_pu v(xdut.xcore.ngate_pu) v(xdut.npre) 0 0" >> enable.timing
-echo "rail_device xmp_pdrv_pu v(xdut.xcore.pdrv_pu) v(xdut.ppre) v(vdrv) v(vdrv)" >> enable.timing
-echo "rail_device xmn_pdrv_pu v(xdut.xcore.pdrv_pu) v(xdut.ppre) 0 0" >> enable.timing
-echo "rail_device xmp_pdrv_pd v(xdut.xcore.pdrv_pd) v(xdut.ppre) v(vdrv) v(vdrv)" >> enable.timing
-echo "rail_device xmn_pdrv_pd v(xdut.xcore.pdrv_pd) v(xdut.ppre) 0 0" >> enable.timing
-echo "rail_device driver_xmp0 v(xdut.xdrv.yb) v(xdut.y) v(vdrv) v(vdrv)" >> enable.timing
-echo "rail_device driver_xmn0 v(xdut.xdrv.yb) v(xdut.y) 0 0" >> enable.timing
-echo "rail_device driver_xmpe v(xdut.xdrv.enb) v(en) v(vdrv) v(vdrv)" >> enable.timing
-echo "rail_device driver_xmne v(xdut.xdrv.enb) v(en) 0 0" >> enable.timing
-echo "rail_device driver_xmp1 v(xdut.xdrv.n1) v(xdut.xdrv.yb) v(vdrv) v(vdrv)" >> enable.timing
-echo "rail_device driver_xmp2 v(xdut.xdrv.n1) v(en) v(vdrv) v(vdrv)" >> enable.timing
-echo "rail_device driver_xmn1 v(xdut.xdrv.n1) v(xdut.xdrv.yb) v(xdut.xdrv.ns) 0" >> enable.timing
-echo "rail_device driver_xmn2 v(xdut.xdrv.ns) v(en) 0 0" >> enable.timing
-echo "rail_device driver_xmp7 v(xdut.xdrv.ns) v(en) v(vdrv) v(vdrv)" >> enable.timing
-echo "rail_device driver_xmp5 v(xdut.npre) v(xdut.xdrv.n1) v(vdrv) v(vdrv)" >> enable.timing
-echo "rail_device driver_xmn5 v(xdut.npre) v(xdut.xdrv.n1) 0 0" >> enable.timing
-echo "rail_device driver_xmp3 v(xdut.xdrv.ps) v(xdut.xdrv.enb) v(vdrv) v(vdrv)" >> enable.timing
-echo "rail_device driver_xmp4 v(xdut.xdrv.p1) v(xdut.xdrv.yb) v(xdut.xdrv.ps) v(vdrv)" >> enable.timing
-echo "rail_device driver_xmn3 v(xdut.xdrv.p1) v(xdut.xdrv.yb) 0 0" >> enable.timing
-echo "rail_device driver_xmn4 v(xdut.xdrv.p1) v(xdut.xdrv.enb) 0 0" >> enable.timing
-echo "rail_device driver_xmn7 v(xdut.xdrv.ps) v(xdut.xdrv.enb) 0 0" >> enable.timing
-echo "rail_device driver_xmp6 v(xdut.ppre) v(xdut.xdrv.p1) v(vdrv) v(vdrv)" >> enable.timing
-echo "rail_device driver_xmn6 v(xdut.ppre) v(xdut.xdrv.p1) 0 0" >> enable.timing
+* Every MOS of the netlist that no device line describes gives the rail stress.
+echo "netlist run.sp" >> enable.timing
+foreach node $device_nodes
+  echo "node $node" >> enable.timing
+end
 .endc
 .end

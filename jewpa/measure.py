@@ -31,11 +31,15 @@ class Waves:
         try:
             return self.columns[name.lower()]
         except KeyError:
-            raise MeasureError(f"{self.path}: no vector {name} (it has {', '.join(self.names)})") from None
+            shown = ", ".join(self.names) if len(self.names) <= 12 else f"{len(self.names)} vectors"
+            raise MeasureError(f"{self.path}: no vector {name} (it has {shown})") from None
 
 
 def read_waves(path):
+    """A run's waveforms: an ngspice binary raw file if the name ends in .raw, else wrdata text."""
     path = Path(path)
+    if path.suffix == ".raw":
+        return read_raw(path)
     try:
         with path.open() as stream:
             names = stream.readline().split()
@@ -46,13 +50,67 @@ def read_waves(path):
         raise MeasureError(f"{path}: {error.strerror}") from None
     except ValueError as error:
         raise MeasureError(f"{path}: unreadable numbers ({error})") from None
+    return _checked(path, names, table)
 
+
+def read_raw(path):
+    """One real plot in ngspice's binary raw format, as its write command gives with filetype=binary."""
+    path = Path(path)
+    try:
+        data = path.read_bytes()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from None
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise MeasureError(f"{path}: no Binary: line, so not an ngspice binary raw file (an ASCII one "
+                           "is not read)")
+
+    header, names, listing = {}, [], False
+    for line in data[:marker].decode("latin-1").splitlines():
+        if listing:
+            words = line.split()
+            if len(words) < 3 or words[0] != str(len(names)):
+                raise MeasureError(f"{path}: garbled variable line {line.strip()!r}")
+            names.append(words[1])
+        elif line.startswith("Variables:"):
+            listing = True
+        elif ":" in line:
+            key, _, value = line.partition(":")
+            header[key.strip().lower()] = value.strip()
+    try:
+        count, points = int(header["no. variables"]), int(header["no. points"])
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path}: the header lacks a readable No. Variables or No. Points") from None
+    if header.get("flags", "").split()[:1] != ["real"]:
+        raise MeasureError(f"{path}: flags {header.get('flags')!r}, but only a real plot is read")
+    if count != len(names):
+        raise MeasureError(f"{path}: {len(names)} variables listed under No. Variables: {count}")
+
+    # ngspice writes doubles in the host's byte order, and every host here is little-endian.
+    body = data[marker + len(b"Binary:\n"):]
+    if len(body) != 8 * count * points:
+        raise MeasureError(f"{path}: {len(body)} bytes of data where {points} points of {count} variables take "
+                           f"{8 * count * points}; the file is truncated or holds more than one plot")
+    table = np.frombuffer(body, "<f8").reshape(points, count)
+    return _checked(path, names, table)
+
+
+def _checked(path, names, table):
     if not names or names[0].lower() != "time":
         raise MeasureError(f"{path}: the header must start with time")
-    if len({name.lower() for name in names}) != len(names):
-        raise MeasureError(f"{path}: a vector name appears twice in the header")
     if table.shape[0] < 2 or table.shape[1] != len(names):
         raise MeasureError(f"{path}: {table.shape[0]} rows of {table.shape[1]} numbers under {len(names)} names")
+
+    # A net can be both saved for the stress and written by name, so an exact repeat is dropped.
+    keep, seen = [], {}
+    for index, name in enumerate(names):
+        first = seen.setdefault(name.lower(), index)
+        if first == index:
+            keep.append(index)
+        elif not np.array_equal(table[:, first], table[:, index]):
+            raise MeasureError(f"{path}: vector {name} appears twice with different values")
+    names, table = [names[index] for index in keep], table[:, keep]
+
     if not np.isfinite(table).all():
         row = int(np.nonzero(~np.isfinite(table).all(axis=1))[0][0])
         raise MeasureError(f"{path}: NaN or infinity at time row {row + 1}")
@@ -74,7 +132,8 @@ class Timing:
     steps: list = dataclasses.field(default_factory=list)  # (before, after, expected_deg)
     enable: tuple = None  # (edge, end)
     devices: dict = dataclasses.field(default_factory=dict)  # name: {terminal: vector}
-    rail_devices: dict = dataclasses.field(default_factory=dict)  # as devices, on the internal rail only
+    netlist: str = None  # the run's deck, whose every other MOS gives the rail stress
+    nodes: list = dataclasses.field(default_factory=list)  # vectors that the deck saved for that stress
     stress_files: list = dataclasses.field(default_factory=list)  # more waveform files for the stress
     reference: tuple = None  # (file, start, stop in s) of the settled power
     readings: list = dataclasses.field(default_factory=list)  # (det, ref, start, stop)
@@ -84,8 +143,8 @@ class Timing:
 
 FIELDS = {  # n name, v vector, f number
     "lo_hz": "f", "load_ohm": "f", "window": "nff", "current": "nvff", "interval": "nfff",
-    "step": "nnf", "enable": "ff", "device": "nvvvv", "rail_device": "nvvvv", "reading": "vvff", "stress": "v", "reference": "vff",
-    "resistance": "nvvffv", "state": "nvff",
+    "step": "nnf", "enable": "ff", "device": "nvvvv", "netlist": "v", "node": "v", "reading": "vvff", "stress": "v",
+    "reference": "vff", "resistance": "nvvffv", "state": "nvff",
 }
 
 
@@ -190,11 +249,19 @@ def _store(timing, kind, values, where):
         if timing.enable is not None:
             raise MeasureError(f"{where}: enable appears twice")
         timing.enable = _span(*values, where)
-    elif kind in ("device", "rail_device"):
-        if values[0] in timing.devices or values[0] in timing.rail_devices:
-            raise MeasureError(f"{where}: device {values[0]} appears twice")
-        table = timing.devices if kind == "device" else timing.rail_devices
-        table[values[0]] = dict(zip("dgsb", values[1:]))
+    elif kind == "device":
+        once(timing.devices, values[0])
+        timing.devices[values[0]] = dict(zip("dgsb", (vector.lower() for vector in values[1:])))
+    elif kind == "netlist":
+        if timing.netlist is not None:
+            raise MeasureError(f"{where}: netlist appears twice")
+        if not re.fullmatch(r"[\w.-]+", values[0]):
+            raise MeasureError(f"{where}: {values[0]} is not a file in the run folder")
+        timing.netlist = values[0]
+    elif kind == "node":
+        if values[0].lower() in timing.nodes:
+            raise MeasureError(f"{where}: node {values[0]} appears twice")
+        timing.nodes.append(values[0].lower())
     elif kind == "stress":
         _run_file(values[0], where)
         if values[0] in timing.stress_files:
@@ -218,8 +285,8 @@ def _store(timing, kind, values, where):
 
 
 def _run_file(name, where):
-    if not re.fullmatch(r"[\w.-]+\.dat", name):
-        raise MeasureError(f"{where}: {name} is not a .dat file in the run folder")
+    if not re.fullmatch(r"[\w.-]+\.(dat|raw)", name):
+        raise MeasureError(f"{where}: {name} is not a .dat or .raw file in the run folder")
     return name
 
 
@@ -325,16 +392,46 @@ def settling(time, values, edge, end, lo_hz, load_ohm, final=None):
 
 # DEVICE STRESS
 
-def stress(waves, devices):
-    """(volts, device, pair, time in s) of the largest terminal voltage over all devices."""
+def stress_by_device(waves, devices):
+    """{device: (volts, pair, time in s)}, the largest terminal voltage of each device.
+
+    Devices come out in natural order of their names, so that a tie between fingers always goes
+    to the same one.
+    """
     if not devices:
         raise MeasureError("no device lines, so there is no stress to measure")
-    worst = (-1.0, None, None, None)
-    for name, terminals in devices.items():
-        nodes = {terminal: waves[vector] for terminal, vector in terminals.items()}
+    peaks, found = {}, {}
+    for name in sorted(devices, key=_natural):
+        terminals, worst = devices[name], None
         for pair, first, second in TERMINAL_PAIRS:
-            voltage = np.abs(nodes[first] - nodes[second])
-            index = int(np.argmax(voltage))
-            if voltage[index] > worst[0]:
-                worst = (float(voltage[index]), name, pair, float(waves.time[index]))
+            ends = (terminals[first].lower(), terminals[second].lower())
+            key = tuple(sorted(ends))
+            if key not in peaks:
+                peaks[key] = _peak(waves, name, *key)
+            volts, index = peaks[key]
+            if worst is None or volts > worst[0]:
+                worst = (volts, pair, float(waves.time[index]))
+        found[name] = worst
+    return found
+
+
+def stress(waves, devices):
+    """(volts, device, pair, time in s) of the largest terminal voltage over all devices."""
+    worst = (-1.0, None, None, None)
+    for name, (volts, pair, time) in stress_by_device(waves, devices).items():
+        if volts > worst[0]:
+            worst = (volts, name, pair, time)
     return worst
+
+
+def _peak(waves, device, first, second):
+    try:
+        voltage = np.abs(waves[first] - waves[second])
+    except MeasureError as error:
+        raise MeasureError(f"device {device}: {error}") from None
+    index = int(np.argmax(voltage))
+    return float(voltage[index]), index
+
+
+def _natural(name):
+    return [int(part) if part.isdigit() else part for part in re.split(r"(\d+)", name.lower())]

@@ -102,7 +102,7 @@ def enable_trace(folder):
     """(ns from EN, dBm in each window of 2 LO periods, final dBm, settle ns) of an enable run."""
     folder = Path(folder)
     timing = measure.read_timing(folder / "enable.timing")
-    waves = measure.read_waves(folder / "enable.dat")
+    waves = measure.read_waves(folder / post.WAVE_FILES["enable"])
     if timing.enable is None:
         raise PlotError(f"{timing.path}: no enable line")
     edge, end = timing.enable

@@ -5,12 +5,13 @@ import os
 import sys
 from pathlib import Path
 
-from jewpa import testmode
+from jewpa import netlist, testmode
 from jewpa.measure import (CURRENT_NAMES, MeasureError, dbm, mean, phasor, read_timing, read_waves, settling,
                            stress, whole_periods, wrap_degrees)
 
 RFOUT = "v(rfout)"
 BENCHES = ("transmit", "function", "enable", "testmode", "stage")
+WAVE_FILES = {"enable": "enable.raw"}  # the others are wrdata text, BENCH.dat
 
 
 # TRANSMIT
@@ -152,12 +153,12 @@ def function_figures(waves, timing):
 def stress_figures(waves, timing, more=()):
     """The largest stress over the main run and the other runs that the timing file lists.
 
-    Devices that can reach the cell or the pad give stress_volts. Devices that see only the
-    internal rails, where the timing file lists them, give rail_stress_volts apart.
+    The device lines give stress_volts. Where the timing file names the run's netlist, every other
+    MOS of it gives rail_stress_volts.
     """
     groups = [("stress", timing.devices)]
-    if timing.rail_devices:
-        groups.append(("rail_stress", timing.rail_devices))
+    if timing.netlist:
+        groups.append(("rail_stress", rail_devices(timing)))
     figures, lines = [], []
     for prefix, devices in groups:
         runs = [waves, *more]
@@ -165,6 +166,46 @@ def stress_figures(waves, timing, more=()):
         figures.append((f"{prefix}_volts", volts))
         lines.append(f"{prefix}_device {device} {pair} at {time * 1e9:.4f} ns in {run}")
     return figures, lines
+
+
+def rail_devices(timing):
+    """{name: {terminal: vector}} of every MOS in the run's netlist that no device line describes.
+
+    A device line describes every finger with its gate and bulk and its drain and source in either
+    order. The nets must be those that the deck saved, so that a stale list in the deck fails here.
+    """
+    deck = timing.path.parent / timing.netlist
+    found = netlist.devices(deck)
+    if not found:
+        raise MeasureError(f"{deck}: no MOS below {netlist.TOP_INSTANCE}, so the rail stress has no devices")
+    listed = set(netlist.nodes(found))
+    if not timing.nodes:
+        raise MeasureError(f"{timing.path}: no node lines, so what the deck saved is unknown")
+    unsaved, unknown = sorted(listed - set(timing.nodes)), sorted(set(timing.nodes) - listed)
+    if unsaved:
+        raise MeasureError(f"{timing.path}: the deck did not save {len(unsaved)} nets of the netlist's MOS "
+                           f"({', '.join(unsaved[:6])})")
+    if unknown:
+        raise MeasureError(f"{timing.path}: the deck saved {len(unknown)} nets that no MOS of the netlist has "
+                           f"({', '.join(unknown[:6])})")
+
+    rail, described = {}, set()
+    for mos in found:
+        names = [name for name, terminals in timing.devices.items() if same_device(terminals, mos.terminals)]
+        described.update(names)
+        if not names:
+            rail[mos.name] = mos.terminals
+    stale = [name for name in timing.devices if name not in described]
+    if stale:
+        raise MeasureError(f"{timing.path}: device lines {', '.join(stale)} describe no MOS of {timing.netlist}")
+    if not rail:
+        raise MeasureError(f"{timing.path}: the device lines describe every MOS, so there is no rail stress")
+    return rail
+
+
+def same_device(line, terminals):
+    return (line["g"] == terminals["g"] and line["b"] == terminals["b"]
+            and sorted((line["d"], line["s"])) == sorted((terminals["d"], terminals["s"])))
 
 
 def enable_figures(waves, timing):
@@ -225,7 +266,7 @@ def run(bench, folder, curve_path=testmode.DEFAULT_PATH):
         raise MeasureError("SIGNOFF_DIR is not set")
     folder = Path(folder)
     timing = read_timing(folder / f"{bench}.timing")
-    waves = read_waves(folder / f"{bench}.dat")
+    waves = read_waves(folder / WAVE_FILES.get(bench, f"{bench}.dat"))
 
     lines = []
     if bench == "transmit":
@@ -251,8 +292,8 @@ def run(bench, folder, curve_path=testmode.DEFAULT_PATH):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m jewpa.post",
-                                     description="Print the figures of one bench run from BENCH.dat and BENCH.timing "
-                                                 "in $SIGNOFF_DIR.")
+                                     description="Print the figures of one bench run from its waveforms (BENCH.dat "
+                                                 "or BENCH.raw) and BENCH.timing in $SIGNOFF_DIR.")
     parser.add_argument("bench", choices=BENCHES)
     parser.add_argument("--curve", type=Path, default=testmode.DEFAULT_PATH, help="test-mode curve (testmode only)")
     args = parser.parse_args(argv)

@@ -50,3 +50,15 @@ def write_dat(path, columns):
 
 def write_timing(path, lines):
     path.write_text("".join(line + "\n" for line in lines))
+
+
+def write_raw(path, columns):
+    """Write {name: values} as ngspice's write command does with filetype=binary."""
+    names = list(columns)
+    table = np.column_stack([np.asarray(columns[name], dtype="<f8") for name in names])
+    header = ["Title: * test case", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {len(table)}", "Variables:"]
+    header += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
+    with open(path, "wb") as stream:
+        stream.write(("\n".join(header) + "\nBinary:\n").encode())
+        stream.write(table.tobytes())

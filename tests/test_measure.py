@@ -1,12 +1,16 @@
 import cmath
 import math
+import random
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from conftest import LO_HZ, PERIOD, square_wave, uneven_times, write_dat, write_timing
-from jewpa.measure import (MeasureError, mean, phasor, read_timing, read_waves, settling, stress, whole_periods,
-                           wrap_degrees)
+from conftest import LO_HZ, PERIOD, square_wave, uneven_times, write_dat, write_raw, write_timing
+from jewpa.measure import (MeasureError, mean, phasor, read_timing, read_waves, settling, stress, stress_by_device,
+                           whole_periods, wrap_degrees)
+
+RAW_CASE = Path(__file__).resolve().parent / "cases" / "raw" / "divider.raw"
 
 
 def harmonics(time, values, start, stop):
@@ -157,6 +161,54 @@ def test_stress_gate_drain(stress_waves):
     assert time == pytest.approx(40e-9, abs=0.3e-9)
 
 
+@pytest.fixture
+def many_devices(tmp_path):
+    """40 devices, of which xdev17 peaks highest: 1.4 V from gate to drain at 55 ns.
+
+    Every other device peaks from drain to source at (10 + index) ns, by 1.2 V + index * 4 mV.
+    """
+    time = np.linspace(0, 100e-9, 2001)
+    bump = lambda at: np.exp(-(((time - at) / 1e-9) ** 2))
+    columns = {"time": time, "v(bias)": np.full_like(time, 0.3), "v(rail)": np.full_like(time, 1.2),
+               "v(g17)": -0.2 * bump(55e-9)}
+    devices = {}
+    for index in range(40):
+        columns[f"v(d{index})"] = (1.2 + index * 0.004) * bump((10 + index) * 1e-9)
+        devices[f"xdev{index}"] = {"d": f"v(d{index})", "g": "v(bias)", "s": "0", "b": "0"}
+    devices["xdev17"] = {"d": "v(rail)", "g": "v(g17)", "s": "0", "b": "0"}
+    write_raw(tmp_path / "many.raw", columns)
+    return read_waves(tmp_path / "many.raw"), devices
+
+
+@pytest.mark.parametrize("seed", range(4))
+def test_stress_over_many_devices_in_any_order(many_devices, seed):
+    waves, devices = many_devices
+    names = list(devices)
+    random.Random(seed).shuffle(names)
+    volts, device, pair, time = stress(waves, {name: devices[name] for name in names})
+    assert volts == pytest.approx(1.4, abs=1e-6)
+    assert (device, pair) == ("xdev17", "vgd")
+    assert time == pytest.approx(55e-9, abs=1e-12)
+
+
+def test_stress_by_device_and_ties_between_fingers(many_devices):
+    waves, devices = many_devices
+    found = stress_by_device(waves, devices)
+    assert list(found)[:3] == ["xdev0", "xdev1", "xdev2"]
+    assert found["xdev39"][0] == pytest.approx(1.2 + 39 * 0.004, abs=1e-4)
+    assert found["xdev39"][1] == "vds"
+    assert found["xdev39"][2] == pytest.approx(49e-9, abs=0.1e-9)
+
+    # Fingers on the same nets tie, and the first in natural order is named either way.
+    for names in (("xfinger10", "xfinger9"), ("xfinger9", "xfinger10")):
+        assert stress(waves, {name: devices["xdev39"] for name in names})[1] == "xfinger9"
+
+
+def test_stress_names_the_device_of_a_missing_net(stress_waves):
+    with pytest.raises(MeasureError, match="device xthird: .*no vector v\\(third.g\\)"):
+        stress(stress_waves, {"xthird": dict(FIRST, g="v(third.g)")})
+
+
 def test_stress_needs_devices(stress_waves):
     with pytest.raises(MeasureError, match="no device"):
         stress(stress_waves, {})
@@ -191,6 +243,62 @@ def test_read_waves_refuses_garbled_files(tmp_path, text, message):
         read_waves(path)
 
 
+def test_read_waves_drops_only_an_exact_repeat(tmp_path):
+    path = tmp_path / "run.dat"
+    path.write_text(" time v(a) V(A)\n 0 1 1\n 1e-9 2 2\n")
+    assert read_waves(path).names == ["time", "v(a)"]
+    path.write_text(" time v(a) v(a)\n 0 1 1\n 1e-9 2 2.5\n")
+    with pytest.raises(MeasureError, match="v\\(a\\) appears twice with different values"):
+        read_waves(path)
+
+
+# BINARY RAW FILES
+
+def test_read_raw_of_ngspice():
+    waves = read_waves(RAW_CASE)
+    assert waves.names == ["time", "v(in)", "v(out)", "i(v1)"]
+    assert (waves.time[0], waves.time[-1]) == pytest.approx((0, 3e-9), abs=1e-18)
+    at = lambda name, time: float(np.interp(time, waves.time, waves[name]))
+    assert at("v(in)", 1e-9) == pytest.approx(1, abs=1e-12)
+    assert at("v(out)", 1e-9) == pytest.approx(0.75, abs=1e-12)
+    assert at("v(out)", 3e-9) == pytest.approx(-0.375, abs=1e-12)
+    assert at("i(v1)", 1e-9) == pytest.approx(-0.25e-3, abs=1e-15)
+    assert at("v(out)", 1.5e-9) == pytest.approx(0.75, abs=1e-12)
+
+
+def test_read_raw_matches_its_writer(tmp_path):
+    time = np.linspace(0, 1e-9, 7)
+    write_raw(tmp_path / "run.raw", {"time": time, "v(x)": np.sin(time * 1e9), "i(vmeter_vbat)": -time})
+    waves = read_waves(tmp_path / "run.raw")
+    assert np.array_equal(waves["v(x)"], np.sin(time * 1e9))
+    assert np.array_equal(waves["I(VMETER_VBAT)"], -time)
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda data: data[:-5], "truncated"),
+    (lambda data: data + data[-16:], "more than one plot"),
+    (lambda data: data.replace(b"No. Points: 66", b"No. Points: 6x"), "No. Points"),
+    (lambda data: data.replace(b"Flags: real", b"Flags: complex"), "only a real plot"),
+    (lambda data: data.replace(b"\t2\tv(out)", b"\t5\tv(out)"), "garbled variable line"),
+    (lambda data: data.replace(b"No. Variables: 4", b"No. Variables: 5"), "4 variables listed"),
+    (lambda data: data.replace(b"Binary:", b"Values:"), "not an ngspice binary raw file"),
+    (lambda data: b"", "not an ngspice binary raw file"),
+])
+def test_read_raw_refuses_damaged_files(tmp_path, damage, message):
+    path = tmp_path / "run.raw"
+    path.write_bytes(damage(RAW_CASE.read_bytes()))
+    with pytest.raises(MeasureError, match=message):
+        read_waves(path)
+
+
+def test_read_raw_refuses_nan_and_missing_file(tmp_path):
+    write_raw(tmp_path / "run.raw", {"time": [0, 1e-9, 2e-9], "v(x)": [0, np.nan, 1]})
+    with pytest.raises(MeasureError, match="NaN or infinity at time row 2"):
+        read_waves(tmp_path / "run.raw")
+    with pytest.raises(MeasureError, match="No such file"):
+        read_waves(tmp_path / "none.raw")
+
+
 def test_read_waves_refuses_missing_file_and_vector(tmp_path):
     with pytest.raises(MeasureError, match="No such file"):
         read_waves(tmp_path / "none.dat")
@@ -208,6 +316,17 @@ def test_read_timing(tmp_path):
     assert timing.windows == {"q1": (18 / 915e6, 34 / 915e6)}
     assert timing.currents == {"vbat": ("i(vmeter_vbat)", -1, 1.5)}
     assert timing.devices["xmn2"] == {"d": "v(d)", "g": "v(g)", "s": "0", "b": "0"}
+
+
+def test_read_timing_netlist_and_nodes(tmp_path):
+    path = tmp_path / "run.timing"
+    write_timing(path, ["lo_hz 915e6", "load_ohm 50", "netlist run.sp", "node v(A)", "node v(xdut.b)",
+                        "stress rise.raw", "device xmn2 V(D) v(g) 0 0"])
+    timing = read_timing(path)
+    assert timing.netlist == "run.sp"
+    assert timing.nodes == ["v(a)", "v(xdut.b)"]
+    assert timing.stress_files == ["rise.raw"]
+    assert timing.devices["xmn2"]["d"] == "v(d)"
 
 
 def test_read_timing_resistance(tmp_path):
@@ -231,6 +350,12 @@ def test_read_timing_resistance(tmp_path):
     ("resistance up v(vbat) v(rso) 40 41.5 out_amps", "not a whole number"),
     ("resistance up v(vbat) v(rso) 40 41", "takes 6 fields"),
     ("lo_hz 900e6", "appears twice"),
+    ("node v(a)\nnode V(A)", "node V\\(A\\) appears twice"),
+    ("netlist run.sp\nnetlist run.sp", "netlist appears twice"),
+    ("netlist ../run.sp", "not a file in the run folder"),
+    ("stress rise.txt", "not a .dat or .raw file"),
+    ("device xmn2 v(d) v(g) 0 0\ndevice xmn2 v(d) v(g) 0 0", "device xmn2 appears twice"),
+    ("rail_device xmn2 v(d) v(g) 0 0", "unknown entry"),
 ])
 def test_read_timing_refuses_garbled_lines(tmp_path, line, message):
     path = tmp_path / "run.timing"

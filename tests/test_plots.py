@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from conftest import PERIOD, square_wave, write_dat, write_timing
+from conftest import PERIOD, square_wave, write_dat, write_raw, write_timing
 from jewpa import plots, testmode
 from jewpa.plots import PlotError
 
@@ -100,7 +100,7 @@ def test_values_refuses_missing_table(tmp_path):
 def write_enable_run(folder, step_ns=40):
     edge, end = 30 * PERIOD, 200 * PERIOD
     time, rfout = square_wave(0, end, lambda time: 0.05 if time < edge + step_ns * 1e-9 else 0.375)
-    write_dat(folder / "enable.dat", {"time": time, "v(rfout)": rfout})
+    write_raw(folder / "enable.raw", {"time": time, "v(rfout)": rfout})
     write_timing(folder / "enable.timing", ["lo_hz 915e6", "load_ohm 50", f"enable {edge!r} {end!r}"])
 
 
@@ -118,8 +118,8 @@ def test_enable_trace(tmp_path):
 
 def test_enable_trace_needs_the_run(tmp_path):
     write_enable_run(tmp_path)
-    (tmp_path / "enable.dat").unlink()
-    with pytest.raises(ValueError, match="enable.dat: No such file"):
+    (tmp_path / "enable.raw").unlink()
+    with pytest.raises(ValueError, match="enable.raw: No such file"):
         plots.enable_trace(tmp_path)
 
 

@@ -1,5 +1,6 @@
 import math
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -7,9 +8,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from conftest import LO_HZ, PERIOD, square_wave, uneven_times, write_dat, write_timing
+from conftest import LO_HZ, PERIOD, square_wave, uneven_times, write_dat, write_raw, write_timing
 from jewpa import post, testmode
-from jewpa.measure import MeasureError, read_waves
+from jewpa.measure import MeasureError, read_timing, read_waves
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -247,16 +248,18 @@ def test_function_refuses_bad_timing(tmp_path, edits, message):
 EDGE = 30.2e-9
 
 
-def write_enable_case(folder, devices=True):
+def write_enable_case(folder, devices=True, nets=None):
     end = EDGE + 100e-9
     wave = square_wave(0, end, lambda time: 0 if time < EDGE + 40e-9 else 0.375)
     time = np.unique(np.r_[wave[0], 80e-9])
-    write_dat(folder / "enable.dat", {
+    columns = {
         "time": time,
         "v(rfout)": np.interp(time, *wave),
         "v(xdut.drain)": 0.75 + 0.55 * np.exp(-(((time - 80e-9) / 1e-9) ** 2)),
         "v(xdut.vcasn)": np.full_like(time, 1.1),
-    })
+    }
+    columns.update({name: shape(time) for name, shape in (nets or {}).items()})
+    write_raw(folder / "enable.raw", columns)
     lines = ["lo_hz 915e6", "load_ohm 50", f"enable {EDGE!r} {end!r}"]
     if devices:
         lines += ["device xmn1 v(xdut.vcasn) 0 0 0", "device xmn2 v(xdut.drain) v(xdut.vcasn) 0 0"]
@@ -270,62 +273,146 @@ def test_enable_figures(tmp_path):
     assert found["settle_ns"] == pytest.approx(math.ceil(40e-9 / (2 * PERIOD)) * 2 * PERIOD * 1e9, rel=1e-5)
     assert found["final_power_dbm"] == pytest.approx(dbm(square_watts(0.375)), abs=0.01)
     assert found["stress_volts"] == pytest.approx(1.3, abs=1e-4)
-    assert lines[-1] == "stress_device xmn2 vds at 80.0000 ns in enable.dat"
+    assert "rail_stress_volts" not in found
+    assert lines[-1] == "stress_device xmn2 vds at 80.0000 ns in enable.raw"
 
 
-def write_other_run(path, drain_peak, at):
+def write_other_run(path, drain_peak, at, nets=None):
     time = np.linspace(0, 40e-9, 4001)
-    write_dat(path, {"time": time, "v(xdut.drain)": 0.75 + (drain_peak - 0.75) * np.exp(-(((time - at) / 1e-9) ** 2)),
-                     "v(xdut.vcasn)": np.full_like(time, 1.1), "v(rfout)": np.zeros_like(time)})
+    columns = {"time": time, "v(xdut.drain)": 0.75 + (drain_peak - 0.75) * np.exp(-(((time - at) / 1e-9) ** 2)),
+               "v(xdut.vcasn)": np.full_like(time, 1.1), "v(rfout)": np.zeros_like(time)}
+    columns.update({name: shape(time) for name, shape in (nets or {}).items()})
+    write_raw(path, columns)
 
 
-@pytest.mark.parametrize("peaks, expected", [((1.45, 1.2), (1.45, "rise_low.dat", "20.0000")),
-                                              ((1.2, 1.45), (1.45, "rise_high.dat", "30.0000"))])
+@pytest.mark.parametrize("peaks, expected", [((1.45, 1.2), (1.45, "rise_low.raw", "20.0000")),
+                                              ((1.2, 1.45), (1.45, "rise_high.raw", "30.0000"))])
 def test_enable_stress_over_every_run(tmp_path, peaks, expected):
     write_enable_case(tmp_path)
-    write_other_run(tmp_path / "rise_low.dat", peaks[0], 20e-9)
-    write_other_run(tmp_path / "rise_high.dat", peaks[1], 30e-9)
+    write_other_run(tmp_path / "rise_low.raw", peaks[0], 20e-9)
+    write_other_run(tmp_path / "rise_high.raw", peaks[1], 30e-9)
     with open(tmp_path / "enable.timing", "a") as stream:
-        stream.write("stress rise_low.dat\nstress rise_high.dat\n")
+        stream.write("stress rise_low.raw\nstress rise_high.raw\n")
     lines = post.run("enable", tmp_path)
     assert figures(lines)["stress_volts"] == pytest.approx(expected[0], abs=1e-4)
     assert lines[-1] == f"stress_device xmn2 vds at {expected[2]} ns in {expected[1]}"
 
 
-@pytest.mark.parametrize("rail_peak", [1.45, 1.1])
-def test_enable_rail_devices_apart(tmp_path, rail_peak):
-    write_enable_case(tmp_path, devices=False)
-    write_other_run(tmp_path / "rise_low.dat", rail_peak, 20e-9)
-    with open(tmp_path / "enable.timing", "a") as stream:
-        stream.write("stress rise_low.dat\ndevice xmn1 v(xdut.vcasn) 0 0 0\n"
-                     "rail_device xdrv v(xdut.drain) v(xdut.vcasn) 0 0\n")
+# RAIL STRESS FROM THE NETLIST
+# The run's deck is the netlist case: two inverters under Xdut, six MOS on six nets. In the main
+# run, xdut.xfirst.xpull.xm2 (drain on ground, source on xdut.xfirst.xpull.mid) peaks highest,
+# at 1.45 V from source to drain at 80 ns, and the device line xm2 describes it with drain and
+# source swapped. Of the others, xdut.xsecond.xmp and its neighbours reach 1.2 V from the whole
+# run, and 1.3 V gate to drain at 20 ns in rise_low.
+
+NETLIST_CASE = ROOT / "tests" / "cases" / "netlist"
+BUMP = lambda at, height, base: (lambda time: base + height * np.exp(-(((time - at) / 1e-9) ** 2)))
+CASE_NETS = {
+    "v(a)": BUMP(0, 0, 0.5),
+    "v(vdd)": BUMP(0, 0, 1.2),
+    "v(xdut.mid)": BUMP(0, 0, 1.2),
+    "v(xdut.xfirst.xpull.mid)": BUMP(80e-9, 0.7, 0.75),
+    "v(xdut.xsecond.xpull.mid)": BUMP(0, 0, 0),
+    "v(y)": BUMP(0, 0, 0),
+}
+CASE_NODES = sorted(CASE_NETS)
+
+
+def write_netlist_case(folder, rise_low=False, swap_order=False):
+    shutil.copy(NETLIST_CASE / "deck.sp", folder / "run.sp")
+    shutil.copy(NETLIST_CASE / "cells.spice", folder / "cells.spice")
+    if swap_order:
+        text = (folder / "run.sp").read_text()
+        first = "Xfirst IN MID VDD VSS inverter\n"
+        (folder / "run.sp").write_text(text.replace(first, "").replace("XRload", first + "XRload"))
+    write_enable_case(folder, devices=False, nets=CASE_NETS)
+    lines = ["netlist run.sp", *(f"node {node}" for node in CASE_NODES),
+             "device xm2 v(xdut.xfirst.xpull.mid) v(a) 0 0"]
+    if rise_low:
+        nets = CASE_NETS | {"v(y)": BUMP(20e-9, -0.1, 0), "v(xdut.xfirst.xpull.mid)": BUMP(0, 0, 0.75)}
+        write_other_run(folder / "rise_low.raw", 1.0, 20e-9, nets)
+        lines.append("stress rise_low.raw")
+    with open(folder / "enable.timing", "a") as stream:
+        stream.write("".join(line + "\n" for line in lines))
+
+
+@pytest.mark.parametrize("swap_order", [False, True])
+def test_rail_stress_over_every_other_mos(tmp_path, swap_order):
+    write_netlist_case(tmp_path, swap_order=swap_order)
     lines = post.run("enable", tmp_path)
     found = figures(lines)
-    assert found["stress_volts"] == pytest.approx(1.1, abs=1e-4)
-    assert found["rail_stress_volts"] == pytest.approx(max(rail_peak, 1.3), abs=1e-4)
-    where = "20.0000 ns in rise_low.dat" if rail_peak > 1.3 else "80.0000 ns in enable.dat"
-    assert lines[-2].startswith("stress_device xmn1 ")
-    assert lines[-1] == f"rail_stress_device xdrv vds at {where}"
+    assert found["stress_volts"] == pytest.approx(1.45, abs=1e-4)
+    assert found["rail_stress_volts"] == pytest.approx(1.2, abs=1e-4)
+    assert lines[-2] == "stress_device xm2 vds at 80.0000 ns in enable.raw"
+    assert lines[-1].startswith("rail_stress_device xdut.xsecond.xmp vgd at ")
 
 
-def test_enable_device_in_both_lists(tmp_path):
-    write_enable_case(tmp_path)
+def test_rail_stress_over_every_run(tmp_path):
+    write_netlist_case(tmp_path, rise_low=True)
+    lines = post.run("enable", tmp_path)
+    assert figures(lines)["rail_stress_volts"] == pytest.approx(1.3, abs=1e-4)
+    assert lines[-1] == "rail_stress_device xdut.xsecond.xmp vgd at 20.0000 ns in rise_low.raw"
+
+
+def test_rail_devices_leave_out_every_described_finger(tmp_path):
+    write_netlist_case(tmp_path)
     with open(tmp_path / "enable.timing", "a") as stream:
-        stream.write("rail_device xmn2 v(xdut.drain) 0 0 0\n")
-    with pytest.raises(MeasureError, match="appears twice"):
+        stream.write("device xinv v(xdut.mid) v(a) v(vdd) v(vdd)\n")
+    rail = post.rail_devices(read_timing(tmp_path / "enable.timing"))
+    assert sorted(rail) == ["xdut.xfirst.xpull.xm1", "xdut.xsecond.xmp", "xdut.xsecond.xpull.xm1",
+                            "xdut.xsecond.xpull.xm2"]
+    assert rail["xdut.xsecond.xpull.xm2"] == {"d": "0", "g": "v(xdut.mid)", "s": "v(xdut.xsecond.xpull.mid)", "b": "0"}
+
+
+def drop_node_line(folder, node="v(y)"):
+    path = folder / "enable.timing"
+    path.write_text(path.read_text().replace(f"node {node}\n", ""))
+
+
+def append_line(line):
+    def edit(folder):
+        with open(folder / "enable.timing", "a") as stream:
+            stream.write(line + "\n")
+    return edit
+
+
+def drop_net_from_rise_low(folder):
+    columns = {name: shape for name, shape in CASE_NETS.items() if name != "v(xdut.xsecond.xpull.mid)"}
+    write_other_run(folder / "rise_low.raw", 1.0, 20e-9, columns)
+
+
+def no_mos_in_deck(folder):
+    path = folder / "run.sp"
+    path.write_text(path.read_text().replace("Xdut A Y VDD 0 pair", "Xdut A Y VDD 0 bare\n.subckt bare A Y VDD VSS\n"
+                                                                     "R1 A Y 1k\n.ends bare"))
+
+
+@pytest.mark.parametrize("damage, message", [
+    (drop_node_line, "the deck did not save 1 nets of the netlist's MOS \\(v\\(y\\)\\)"),
+    (append_line("node v(xdut.extra)"), "the deck saved 1 nets that no MOS of the netlist has \\(v\\(xdut.extra\\)\\)"),
+    (lambda folder: [drop_node_line(folder, node) for node in CASE_NODES], "no node lines"),
+    (append_line("device xgone v(a) v(y) 0 0"), "device lines xgone describe no MOS of run.sp"),
+    (drop_net_from_rise_low, "device xdut.xsecond.xpull.xm1: .*rise_low.raw: no vector v\\(xdut.xsecond.xpull.mid\\)"),
+    (no_mos_in_deck, "run.sp: no MOS below xdut"),
+    (lambda folder: (folder / "cells.spice").unlink(), "cells.spice: No such file"),
+])
+def test_rail_stress_refuses(tmp_path, damage, message):
+    write_netlist_case(tmp_path, rise_low=True)
+    damage(tmp_path)
+    with pytest.raises(ValueError, match=message):
         post.run("enable", tmp_path)
 
 
 def write_reference(path, amplitude):
     time, rfout = square_wave(0, 30e-9, amplitude)
-    write_dat(path, {"time": time, "v(rfout)": rfout})
+    write_raw(path, {"time": time, "v(rfout)": rfout})
 
 
 def test_enable_settles_to_the_reference_run(tmp_path):
     write_enable_case(tmp_path)
-    write_reference(tmp_path / "reference.dat", 0.36)
+    write_reference(tmp_path / "reference.raw", 0.36)
     with open(tmp_path / "enable.timing", "a") as stream:
-        stream.write("reference reference.dat 8 24\n")
+        stream.write("reference reference.raw 8 24\n")
     found = figures(post.run("enable", tmp_path))
     assert found["final_power_dbm"] == pytest.approx(dbm(square_watts(0.36)), abs=0.01)
     assert found["settle_ns"] == pytest.approx(math.ceil(40e-9 / (2 * PERIOD)) * 2 * PERIOD * 1e9, rel=1e-5)
@@ -333,16 +420,17 @@ def test_enable_settles_to_the_reference_run(tmp_path):
 
 def test_enable_refuses_an_unsettled_run(tmp_path):
     write_enable_case(tmp_path)
-    write_reference(tmp_path / "reference.dat", 0.30)
+    write_reference(tmp_path / "reference.raw", 0.30)
     with open(tmp_path / "enable.timing", "a") as stream:
-        stream.write("reference reference.dat 8 24\n")
+        stream.write("reference reference.raw 8 24\n")
     with pytest.raises(MeasureError, match="still more than 1 dB"):
         post.run("enable", tmp_path)
 
 
-@pytest.mark.parametrize("line, message", [("stress rise_low.dat", "No such file"), ("stress rise_low.txt", "not a .dat file"),
-                                           ("reference reference.dat 8 24", "No such file"),
-                                           ("reference reference.dat 8 24.5", "not a whole number")])
+@pytest.mark.parametrize("line, message", [("stress rise_low.raw", "No such file"),
+                                           ("stress rise_low.txt", "not a .dat or .raw file"),
+                                           ("reference reference.raw 8 24", "No such file"),
+                                           ("reference reference.raw 8 24.5", "not a whole number")])
 def test_enable_refuses_missing_runs(tmp_path, line, message):
     write_enable_case(tmp_path)
     with open(tmp_path / "enable.timing", "a") as stream:
@@ -363,8 +451,8 @@ def test_enable_needs_devices(tmp_path):
 # VDRV takes current back in sleep.
 STATE_UA = {"sleep": (1.1, -0.004, 0.02), "idle": (1.3, 0.05, 6.5), "transmit": (4460.0, 1910.0, 1860.0)}
 STATE_LINES = ["current vbat i(vmeter_vbat) -1 1.5", "current vdrv i(vmeter_vdrv) 1 1.2",
-               "current vdd i(vmeter_vdd) 1 1.2", "state sleep enable.dat 0 4", "state idle idle.dat 2 8",
-               "state transmit enable.dat 80 112"]
+               "current vdd i(vmeter_vdd) 1 1.2", "state sleep enable.raw 0 4", "state idle idle.dat 2 8",
+               "state transmit enable.raw 80 112"]
 
 
 def supply_columns(time, levels):
@@ -380,11 +468,9 @@ def supply_columns(time, levels):
 
 def write_state_case(folder, lines=STATE_LINES):
     write_enable_case(folder)
-    path = folder / "enable.dat"
-    table = np.loadtxt(path, skiprows=1)
-    names = path.read_text().split("\n", 1)[0].split()
-    columns = dict(zip(names, table.T))
-    write_dat(path, columns | supply_columns(table[:, 0], ("sleep", "transmit")))
+    waves = read_waves(folder / "enable.raw")
+    columns = {name: waves[name] for name in waves.names}
+    write_raw(folder / "enable.raw", columns | supply_columns(waves.time, ("sleep", "transmit")))
     time = np.linspace(0, 10 * PERIOD, 2001)
     write_dat(folder / "idle.dat", {"time": time, "v(rfout)": np.zeros_like(time)} | supply_columns(time, ("idle", "idle")))
     with open(folder / "enable.timing", "a") as stream:
@@ -411,7 +497,7 @@ def test_state_current_follows_the_sign_line(tmp_path):
     ([("state idle idle.dat 2 8", "state idle idle.dat 2")], "state takes 4 fields, not 3"),
     ([("state idle idle.dat 2 8", "state idle idle.dat 2 8.5")], "state idle: 8.5 is not a whole number"),
     ([("state idle idle.dat 2 8", "state idle idle.dat 8 2")], "empty or negative"),
-    ([("state idle idle.dat 2 8", "state idle idle.csv 2 8")], "not a .dat file"),
+    ([("state idle idle.dat 2 8", "state idle idle.csv 2 8")], "not a .dat or .raw file"),
     ([("state idle idle.dat 2 8", "state idle missing.dat 2 8")], "missing.dat: No such file"),
     ([("state idle idle.dat 2 8", "state idle idle.dat 2 12")], "outside the data"),
     ([("state idle idle.dat 2 8", "state sleep idle.dat 2 8")], "state sleep appears twice"),
