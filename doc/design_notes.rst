@@ -1180,6 +1180,76 @@ above. It took 103 minutes of wall time, but the long sweeps were running beside
 average near 20 on eight cores, so that time says little about an idle machine. From the CPU
 added, we expect about 50 minutes there.
 
+**Stress over every device.** The enable bench takes the rail stress over every MOS below Xdut that
+no device line describes, 164 of the 231 devices with pa_core extracted. ``jewpa/netlist.py``
+lists them from the deck as run, with its cells and pa_core's extracted netlist, so a device added
+later is counted with no edit of the bench. A device line describes every finger that has its gate
+and bulk and its drain and source in either order. The deck runs the lister through ``shell``
+before its first transient and sources the list of 97 nets that it writes. Note that ``reset``
+drops every ``save`` made in the control block while the ``.save`` line stays, so each stressed
+run saves the list again after its reset. The post lists the devices again from the same deck and
+refuses the run if the two lists differ, if a net is missing from a run's data, or if a device
+line describes no device.
+
+The stressed runs thus save 97 nets in place of 35, and every run is written as an ngspice binary
+raw file in place of wrdata text. Binary is the cheaper form. The main run at tt (101 vectors of
+53,340 points) was loaded into ngspice and written three times in each form, and read three times
+by the post's reader:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Form
+     - Main run on disk
+     - CPU to write
+     - CPU to read
+   * - wrdata text, 10 digits
+     - 98.0 MB
+     - 2.8 to 3.9 s
+     - 2.0 to 2.4 s
+   * - binary raw
+     - 43.5 MB
+     - 0.5 to 0.6 s
+     - 0.2 to 0.4 s
+
+The five runs take 49.5 MB at tt (about 50 MB at every corner), against 42.9 MB of text before
+with the shorter list.
+
+The CPU of each run was read from ``/proc`` before and after each transient, with the old and new
+decks at tt running side by side on a loaded machine (scratch runs ``cpu/before`` and
+``cpu/after``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Old deck
+     - New deck
+   * - connect
+     - 8.6 s
+     - 8.2 s
+   * - rise_low
+     - 22.6 s
+     - 23.2 s
+   * - rise_high
+     - 22.8 s
+     - 23.4 s
+   * - reference
+     - 114.1 s
+     - 116.1 s
+   * - main
+     - 678.9 s
+     - 696.3 s
+   * - writing the five runs
+     - 1.7 s
+     - 0.7 s
+
+The new main run took 2.6 % more, and the reference run, which saves no more than before, 1.8 %
+more, so the longer list costs little beside the load. The post takes 0.9 to 1.2 s in place of
+2.1 s, the netlist included.
+
+- ngspice's ``rusage`` prints wall time as the analysis time, which differs from CPU on a busy
+  machine. The enable bench's CPU figures above were read from ``/proc`` instead.
 - ngspice never steps further than the tstep of ``tran``. With 2 ps the transmit run stepped at 1.9
   ps everywhere and took 227 s of CPU; with 20 ps the truncation error sets the step and the run
   takes 50 s (scratch runs ``tx_tt`` and ``tx_tt3``).

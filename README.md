@@ -69,9 +69,14 @@ case stands in `signoff/pending`. The design notes hold the sweeps, and the cros
 nothing failed.
 
 The specification allows no device more than 1.32 V. The row device_voltage covers the devices
-that can reach the cell or the pad. The enable bench also prints the stress of the driver devices,
-which see only the internal rail. They reach 1.374 V at fs_cold and 1.370 V at ff_hot from edge
-overshoot on the 1.3 V rail, and this stands open in `signoff/pending`.
+that can reach the cell or the pad, which the enable bench names. The row device_voltage_rail
+covers every other MOS of the macro, which the bench lists from its own simulated netlist, so that
+a device added later is counted with no edit of the bench. In the signoff run above the bench took
+the driver devices only, which reached 1.374 V at fs_cold and 1.370 V at ff_hot from edge
+overshoot on the 1.3 V rail. Over every device, the enable bench reads 1.393 V at tt, 1.512 V at
+fs_cold and 1.452 V at ff_hot, each time on a stacked NMOS of the set-reset latch, and the LO
+buffers and XOR gates exceed 1.32 V as well (`signoff sim` at those corners). This stands open in
+`signoff/pending`.
 
 The model (`jewpa/model.py`) builds the pad's spectrum over a whole 190 kHz deviation period from
 each quadrant's phasors, with parameters that its bench (`model`, decks in `bench/model/`) takes
