@@ -6,9 +6,9 @@
 .param trail=5n
 .param lo_periods=16
 .param en_periods=32
-.param test_periods=286
-.param off_periods=310
-.param stop_periods=318
+.param test_periods=128
+.param off_periods=152
+.param stop_periods=160
 * ngspice never steps further than tstep. 10 ps holds the step at 10 ps or less around every
 * edge of the rail and EN, so the stress peaks are resolved.
 .param tstep=10p
@@ -92,8 +92,7 @@ tran $&tstep 30n
 write rise_high.raw $device_nodes
 
 * SETTLED REFERENCE: rail up from the start, biases held, EN at period 8
-* The window is 24 to 40 periods after EN, where MP1's mean gate is still settling through its
-* divider; that is worth a few thousandths of a dB.
+* The window is 24 to 40 periods after EN, after MP1's gate and C_B have settled.
 alterparam force_drain=0
 alterparam force_bias=1
 alterparam rail_initial=1
@@ -105,15 +104,17 @@ tran $&tstep $&run_end
 write reference.raw v(rfout) $supplies
 
 * MAIN RUN: sleep, rail rise, EN, transmission, TEST, EN falling
-* The settling window ends 278 periods (302 ns) after EN, just past the 300 ns limit. TEST rises
-* 24 periods before its end, where the follower's gate is within 5 mV of its peak, so the detector
-* is stressed while any disturbance it gives the pad still counts against settling.
+* The settling window ends 120 periods (131 ns) after EN. MP1's gate is restored to the cell within
+* a few periods of EN, and make settled shows the transmit bench's power within 0.2 dB of a run
+* 500 ns long, so a longer window would add CPU and no information. TEST rises 24 periods before the
+* window's end, where the follower's gate is within 5 mV of its peak, so the detector is stressed
+* while any disturbance it gives the pad still counts against settling.
 alterparam force_bias=0
 alterparam rail_initial=0
 alterparam lo_periods=16
 alterparam en_periods=32
-alterparam test_periods=286
-alterparam off_periods=310
+alterparam test_periods=128
+alterparam off_periods=152
 reset
 save $device_nodes
 let run_end = stop_periods*tlo + 0.2e-9
@@ -121,7 +122,7 @@ tran $&tstep $&run_end
 write enable.raw $device_nodes v(rfout) $supplies
 
 let edge = 32*tlo + 0.1e-9
-let settle_end = 310*tlo
+let settle_end = 152*tlo
 echo "lo_hz 915e6" > enable.timing
 echo "load_ohm 50" >> enable.timing
 echo "enable $&edge $&settle_end" >> enable.timing
@@ -134,18 +135,21 @@ echo "current vdrv i(vmeter_vdrv) 1 $&rail_volts" >> enable.timing
 echo "current vdd i(vmeter_vdd) 1 $&rail_volts" >> enable.timing
 * Sleep and idle are read where a run starts from its operating point. In the main run the idle
 * current is still settling when EN rises, because the rail's rise couples MP1's gate over the cell
-* and it relaxes through XRUP and C_C (75 ns). The reference run starts idle with the rail up, and
+* and the clamp brings it back. The reference run starts idle with the rail up, and
 * its LO runs from the start, so two periods are left for the first edges.
 echo "state sleep enable.raw 0 4" >> enable.timing
 echo "state idle reference.raw 2 8" >> enable.timing
-echo "state transmit enable.raw 254 286" >> enable.timing
+echo "state transmit enable.raw 96 128" >> enable.timing
 echo "device xmp1 v(xdut.xcore.xp) v(xdut.xcore.pgate) v(vbat) v(vbat)" >> enable.timing
 echo "device xmp2 v(xdut.xcore.drain) v(xdut.vcasp) v(xdut.xcore.xp) v(vbat)" >> enable.timing
 echo "device xmn2 v(xdut.xcore.drain) v(xdut.vcasn) v(xdut.xcore.xn) 0" >> enable.timing
 echo "device xmn1 v(xdut.xcore.xn) v(xdut.xcore.ngate) 0 0" >> enable.timing
 echo "device xmclamp v(vbat) v(xdut.vclamp) v(xdut.xcore.pgate) v(vbat)" >> enable.timing
-echo "device xmcascode v(xdut.xcore.divc) v(xdut.vcasn) v(xdut.xcore.divs) 0" >> enable.timing
-echo "device xmswitch v(xdut.xcore.divs) v(en) 0 0" >> enable.timing
+echo "device xmreplica v(xdut.vclamp) v(xdut.vclamp) v(vbat) v(vbat)" >> enable.timing
+echo "device xmsink1 v(xdut.vclamp) v(xdut.vcasn) v(xdut.xbias.s1) 0" >> enable.timing
+echo "device xmsink2 v(xdut.xbias.s1) v(xdut.vcasn) v(xdut.xbias.s2) 0" >> enable.timing
+echo "device xmsink3 v(xdut.xbias.s2) v(xdut.vcasn) v(xdut.xbias.s3) 0" >> enable.timing
+echo "device xmsink4 v(xdut.xbias.s3) v(xdut.vcasn) 0 0" >> enable.timing
 echo "device xmfollower_det v(xdut.xdet.ddet) v(xdut.xdet.gdet) v(xdut.xdet.sdet) 0" >> enable.timing
 echo "device xmfollower_ref v(xdut.xdet.dref) v(xdut.xdet.gref) v(xdut.xdet.sref) 0" >> enable.timing
 * Every MOS of the netlist that no device line describes gives the rail stress.

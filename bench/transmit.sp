@@ -3,9 +3,9 @@
 
 * TIMING
 .param ten={4*tlo}
-.param quad_periods=20
+.param quad_periods=16
 .param first_periods=12
-.param measure_periods=16
+.param measure_periods=4
 .param save_gates=0
 .param tquad={quad_periods*tlo}
 .param tfirst={first_periods*tlo}

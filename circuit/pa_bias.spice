@@ -18,11 +18,13 @@ XC4 VCASP VSS cap_cmim w=70.6u l=70.6u                  ; 0.22 of 9.6 pF to VBAT
 * CLAMP REPLICA
 * VCLAMP sits one replica gate voltage under the cell, so the clamp in pa_core passes a forward
 * current set by the ratio of widths at every corner instead of by its threshold. The sink is a
-* long NMOS stack on VCASN, because a resistor for 0.3 to 0.9 uA would need 4 Mohm of rppd.
+* long NMOS stack on VCASN, because a resistor for 0.3 to 0.9 uA would need 4 Mohm of rppd. VCLAMP is
+* held to VSS, not to the cell, so that it stays low while the cell is connected and the clamp pulls
+* MP1's gate up with the cell; the replica then charges it as far as its own gate voltage allows.
 XMREP VCLAMP VCLAMP VBAT VBAT sg13_lv_pmos w=0.3u l=0.13u   ; 1/333 of the clamp's width
 XMS1 VCLAMP VCASN S1 VSS sg13_lv_nmos w=0.15u l=10u         ; 0.26 to 0.87 uA over the corners
 XMS2 S1 VCASN S2 VSS sg13_lv_nmos w=0.15u l=10u             ; as XMS1
 XMS3 S2 VCASN S3 VSS sg13_lv_nmos w=0.15u l=10u             ; as XMS1
 XMS4 S3 VCASN VSS VSS sg13_lv_nmos w=0.15u l=10u            ; as XMS1
-XC5 VCLAMP VBAT cap_cmim w=32.7u l=32.7u                    ; 1.6 pF, holds VCLAMP against the clamp's coupling
+XC5 VCLAMP VSS cap_cmim w=32.7u l=32.7u                     ; 1.6 pF, holds VCLAMP against the clamp's coupling
 .ends pa_bias
