@@ -31,4 +31,17 @@ XMP7 YB RB VDD VDD sg13_lv_pmos w=35u l=0.26u ng=9      ; reset edge, 116 ohm in
 XMP10 YB Y VDD VDD sg13_lv_pmos w=6.4u l=0.13u ng=2     ; holds YB high, 320 ohm
 XMN11 YB RB XM VSS sg13_lv_nmos w=6.4u l=0.13u ng=2     ; YB fall follows Y, untimed
 XMN14 XM Y VSS VSS sg13_lv_nmos w=6.4u l=0.13u ng=2     ; as XMN11
+
+* STACK NODES
+* Where the lower device of a stack turns off last, its gate and channel charge pull the floating
+* node under VSS (0.16 V at ff_hot), with the output high across the upper device. The capacitors
+* take that charge. All six are equal, so that the set and reset delays move together. YM is
+* charged from Y between the edges, and 7 um there made the reset edge 2.5 ps slower than the set
+* edge at tt.
+XC_SN1 SN1 VSS cap_cmim w=5u l=5u                       ; 38 fF at 1.508 fF/um2, passives.csv
+XC_SN2 SN2 VSS cap_cmim w=5u l=5u                       ; as XC_SN1
+XC_RN1 RN1 VSS cap_cmim w=5u l=5u                       ; as XC_SN1
+XC_RN2 RN2 VSS cap_cmim w=5u l=5u                       ; as XC_SN1
+XC_YM YM VSS cap_cmim w=5u l=5u                         ; as XC_SN1
+XC_XM XM VSS cap_cmim w=5u l=5u                         ; as XC_SN1
 .ends setreset_latch
