@@ -271,6 +271,175 @@ mV, and so do the latch outputs, whose overshoot reaches the first inverter of t
 Meeting 1.32 V there needs slower edges through the modulator and the drivers, with H2 tuned again
 at every corner, which is not done. It stands in ``signoff/pending``.
 
+**Stack nodes on the internal rail.** The enable bench prints the internal-rail stress of the
+drivers only, so we probed every MOS of lo_buffer, dev_buffer, xor_rf, setreset_latch and pa_driver,
+and the last drivers and pre-drivers of pa_core, for the largest \|Vgs\|, \|Vgd\|, \|Vgb\| and
+\|Vds\|. The probe ran the transmit bench and the enable bench's main run, with its transmission
+cut to 80 periods after EN, at the five corners with pa_core extracted (scratch runs
+``base_probe`` before the change and ``fix_probe`` after it). It found the worst devices inside the
+modulator, at tt as well:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Before
+     - After
+   * - tt
+     - 1.434 V, latch XMN1 drain to source
+     - 1.287 V, XOR XMP4 drain to source
+   * - ss_cold
+     - 1.311 V, latch XMN1 drain to source
+     - 1.216 V, driver XMP3 drain to source
+   * - ff_hot
+     - 1.452 V, latch XMN1 drain to source
+     - 1.393 V, XOR XMP4 drain to source
+   * - sf_hot
+     - 1.270 V, latch XMN1 drain to source
+     - 1.183 V, LO buffer XMP2 gate to drain
+   * - fs_cold
+     - 1.521 V, XOR XMP4 drain to source
+     - 1.422 V, latch XMN1 drain to source
+
+The cause is the node between two series devices. When the lower device turns off last, with the
+upper one already off, its gate and channel charge leave the node floating under VSS, and the
+output, back at the rail, then stands across the upper device. In the latch NANDs the node fell to
+-0.25 V at tt and -0.16 V at ff_hot, and YM and XM behave alike. In the XOR half that is not
+selected, PU and PD float, and the line edges and the select edge at a quadrant change kicked PU2
+to 1.47 V at ff_hot and 1.51 V at fs_cold while the output was low. In the LO buffer, EN falling
+together with a pin edge left MID at -0.26 V at tt (modulator block bench with EN falling after
+the measured span, scratch run ``blk_e4b``). We gave each such node a MIM capacitor to VSS:
+
+- 74 fF on PU1, PD1, PU2 and PD2 of every XOR, and on MID of every LO buffer. These nodes sit at a
+  rail while their stage carries a timed edge, so the capacitors load no timed edge. XMP2 of the
+  LO buffer grew from 1 to 4 um as well, which lowered the overshoot of the parked lines in idle
+  from 85 to 50 mV at fs_cold.
+- 38 fF on SN1, SN2, RN1, RN2, YM and XM of the latch. Some of these nodes are charged between
+  the edges and must be discharged by the next one, so all six are equal and the set and reset
+  delays move together. 74 fF on YM alone made the reset edge 2.5 ps slower than the set edge at
+  tt (scratch runs ``blk_e3`` and ``blk_e4``).
+
+The capacitors cost 0.17 mA of VDD at tt (2.02 mA against 1.86 mA), because the floating nodes
+still swing between the edges. Keepers on the NAND nodes, gated by the complementary XOR output,
+lifted three of the four nodes from about -0.11 to -0.05 V at fs_cold but moved the set edge 2.8 ps
+from the reset edge at ff_hot (scratch run ``blk_e7``), so we did not keep them.
+
+At tt, ss_cold and sf_hot every probed device now stays at or under 1.31 V. At ff_hot and fs_cold
+the 1.3 V rail leaves 10 mV for any excursion (about 30 mV in transmission, where the 5 ohm rail
+resistance drops VDD to about 1.28 V), and the ordinary Miller overshoot of nearly every output is
+30 to 90 mV there. About 90 devices of the modulator block bench stay between 1.31 and 1.44 V at
+each of the two corners (scratch run ``blk_e6``). The largest are:
+
+- YM and the NAND nodes, whose 38 fF about halve the kick (YM at -0.15 V at fs_cold),
+- PU2 of the XOR when its select turns off at a quadrant change,
+- the lines, kicked under VSS when a select edge reaches the XOR,
+- the latch outputs Y and YB (Y falls to -79 mV at ff_hot), and N1 and P1 of the drivers,
+- NGATE_PU in pa_core, which is drawn and was not changed (XMN_NGATE_PU reaches 1.374 V at
+  fs_cold, 1.368 V before).
+
+The same netlist passes at ff_hot with a 1.2 V rail (1.299 V) and reaches 1.316 V at fs_cold
+(scratch run ``blk_e6_vdd``). Meeting 1.31 V at a 1.3 V rail needs the overshoot of every stage cut
+to a third or less, which the sizes of single devices do not give, or a lower top to the rail's
+range. It stays open in ``signoff/pending``.
+
+The latch timing on the modulator block bench at the five locked corners, before and after
+(scratch runs ``base_modulator_block`` and ``fix_modulator_block``), with the worst quadrant's set
+delay less its reset delay and its duty less 50 %:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Skew before
+     - Skew after
+     - Duty before
+     - Duty after
+   * - tt
+     - 0.27 ps
+     - -0.37 ps
+     - -0.024 %
+     - 0.034 %
+   * - ss_cold
+     - 1.97 ps
+     - 0.89 ps
+     - -0.180 %
+     - -0.082 %
+   * - ff_hot
+     - 2.02 ps
+     - 1.80 ps
+     - -0.185 %
+     - -0.165 %
+   * - sf_hot
+     - -0.30 ps
+     - 0.08 ps
+     - 0.028 %
+     - -0.007 %
+   * - fs_cold
+     - 1.19 ps
+     - 0.11 ps
+     - -0.109 %
+     - -0.010 %
+
+H2 and power at the pad, whole macro with pa_core extracted (scratch runs ``base_transmit`` and
+``fix_transmit``, each corner at its own cell and at 1.2 V):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, cell
+     - H2 before
+     - H2 after
+     - Power before
+     - Power after
+   * - tt, 1.5 V
+     - -34.07 dBc
+     - -32.68 dBc
+     - 4.515 dBm
+     - 4.517 dBm
+   * - ss_cold, 1.2 V
+     - -34.01 dBc
+     - -35.46 dBc
+     - -0.332 dBm
+     - -0.342 dBm
+   * - ff_hot, 1.55 V
+     - -38.52 dBc
+     - -38.27 dBc
+     - 5.202 dBm
+     - 5.200 dBm
+   * - sf_hot, 1.55 V
+     - -31.39 dBc
+     - -31.70 dBc
+     - 4.204 dBm
+     - 4.203 dBm
+   * - fs_cold, 1.2 V
+     - -32.34 dBc
+     - -33.57 dBc
+     - 1.405 dBm
+     - 1.403 dBm
+   * - tt, 1.2 V
+     - -32.88 dBc
+     - -32.12 dBc
+     - 1.340 dBm
+     - 1.336 dBm
+   * - ff_hot, 1.2 V
+     - -32.32 dBc
+     - -31.96 dBc
+     - 2.180 dBm
+     - 2.178 dBm
+   * - sf_hot, 1.2 V
+     - -27.29 dBc
+     - -27.47 dBc
+     - 0.576 dBm
+     - 0.577 dBm
+
+At tt and a 1.5 V cell, VDRV draws 1.905 and 1.904 mA before and after, and VDD 1.859 and 2.024 mA.
+After the change the function bench's worst step error is 0.51 deg (ss_cold) and the model agrees
+with the transistors within 0.12 dB of power at every corner (scratch run ``fix_function_model``).
+The enable bench itself, which lists the drivers only, reads 1.374 V at fs_cold (pa_driver XMP2,
+gate to drain) and 1.364 V at ff_hot (pa_driver XMP0, gate to source) for the internal rail,
+1.302 V for the row device_voltage and 24.0 ns of settling at ss_cold (scratch run
+``fix_enable``). pa_driver and pa_core were not changed.
+
 Detector
 --------
 
