@@ -3,11 +3,12 @@
 
 * TIMING
 * TEST rises once the stage has settled, as in production test, so that the enable transient does
-* not land on the detector's gate bias. The last 32 periods are measured.
+* not land on the detector's gate bias. Eight periods from period 104 are measured, where the reading
+* is within 0.3 mV of its value 24 periods later (0.02 dB of power).
 .param en_periods=8
 .param test_periods=24
 .param start_periods=104
-.param stop_periods=136
+.param stop_periods=112
 * ngspice never steps further than tstep, so tstep only caps the step; the truncation error
 * sets it below that.
 .param tstep=20p

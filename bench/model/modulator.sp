@@ -4,14 +4,15 @@
 .include ../../circuit/decoupling.spice
 
 * TIMING
-* Times in LO periods, on the transmit bench's schedule: EN at 4, the first deviation edge at 32
-* and one every 20 periods after it. Each quadrant is measured from four periods after its start
-* to its end, as there, so that the stage deck sees Y with the same steps.
+* Times in LO periods, on the transmit bench's schedule: EN at 4, the first deviation edge at 28
+* and one every 16 periods after it. Each quadrant is measured over its last four periods, as there,
+* so that the stage deck sees Y with the same steps.
 .param tlo={1/915e6}
 .param tedge=0.1n
 .param en_periods=4
 .param first_periods=12
-.param quad_periods=20
+.param quad_periods=16
+.param measure_periods=4
 .param tquad={quad_periods*tlo}
 .param tfirst={first_periods*tlo}
 .param tstop={tfirst+4*tquad}
@@ -71,6 +72,7 @@ Cload_ppre PPRE 0 175f
 .csparam tsim={tstop+tlo+0.2n}
 .csparam first_periods={first_periods}
 .csparam quad_periods={quad_periods}
+.csparam measure_periods={measure_periods}
 .csparam rail_volts={vdd}
 
 .control
@@ -83,7 +85,7 @@ echo "rail_volts $&rail_volts" >> modulator.timing
 echo "edge_seconds $&tedge" >> modulator.timing
 let k = 0
 while k < 4
-  let start = first_periods + k * quad_periods + 4
+  let start = first_periods + (k + 1) * quad_periods - measure_periods
   let stop = first_periods + (k + 1) * quad_periods
   echo "window $&k $&start $&stop" >> modulator.timing
   let k = k + 1
