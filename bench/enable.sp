@@ -64,16 +64,18 @@ set supplies = ( i(vmeter_vbat) i(vmeter_vdrv) i(vmeter_vdd) )
 set filetype=binary
 
 * CELL CONNECTION: the cell rises from 0 in 1 us with the rail off
+* The run goes on 3 us past the ramp, because MP1's gate and VCLAMP follow the cell through
+* high-impedance paths and the largest stress can come after the ramp has ended.
 alterparam cell_ramp=1
 alterparam rail_initial=0
-alterparam trail=2u
-alterparam lo_periods=2000
-alterparam en_periods=2000
-alterparam test_periods=2100
-alterparam off_periods=2200
+alterparam trail=6u
+alterparam lo_periods=6000
+alterparam en_periods=6000
+alterparam test_periods=6100
+alterparam off_periods=6200
 reset
 save $device_nodes
-tran 1n 1.1u
+tran 1n 4u
 write connect.raw $device_nodes
 
 * RAIL RISE WITH THE DRAIN NODE HELD LOW, THEN HIGH

@@ -28,21 +28,23 @@ XMN_PDRV_PD PDRV_PD PPRE VSS VSS sg13_lv_nmos w=7u l=0.13u          ; turns XMN_
 * GATE COUPLING
 XCC PGATE PDRV cap_cmim w=57.7u l=57.7u                      ; 5.0 pF at 1.508 fF/um2, passives.csv
 
-* GATE CLAMP AND RESTORE
-* MP1's gate has no other DC path. VCLAMP sits one replica gate voltage under the cell (pa_bias), so
-* the clamp passes 120 to 370 uA forward while the gate is low and conducts back into the cell once
-* the gate rises above it. The top of the coupled swing then settles near VBAT + 0.1 V within a few LO
-* periods of EN, where C_C leaves it at VBAT, and no divider pulls the mean elsewhere. The clamp also
-* takes the 0.6 mA that C_C couples in when the rail rises with the P drive parked high.
-XMCL VBAT VCLAMP PGATE VBAT sg13_lv_pmos w=100u l=0.13u ng=10   ; 333 times the replica
+* GATE BIAS AND RESTORE
+* XRUP biases MP1's gate to the cell, and pulls it up with the cell when the rail is off. The clamp
+* restores the top of the coupled swing: VCLAMP sits one replica gate voltage under the cell
+* (pa_bias), so the clamp conducts back into the cell as soon as the gate rises above it, at every
+* corner alike. The top then settles 0.06 to 0.1 V over the cell within a few LO periods of EN, where
+* C_C leaves it at the cell, with no divider pulling the mean elsewhere. The clamp also takes the
+* 0.6 mA that C_C couples in when the rail rises with the P drive parked high.
+XRUP VBAT PGATE VSS rppd w=0.5u l=29u                        ; 58 squares, 15 kohm at 264 ohm/sq
+XMCL VBAT VCLAMP PGATE VBAT sg13_lv_pmos w=100u l=0.13u ng=10   ; 33 times the replica
 
 * STACK
 * Ron times width at full drive 2047 (P) and 679 (N) ohm um, mos_switch.csv; the P side is
 * wider for equal up and down resistance with its gate driven by the coupled swing only.
 XMP1 XP PGATE VBAT VBAT sg13_lv_pmos w=210u l=0.13u ng=21     ; 10 ohm at 1.1 V drive
 XMP2 DRAIN VCASP XP VBAT sg13_lv_pmos w=200u l=0.13u ng=20    ; 10 ohm at 1.17 V drive
-XMN2 DRAIN VCASN XN VSS sg13_lv_nmos w=57u l=0.13u ng=6       ; 12 ohm at 1.17 V drive
-XMN1 XN NGATE VSS VSS sg13_lv_nmos w=54u l=0.13u ng=6         ; 13 ohm at 1.2 V drive
+XMN2 DRAIN VCASN XN VSS sg13_lv_nmos w=69u l=0.13u ng=6       ; 12 ohm at 1.17 V drive
+XMN1 XN NGATE VSS VSS sg13_lv_nmos w=64u l=0.13u ng=6         ; 13 ohm at 1.2 V drive
 
 * OUTPUT
 XRS DRAIN RSO VSS rppd w=40u l=1u                              ; 8 ohm with its heads

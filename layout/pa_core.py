@@ -363,10 +363,10 @@ label("tm1", "RFOUT", STEP + (STEP + UNIT) / 2, (STEP + UNIT) / 2)
 # DRAIN strip of its own, with its own contacts, rather than one shared with its neighbour. MN1
 # has 54 um against MN2's 57 um, so five of its fingers are 9.5 um like MN2's and the sixth (6.5 um)
 # stands alone at the right end, its XN strip bridged to that of MN2's sixth finger.
-PAIR = (9.5, ["VSS", "XN", "DRAIN"], ["NGATE", "VCASN"])
-MIRRORED = (9.5, ["DRAIN", "XN", "VSS"], ["VCASN", "NGATE"])
+PAIR = (11.5, ["VSS", "XN", "DRAIN"], ["NGATE", "VCASN"])
+MIRRORED = (11.5, ["DRAIN", "XN", "VSS"], ["VCASN", "NGATE"])
 N_ISLANDS = [PAIR, MIRRORED, PAIR, MIRRORED, PAIR,
-             (9.5, ["DRAIN", "XN"], ["VCASN"]), (6.5, ["XN", "VSS"], ["NGATE"])]
+             (11.5, ["DRAIN", "XN"], ["VCASN"]), (6.5, ["XN", "VSS"], ["NGATE"])]
 P_ISLAND = (10.0, ["VBAT", "XP", "DRAIN", "XP"] * 10 + ["VBAT", "XP"],
             ["PGATE", "VCASP", "VCASP", "PGATE"] * 10 + ["PGATE"])
 mn = Row("nmos", 36.1, 3.6, N_ISLANDS, "XN", "bottom", top_gates=["VCASN"], full=[16, 17])
@@ -439,11 +439,22 @@ rect("m2", 25.5, clamp.high[0], clamp.x1, clamp.high[1])
 label("m1", "VCLAMP", (clamp.x0 + clamp.x1) / 2, sum(clamp.bar) / 2)
 
 
+# GATE BIAS
+# XRUP lies above the clamp with its VBAT end at the right, reached from the rail past the top of
+# R_S.
+place(pcell("rppd", w="0.5u", l="29u", b=0), 57.0, 48.75, turn=1)
+rect("m2", 49.3, mp.y1 + 3.2, 50.2, 47.7)
+rect("m2", 49.3, 47.1, 57.43, 47.7)
+cuts("via1", 57.1, 47.25, 57.3, 47.55, 0.19, 0.29)
+rect("m1", 56.97, 47.1, 57.43, 49.0)
+
+
 # PGATE
-# A Metal3 spine left of the stack collects the gate strap of MP1 and the clamp and, through a
+# A Metal3 spine left of the stack collects the gate strap of MP1, the clamp and XRUP and, through a
 # Metal4 bus, the top plate of C_C.
 rect("m3", 25.4, pgate_bar[1][0] - 0.1, 28.0, 54.5)
 stack("m2", "m3", 25.5, clamp.high[0], 26.9, clamp.high[1])
+stack("m1", "m3", 27.4, 48.77, 27.87, 49.23)
 rect("m4", 25.4, 52.5, 33.0, 54.5)
 cuts("via3", 25.45, 52.55, 27.95, 54.45, 0.19, 0.29)
 rect("m5", 29.0, 52.5, 33.0, 60.8)
