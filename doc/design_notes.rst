@@ -440,6 +440,248 @@ gate to drain) and 1.364 V at ff_hot (pa_driver XMP0, gate to source) for the in
 1.302 V for the row device_voltage and 24.0 ns of settling at ss_cold (scratch run
 ``fix_enable``). pa_driver and pa_core were not changed.
 
+**Overshoot at the 1.3 V rail corners.** The enable bench now takes the rail stress over every
+MOS that its device lines leave out. On the netlist above, with pa_core extracted, it reads
+(``signoff sim`` at the two corners, scratch run ``edge_enable``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - rail_stress_volts
+     - Device, pair, instant
+     - Devices over 1.31 V
+     - Worst in pa_core
+   * - fs_cold
+     - 1.419 V
+     - latch XMN12, drain to source, 166.31 ns
+     - 84
+     - XMN_NGATE_PU, 1.374 V, drain to source, 35.15 ns
+   * - ff_hot
+     - 1.378 V
+     - latch XMN6, drain to source, 36.02 ns
+     - 82
+     - XMN_NGATE_PU, 1.356 V, drain to source, 35.14 ns
+
+EN rises at 34.97 ns and falls at 166.12 ns, so both worst instants follow an EN edge. Steady
+transmission is barely lower, with 1.418 V on XMN12 at fs_cold and 1.370 V on XMN6 at ff_hot.
+The count leaves out pa_core, and stress_volts stays at 1.293 V at both corners.
+
+To try changes quickly we used a shortened copy of the bench's main run (scratch runs
+``probe_*``). It keeps pa_core extracted, raises EN at period 24, steps DEV_Q and DEV_I at periods
+36, 40 and 44 so that every XOR select switches, and drops EN at period 50. One corner takes a
+little over a CPU minute. On the unchanged netlist (``probe_base``) the worst device is latch XMN1
+at fs_cold (1.426 V, drain to source, after the DEV_Q step at 48.09 ns) and XOR XMP4 at ff_hot
+(1.392 V, drain to source, same step), with 90 devices over 1.31 V at each corner.
+
+The nodes that set these figures fall into two groups. The series nodes of the latch and the XOR
+float when the device under them turns off last, as described above. Every other node is an
+ordinary gate output, kicked outside the rail by the Miller charge of its own input edge at the
+start of a transition, while the device that holds it is the one that this edge turns off. The
+extremes in ``probe_base`` at fs_cold and ff_hot, with the load from mos_switch.csv and
+passives.csv:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Extreme
+     - Kicking edge, rate
+     - Coupling device
+     - Node load
+     - Holding device
+   * - YM
+     - -0.148 / -0.101 V
+     - YB falling, 28 / 22 V/ns
+     - XMN13, 120 fF of gate
+     - 38 fF MIM, 48 fF junction
+     - none, XMN12 is off while SB is low
+   * - SN1, SN2, RN1, RN2
+     - -0.146 / -0.091 V
+     - XOR output ending the pulse, 23 to 27 V/ns
+     - lower half-stack device, 14 or 21 fF
+     - 38 fF MIM, 11 or 16 fF junction
+     - none, the upper device is off
+   * - XM
+     - -0.089 / -0.080 V
+     - Y falling, 42 / 32 V/ns
+     - XMN14, 11 fF
+     - 38 fF MIM, 9 fF junction
+     - none
+   * - PU1, PU2
+     - 1.403 / 1.400 V
+     - select rising at a deviation step, 7.4 / 6.9 V/ns
+     - select PMOS, 24 fF off
+     - 74 fF MIM, 22 fF junction
+     - the select PMOS until it is off
+   * - LO lines
+     - -0.100 / -0.078 V at a step, 1.349 / 1.343 V parked
+     - select edge, LO pin at 13 V/ns
+     - XMP1 and XMN1 of the buffer, XOR input devices
+     - 0.16 pF
+     - XMP2 (510 ohm) when parked
+   * - Y
+     - -0.074 / -0.079 V
+     - SB falling, 17 / 12 V/ns
+     - XMP8 and XMN12
+     - 0.14 pF
+     - XMN12 over XMN13
+   * - Y
+     - 1.341 / 1.319 V
+     - YB rising, 28 / 22 V/ns
+     - XMP9 and XMN13
+     - 0.14 pF
+     - XMP9
+   * - YB
+     - -0.095 / -0.077 V
+     - RB falling, 24 / 22 V/ns
+     - XMP7 and XMN11
+     - 0.18 pF
+     - XMN11 over XMN14
+   * - YB
+     - 1.373 / 1.371 V
+     - RB rising, 24 / 22 V/ns
+     - XMP7 and XMN11
+     - 0.18 pF
+     - XMP7, with XMP10 (320 ohm)
+   * - pa_driver N1
+     - -0.075 / -0.053 V
+     - driver YB falling, 43 / 37 V/ns
+     - XMP1 and XMN1
+     - 25 fF of gates
+     - XMN1 over XMN2
+   * - pa_driver N1
+     - 1.346 / 1.325 V
+     - driver YB rising, 43 / 37 V/ns
+     - XMP1 and XMN1
+     - 25 fF of gates
+     - XMP1
+
+The XOR outputs (1.347 / 1.345 V), P1 (1.363 / 1.343 V), NPRE and PPRE (1.347 / 1.330 V) behave
+like N1. The budget is 10 mV under and over the rails while VDD sits at 1.30 V (idle, and the
+first periods after EN) and about 30 mV in steady transmission, where VDD sags to 1.25 to 1.28 V.
+
+How far sizing can take a gate output was checked on the inverter chain of the device tables
+(``tables/inverter_delay.sp``, Wn 1 um and Wp 2 um, ideal 1.3 V supply, scratch runs
+``fanout``). The output of the measured stage dips under VSS at the start of its rise by:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fanout
+     - 1
+     - 2
+     - 4
+     - 8
+     - 16
+   * - ff_hot, 85 C
+     - 75 mV
+     - 37 mV
+     - 19 mV
+     - 9 mV
+     - 4 mV
+   * - fs_cold, -20 C
+     - 96 mV
+     - 50 mV
+     - 28 mV
+     - 14 mV
+     - 7 mV
+   * - Rise time, 10 to 90 %, ff_hot / fs_cold
+     - 31 / 35 ps
+     - 48 / 53 ps
+     - 80 / 88 ps
+     - 142 / 153 ps
+     - 264 / 283 ps
+
+The dip depends on the ratio of a stage's own gate-drain charge to its load and on the input's
+edge rate, and the input is itself the output of a similar stage. Keeping every output within 10
+mV therefore takes a fanout of 8 at ff_hot and more than 8 at fs_cold in every stage, with edges
+of 140 to 280 ps. The set and reset pulses of the latch last a quarter period (273 ps), so edges
+that slow would cut them to runts. The driver chains are built at fanout 2, and N1 dips by 53 to
+75 mV, close to the chain's figures.
+
+We tried five changes on the probe (scratch runs named in each item) and kept none of them:
+
+- **Latch output stacks in the other order** (``probe_swap``). With YB's device next to Y and SB's
+  device under it, and likewise Y's device next to YB, YM no longer floats at the set edge, and
+  its low point at ff_hot rose from -0.101 to -0.037 V. The upper device is then on while its
+  drain node moves, so its channel charge bootstraps its gate. Y's rising edge drove YB to 1.771 V
+  at fs_cold and 1.668 V at ff_hot, XM fell to -0.205 V at fs_cold, and YM there fell to -0.191 V.
+  This is the coupling that the original order avoids.
+- **Slower select edges** (``probe_select``, ``block_select``). The four output inverters of
+  dev_buffer went from 0.13 to 0.5 um, which cut the select edges from 7.4 to 4.0 V/ns (DQPB) and
+  from 4.9 to 1.7 V/ns (DIB) at fs_cold. The lines then stayed at -0.035 and -0.039 V at the
+  deviation steps (-0.100 and -0.078 V before), and PU at ff_hot reached 1.356 V (1.400 V before),
+  but PU at fs_cold rose to 1.425 V (1.403 V before), for a reason we did not trace. The worst
+  devices were 1.420 V at fs_cold (latch XMN6) and 1.380 V at ff_hot (latch XMN8), with 91 and 90
+  devices over 1.31 V. The latch timing did not move (skew 1.81 and 0.12 ps at ff_hot and
+  fs_cold). Slower selects would also widen the window of the pending deviation-edge glitch.
+- **Latch node capacitors doubled** (``probe_caps``, ``block_caps``). 74 fF in place of 38 fF on
+  all six latch nodes moved YM from -0.148 to -0.118 V, the NAND nodes from -0.146 to -0.104 V
+  and XM from -0.089 to -0.060 V at fs_cold (-0.101 to -0.082, -0.091 to -0.066 and -0.080 to
+  -0.055 V at ff_hot). Twice the MIM gives 20 to 30 % less kick, partly because the junctions
+  already carry part of the load. The worst devices became XOR XMP4 at 1.404 V (fs_cold) and
+  1.391 V (ff_hot), with 89 and 88 devices over 1.31 V.
+  The modulator block bench gave a skew of -3.17, -2.72, -0.68, -3.80 and -1.97 ps at tt,
+  ss_cold, ff_hot, sf_hot and fs_cold (-0.37, 0.89, 1.80, 0.08 and 0.11 ps in ``block_base``),
+  outside the 2 ps that the latch must hold, and VDD rose from 2.034 to 2.147 mA at tt.
+- **Stronger line parking** (``probe_park``). XMP2 of the LO buffer at 16 um in place of 4 um
+  lowered the parked lines' overshoot in idle from 49 to 16 mV at fs_cold and from 43 to 14 mV at
+  ff_hot, close to the ratio of the widths. Its drain adds to the line, and the XOR outputs then
+  rose to 1.391 V at fs_cold (1.347 V before). The worst devices stayed at 1.422 V (fs_cold) and
+  1.391 V (ff_hot).
+- **The last three together, with YM left at 38 fF** (``probe_combined``, ``block_combined``).
+  The worst devices were 1.415 V at fs_cold (latch XMN12, YM at -0.149 V) and 1.369 V at ff_hot
+  (latch XMP9, gate to drain, in the first periods after EN), with 91 and 88 devices over 1.31 V.
+  The skew stayed within 2 ps (-0.83, -0.14, 1.51, -0.83 and -0.18 ps at tt, ss_cold, ff_hot,
+  sf_hot and fs_cold, duty error at most 0.14 %), and VDD rose to 2.150 mA at tt.
+
+None of these levers reaches the ordinary output overshoot, which puts most of the 80-odd
+devices over 1.31 V at each corner. The combined change lowers the worst device by 11 mV at fs_cold and
+24 mV at ff_hot, for more area, current and slower selects, and still leaves it 105 and 59 mV
+over 1.31 V, so we did not keep it. The stack nodes would need five to ten times their load,
+which the latch's timing cannot carry. Meeting 1.31 V at a 1.3 V rail needs either a rail whose
+top is lower or a modulator whose logic style keeps its edges away from the rails, and both are
+changes to the plan rather than to sizes. With a 1.2 V rail the probe reads 1.304 V at fs_cold
+(latch XMN12) and 1.294 V at ff_hot (XOR XMP4) on the unchanged netlist, and 1.306 and 1.308 V
+with the combined change (scratch runs ``probe12_base`` and ``probe12_combined``). The netlist
+is unchanged, and this stays open in ``signoff/pending``.
+
+The H2 table above was run before the merge with the clamp rework in pa_bias and the moved
+transmit windows. On the netlist as it stands, whole macro with pa_core extracted (scratch runs
+``edge_transmit``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, cell
+     - H2
+     - Power
+   * - tt, 1.5 V
+     - -39.77 dBc
+     - 4.337 dBm
+   * - ss_cold, 1.2 V
+     - -28.32 dBc
+     - -0.714 dBm
+   * - ff_hot, 1.55 V
+     - -38.99 dBc
+     - 5.184 dBm
+   * - sf_hot, 1.55 V
+     - -32.56 dBc
+     - 4.155 dBm
+   * - fs_cold, 1.2 V
+     - -34.35 dBc
+     - 1.413 dBm
+   * - tt, 1.2 V
+     - -37.75 dBc
+     - 1.341 dBm
+   * - ff_hot, 1.2 V
+     - -32.77 dBc
+     - 2.183 dBm
+   * - sf_hot, 1.2 V
+     - -29.10 dBc
+     - 0.662 dBm
+
 Detector
 --------
 

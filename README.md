@@ -73,9 +73,10 @@ that can reach the cell or the pad, which the enable bench names. The row device
 covers every other MOS of the macro, which the bench lists from its own simulated netlist, so that
 a device added later is counted with no edit of the bench. In the signoff run above the bench took
 the driver devices only, which reached 1.374 V at fs_cold and 1.370 V at ff_hot from edge
-overshoot on the 1.3 V rail. Over every device, the enable bench reads 1.393 V at tt, 1.512 V at
-fs_cold and 1.452 V at ff_hot, each time on a stacked NMOS of the set-reset latch, and the LO
-buffers and XOR gates exceed 1.32 V as well (`signoff sim` at those corners). This stands open in
+overshoot on the 1.3 V rail. Over every device, the enable bench now reads 1.419 V at fs_cold and
+1.378 V at ff_hot, each time on a stacked NMOS of the set-reset latch, and about 80 devices of the
+LO buffers, XOR gates, latch and drivers exceed 1.31 V at each of the two corners (`signoff sim`
+at those corners). The design notes give the cause and the changes tried. This stands open in
 `signoff/pending`.
 
 The model (`jewpa/model.py`) builds the pad's spectrum over a whole 190 kHz deviation period from
