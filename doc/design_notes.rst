@@ -472,7 +472,10 @@ To try changes quickly we used a shortened copy of the bench's main run (scratch
 36, 40 and 44 so that every XOR select switches, and drops EN at period 50. One corner takes a
 little over a CPU minute. On the unchanged netlist (``probe_base``) the worst device is latch XMN1
 at fs_cold (1.426 V, drain to source, after the DEV_Q step at 48.09 ns) and XOR XMP4 at ff_hot
-(1.392 V, drain to source, same step), with 90 devices over 1.31 V at each corner.
+(1.392 V, drain to source, same step), with 90 devices over 1.31 V at each corner. The other
+three corners still pass on the current netlist. Run on the same deck with each corner's models,
+rail and cell, the worst modulator or driver device reads 1.289 V at tt (latch XMN8), 1.221 V at
+ss_cold (latch XMN9) and 1.184 V at sf_hot (LO buffer XMP2).
 
 The nodes that set these figures fall into two groups. The series nodes of the latch and the XOR
 float when the device under them turns off last, as described above. Every other node is an
