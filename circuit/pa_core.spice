@@ -15,14 +15,14 @@ XMN_PDRV PDRV PDRV_PD VSS VSS sg13_lv_nmos w=36u l=0.13u ng=6        ; 19 ohm in
 XMP_NGATE_PD NGATE_PD NPRE VDRV VDRV sg13_lv_pmos w=14u l=0.13u     ; MN1 off within 6 ps of MP1 on over the corners, extracted
 XMN_NGATE_PD NGATE_PD NPRE VSS VSS sg13_lv_nmos w=5u l=0.13u        ; turns XMN_NGATE off
 XMP_NGATE_PU NGATE_PU NPRE VDRV VDRV sg13_lv_pmos w=1.8u l=0.13u    ; 1100 ohm into 36 fF, turns XMP_NGATE off late
-XMN_NGATE_PU NGATE_PU NPRE VSS VSS sg13_lv_nmos w=5u l=0.13u        ; 140 ohm into 36 fF, sets MN1's turn-on, tuned extracted
+XMN_NGATE_PU NGATE_PU NPRE VSS VSS sg13_lv_nmos w=4.5u l=0.13u      ; 156 ohm into 36 fF, sets MN1's turn-on, tuned extracted
 
 * PDRV PRE-DRIVERS
 * XMP_PDRV turns off slowly, so that its channel still holds PDRV while the gate charge of both
 * last devices arrives. Switched off in one step, it let that charge lift PDRV 70 mV over VDRV.
 XMP_PDRV_PU PDRV_PU PPRE VDRV VDRV sg13_lv_pmos w=5u l=0.13u        ; 410 ohm into 108 fF, XMP_PDRV off in 45 ps
 XMN_PDRV_PU PDRV_PU PPRE VSS VSS sg13_lv_nmos w=14u l=0.13u ng=3    ; 49 ohm into 108 fF, MP1 off at once
-XMP_PDRV_PD PDRV_PD PPRE VDRV VDRV sg13_lv_pmos w=10u l=0.13u       ; 205 ohm into 61 fF, sets MP1's turn-on
+XMP_PDRV_PD PDRV_PD PPRE VDRV VDRV sg13_lv_pmos w=14u l=0.13u       ; 146 ohm into 61 fF, sets MP1's turn-on, tuned extracted
 XMN_PDRV_PD PDRV_PD PPRE VSS VSS sg13_lv_nmos w=7u l=0.13u          ; turns XMN_PDRV off at once
 
 * GATE COUPLING
@@ -43,8 +43,8 @@ XMCL VBAT VCLAMP PGATE VBAT sg13_lv_pmos w=100u l=0.13u ng=10   ; 33 times the r
 * wider for equal up and down resistance with its gate driven by the coupled swing only.
 XMP1 XP PGATE VBAT VBAT sg13_lv_pmos w=210u l=0.13u ng=21     ; 10 ohm at 1.1 V drive
 XMP2 DRAIN VCASP XP VBAT sg13_lv_pmos w=200u l=0.13u ng=20    ; 10 ohm at 1.17 V drive
-XMN2 DRAIN VCASN XN VSS sg13_lv_nmos w=69u l=0.13u ng=6       ; 12 ohm at 1.17 V drive
-XMN1 XN NGATE VSS VSS sg13_lv_nmos w=64u l=0.13u ng=6         ; 13 ohm at 1.2 V drive
+XMN2 DRAIN VCASN XN VSS sg13_lv_nmos w=69u l=0.13u ng=6       ; 10 ohm at 1.17 V drive, wide for the 1.2 V cell at sf
+XMN1 XN NGATE VSS VSS sg13_lv_nmos w=64u l=0.13u ng=6         ; 11 ohm at 1.2 V drive
 
 * OUTPUT
 XRS DRAIN RSO VSS rppd w=40u l=1u                              ; 8 ohm with its heads

@@ -3,7 +3,7 @@
 * INPUT
 * Both chains take Y through this one inverter, so they see a single threshold whatever the
 * latch's edges look like.
-XMP0 YB Y VDRV VDRV sg13_lv_pmos w=8u l=0.13u ng=2       ; fanout 2 into both gates, inverter_delay.csv
+XMP0 YB Y VDRV VDRV sg13_lv_pmos w=16u l=0.26u ng=4      ; drives as 8 um at 0.13 um, with half the length draw
 XMN0 YB Y VSS VSS sg13_lv_nmos w=5.5u l=0.13u           ; P:N 1.5 like every stage of both chains
 XMPE ENB EN VDRV VDRV sg13_lv_pmos w=1u l=0.13u          ; static
 XMNE ENB EN VSS VSS sg13_lv_nmos w=2u l=0.13u            ; holds XMP3's gate low against its coupling

@@ -16,7 +16,7 @@ import gdstk
 DRIVERS = [
     ("XMP_PDRV_PU", "pmos", 5, 1, ("PDRV_PU", "PPRE", "VDRV"), 0),
     ("XMN_PDRV_PU", "nmos", 14, 3, ("PDRV_PU", "PPRE", "VSS"), 0),
-    ("XMP_PDRV_PD", "pmos", 10, 2, ("PDRV_PD", "PPRE", "VDRV"), 1),
+    ("XMP_PDRV_PD", "pmos", 14, 2, ("PDRV_PD", "PPRE", "VDRV"), 1),
     ("XMN_PDRV_PD", "nmos", 7, 1, ("PDRV_PD", "PPRE", "VSS"), 1),
     ("XMP_PDRV", "pmos", 72, 12, ("PDRV", "PDRV_PU", "VDRV"), 2),
     ("XMN_PDRV", "nmos", 36, 6, ("PDRV", "PDRV_PD", "VSS"), 2),
@@ -26,7 +26,7 @@ DRIVERS = [
     ("XMP_NGATE_PD", "pmos", 14, 2, ("NGATE_PD", "NPRE", "VDRV"), 4),
     ("XMN_NGATE_PD", "nmos", 5, 1, ("NGATE_PD", "NPRE", "VSS"), 4),
     ("XMP_NGATE_PU", "pmos", 1.8, 1, ("NGATE_PU", "NPRE", "VDRV"), 5),
-    ("XMN_NGATE_PU", "nmos", 5, 1, ("NGATE_PU", "NPRE", "VSS"), 5),
+    ("XMN_NGATE_PU", "nmos", 4.5, 1, ("NGATE_PU", "NPRE", "VSS"), 5),
 ]
 
 LAYERS = {
