@@ -77,13 +77,14 @@ settled: $(PYTHON) layout
 # LONG SWEEPS
 # Each writes its tables under build/sweep/ (spec/table.md and spec/values.csv of every bench), for
 # the datasheet. The mismatch sweep takes every mismatch row to every corner with more samples than
-# CI runs. The supply sweep takes the transmit bench over the cell's range at tt and both
-# temperature ends. Several CPU hours, so CI never runs them.
+# CI runs, the transmit bench at both ends of the cell's range. The supply sweep takes the transmit
+# bench over the cell's range at tt and both temperature ends. Several CPU hours, so CI never runs
+# them.
 ALL_CORNERS := tt,ss_cold,ff_hot,sf_hot,fs_cold
 SWEEP_JOBS ?= 6
 sweep-mismatch: $(PYTHON) layout
 	@status=0; \
-	signoff sim signoff/jewpa.toml transmit -j $(SWEEP_JOBS) --corner $(ALL_CORNERS) --samples 30 --out build/sweep/mismatch/transmit || status=1; \
+	signoff sim signoff/jewpa.toml transmit -j $(SWEEP_JOBS) --corner $(ALL_CORNERS) --samples 30 --at vbat=1.2,1.55 --out build/sweep/mismatch/transmit || status=1; \
 	signoff sim signoff/jewpa.toml testmode -j $(SWEEP_JOBS) --corner $(ALL_CORNERS) --samples 8 --out build/sweep/mismatch/testmode || status=1; \
 	signoff sim signoff/jewpa.toml enable -j $(SWEEP_JOBS) --corner $(ALL_CORNERS) --samples 8 --out build/sweep/mismatch/enable || status=1; \
 	exit $$status

@@ -140,13 +140,74 @@ cell holds MP1 at 1.21 V at tt and 1.20 and 1.22 V at ff_hot and sf_hot (scratch
 inversion while the gate is under the cell (scratch block runs ``op_ff_hot_*``). A wider clamp with a lower gate bias (200 um, 0.35 V) pulled
 the mean gate up by 57 mV at ff_hot and cost 1.7 % of the output swing.
 
-**Enable settling.** The P drive parks high in idle, so C_C already holds its running voltage and the
-stage starts at its final levels. The enable bench at tt settles in 2.2 ns (scratch run
-``en_tt3``). Its power rises by a further 0.04 dB over the next 300 ns while MP1's mean gate
-settles through its divider (time constant about 50 ns) and ends 0.03 dB under the reference run,
-whose cascode gates are held at their divider values. The cascode gates dip by 10 mV (VCASN) and
-3 mV (VCASP) when the stage starts switching and recover with the divider's 2 us, which is the
-slow tail that the reference run exists to catch.
+**Enable settling.** The P drive parks high in idle, so C_C holds the voltage that puts the top of
+MP1's coupled swing at the cell when EN rises. With the gate divider of the first cuts, the enable
+bench at tt settled in 2.2 ns (scratch run ``en_tt3``), but the divider then pulled the mean gate
+toward its own target for about 100 LO periods (next section).
+
+Settled stage
+-------------
+
+**A stage still moving under the windows.** The transmit bench read H2 12 to 88 LO periods after
+EN, and each quadrant's window began 4 periods after its deviation step. Run long, the stage moved
+for about 100 periods after EN: MP1's mean gate went from where C_C left it (VBAT less half the
+coupled swing) toward the target of its rppd divider (0.625 VBAT, 15 and 25 kohm, about 50 ns),
+and the two differed by up to 0.15 V over the corners. At fs_cold with a 1.2 V cell the mean rose
+from 0.66 to 0.75 V and H2 went from -37.4 to -30.4 dBc over 240 periods (scratch run ``long1``
+of the old netlist, schematic stage, windows of 8 periods). The driver widths had therefore been
+tuned against a transient, and the settled H2 differed from the row by up to 1.4 dB.
+
+We replaced the divider's target by a DC restore of the top of the swing, which is where C_C
+already puts it at EN:
+
+- XMSW, XMCAS and XRLOW, the lower leg of the divider with its switch on EN, are gone, and with them
+  pa_core's EN port. XRUP (15 kohm rppd) stays as the gate's bias to the cell, and pulls the gate
+  up with the cell while the rail is off.
+- The clamp XMCL (100 um) now has its gate at VCLAMP, one replica gate voltage under the cell, from
+  a 3 um diode-connected PMOS in pa_bias fed by a stack of four long NMOS on VCASN (0.26 to 0.87 uA
+  over the corners). The clamp then conducts back into the cell as soon as the gate rises above
+  it, at every corner alike, and the top of the swing settles 0.06 to 0.12 V above the cell within
+  about 8 LO periods of EN.
+
+Attempts on the way, each run as the transmit bench with quadrants of 40 to 60 periods and MP1's
+gate saved:
+
+- The clamp alone with its old gate bias (0.83 VBAT) and no divider. Its forward current spans
+  3 nA (ss_cold) to 52 uA (ff_hot), so at sf_hot the top still climbed 65 mV over 100 periods
+  (scratch run ``long1``, schematic).
+- A 1 um replica. The top settled 77 to 89 mV over the cell, but only after 10 periods at fs_cold
+  and 26 at sf_hot with a 1.2 V cell (scratch run ``long2``, schematic).
+- A 0.3 um replica, for a forward current of 120 to 370 uA. The top settled within 4 to 18 periods,
+  but the forward current flows in through the clamp while MP1 is on and out again at the top, so
+  it lowered MP1's largest gate drive by about 0.2 V at ss_cold and drew half of itself from VDRV
+  through C_C. H2 at ss_cold fell to -27.5 dBc at a 1.2 V cell and -24.0 dBc at 1.55 V, and the
+  efficiency at tt to 30.6 % (scratch runs ``r1``, pa_core extracted). The review of the change
+  found the same (Design review, review of the gate restore).
+- A clamp 0.5 um long, against the drain-induced rise of its forward current, lowered the top's
+  offset only to 65 mV and made the restore slower (scratch run ``long4``).
+- VCLAMP decoupled to the cell. Then VCLAMP followed the cell while it was connected, the clamp
+  stayed off and MP1's gate lagged the cell by 1.307 V at sf_hot (enable bench, run ``connect``,
+  scratch run ``en1``). VCLAMP is now decoupled to VSS, so it stays low while the cell rises and
+  the replica charges it as far as its own gate voltage allows (1.243 V of stress at sf_hot after
+  the change, scratch run ``en3``).
+
+The kept restore (3 um replica, XRUP) gives settling of 2.19 ns at every corner in the enable bench
+and holds its figures to the end of the run (scratch run ``en3``). The replica branch adds 0.04 to
+0.9 uA to the sleep current, which is now 1.07 to 1.91 uA over the corners (enable bench); the
+divider's 40 uA in transmission are gone.
+
+**C_B settles slowly at ss_cold.** With the gate restored, one slow quantity was left. At ss_cold
+the pad's duty drifted from 49.6 to 48.7 % with a time constant of about 9 LO periods after EN,
+and the drain's high and low levels moved down by 0.15 V on the way (scratch run ``diag1``, drain,
+XN, XP and the gates saved). That is C_B finding its running charge. Its time constant would be
+C_B times about 95 ohm (1.9 ns) with resistive switches, but the stack is in saturation for much of
+each edge at ss_cold, and its incremental resistance is far higher. The idle drain floats, so C_B
+starts from wherever leakage left it, and each deviation step moves its charge by a quarter
+period's current. The transmit bench therefore measures quadrant 0 over periods 24 to 28 (20 to
+24 after EN) and every later quadrant over the last 4 of its 16 periods (12 to 16 after its step).
+Against quadrants of 30 periods these windows were within 0.05 dB of power and 0.7 dB of H2 at
+every corner, ss_cold being the worst (scratch run ``r1``); ``make settled`` compares them with
+quadrants of 114 periods.
 
 Corners
 -------

@@ -222,3 +222,113 @@ worked from simulations of their own at the corners, on the schematic.
 The latch review found sound: the latch starts with Y low after rail rise at every corner, set
 and reset can be active together only with all four LO pins high, Y settles within 1.4 ns of EN,
 and EN falling mid-cycle leaves no more overlap charge in the stack than a normal edge.
+
+Review of the specification as built
+------------------------------------
+
+The landed macro was read again by a reader who had the specification, the plan and the project,
+and its transmit stage was run long at five corners. Each finding is kept here with what covers it
+now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 10 33 33
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RC1. H2 was read on a stage still settling: at fs_cold MP1's mean gate rose 0.1 V over
+       about 100 LO periods after EN while H2 went from -39.1 to -31.5 dBc, and each window began
+       4 periods after its deviation step.
+     - Wrong measurement under harmonic2 and the model's H2
+     - MP1's gate is restored to the cell by its clamp, biased from a replica, in place of the
+       divider's target (design notes, Settled stage). The windows sit where the stage has
+       settled: quadrant 0 at 20 to 24 periods after EN, later quadrants 12 to 16 after their step.
+     - ``make settled``: every quadrant of the transmit bench against quadrants of 114 periods at
+       every corner and both ends of the cell range.
+   * - RC2. H2 missed under mismatch at the far end of the cell range: sf_hot with a 1.2 V cell,
+       sample 20 of 30 at -24.88 dBc.
+     - Blocks harmonic2 over the specification's range
+     - MN1 and MN2 wider, the drivers' shared input PMOS twice as long, and the turn-on
+       pre-drivers retuned over both ends of the cell range (design notes, H2 over the cell
+       range).
+     - Rows ``harmonic2_cell_range`` and ``harmonic2_mismatch_low_cell``; ``make sweep-mismatch``
+       at both ends of the cell range.
+   * - RC3. Devices on the internal rails exceeded 1.32 V (1.374 V at fs_cold on the drivers, more
+       in the modulator), and no row held them.
+     - Specification's device limit
+     - The enable bench takes the rail stress over every MOS of the netlist that its device lines
+       leave out. MIM capacitors hold the series nodes of the latch, the XORs and the LO buffers.
+       The overshoot of ordinary outputs at the 1.3 V rail corners is not fixed; five further
+       attempts are recorded (design notes, Corners).
+     - Row ``device_voltage_rail``, in ``signoff/pending`` with its figure.
+   * - RC4. Deviation and data edges near an LO edge glitch the latch.
+     - Blocks function at phases no bench visits
+     - Not in this change; the retimer comes next.
+     - ``signoff/pending`` (deviation_edge_glitch).
+   * - RC5. The rail's rise time is not stated.
+     - May block device_voltage at power-up
+     - Not in this change; comes with the retimer.
+     - The enable bench's rise runs at 10 ns.
+   * - RC6. CI took 69.5 minutes (489 CPU-minutes) on a clean clone.
+     - Risks the CI limit
+     - Transmit quadrants of 16 periods measured over 4, the enable bench's transmission cut to
+       120 periods after EN, the test-mode window cut to 8 periods, the model bench's decks on the
+       same schedule.
+     - The CPU of each bench and the time of ``.ci/run`` in the design notes (Simulation).
+
+Review of the gate restore
+--------------------------
+
+One reader, with only the specification and the change (the divider replaced by a clamp biased from
+a 0.3 um replica, no rppd left on the gate), ran the corners and looked for failing cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 10 33 33
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The enable bench still saved the removed nets DIVC and DIVS and listed the removed devices,
+       so ngspice stopped and four rows went unmeasured.
+     - Blocks enable, device_voltage and device_voltage_rail
+     - Device lines for the replica and its sink; the removed nets are gone.
+     - The enable bench at every corner.
+   * - ss_cold: the clamp fed 250 to 460 uA into the gate while MP1 was on, MP1's largest gate
+       drive fell from 1.107 to 0.905 V at a 1.55 V cell, H2 read -23.4 dBc there and 3 of 12
+       samples missed -25 dBc at 1.2 V.
+     - Blocks harmonic2_cell_range and harmonic2_mismatch
+     - Replica widened from 0.3 to 3 um, about a tenth of the forward current; XRUP back.
+     - Rows ``harmonic2_cell_range`` and ``harmonic2_mismatch``.
+   * - tt: efficiency fell from 31.6 to 30.4 % and power from 4.52 to 4.30 dBm, half of the forward
+       current being drawn from VDRV through C_C.
+     - Degrades a figure
+     - As above.
+     - Row ``efficiency``.
+   * - sf_hot: while the cell was connected, VCLAMP followed the cell through its capacitor, the
+       clamp stayed off and MP1's gate lagged the cell by 1.307 V; a 300 ns ramp gave 1.358 V. The
+       stress peak also came after the bench's 1.1 us window.
+     - Risks device_voltage
+     - VCLAMP decoupled to VSS; XRUP back; the connection run lasts 4 us.
+     - Row ``device_voltage``, run ``connect`` of the enable bench.
+   * - The specification gives MP1's gate an rppd bias to the cell, and none was left.
+     - Departs from the specification's text
+     - XRUP (15 kohm rppd to the cell) kept.
+     - The schematic and LVS of pa_core.
+   * - Sleep current rose by 43 to 56 %, and the new comment gave wrong divider figures.
+     - Degrades a figure, no row
+     - Comment corrected; the datasheet gives the sleep current at every corner.
+     - Enable bench, state currents.
+   * - The 0.3 um replica has about 11 mV of threshold sigma against the clamp, so the clamp's
+       forward current spread 216 to 522 uA over 100 samples at tt.
+     - Risk
+     - 3 um replica (about 3.5 mV). It must be drawn beside the clamp when pa_bias is drawn.
+     - ``harmonic2_mismatch`` samples.
+
+The reader found sound: settling of 2.19 ns at every corner, the gate's top within about 8 LO
+periods of EN, recovery within 4 to 8 periods after each deviation step, VCLAMP ripple of 31 to
+44 mV, the rail's rise lifting the gate at most 0.23 V over the cell (ss_cold), and the sink's top
+device at 1.04 V at most.
