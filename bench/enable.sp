@@ -6,9 +6,9 @@
 .param trail=5n
 .param lo_periods=16
 .param en_periods=32
-.param test_periods=128
-.param off_periods=152
-.param stop_periods=160
+.param test_periods=96
+.param off_periods=120
+.param stop_periods=128
 * ngspice never steps further than tstep. 10 ps holds the step at 10 ps or less around every
 * edge of the rail and EN, so the stress peaks are resolved.
 .param tstep=10p
@@ -106,17 +106,18 @@ tran $&tstep $&run_end
 write reference.raw v(rfout) $supplies
 
 * MAIN RUN: sleep, rail rise, EN, transmission, TEST, EN falling
-* The settling window ends 120 periods (131 ns) after EN. MP1's gate is restored to the cell within
-* a few periods of EN, and make settled shows the transmit bench's power within 0.2 dB of a run
-* 500 ns long, so a longer window would add CPU and no information. TEST rises 24 periods before the
-* window's end, where the follower's gate is within 5 mV of its peak, so the detector is stressed
-* while any disturbance it gives the pad still counts against settling.
+* The settling window ends 88 periods (96 ns) after EN. The pad's power is within 0.05 dB of its
+* settled value 28 periods after EN at every corner, and make settled compares the transmit bench
+* with a run over 500 ns long, so a longer window would add CPU and no information. The transmit
+* state is read 32 to 64 periods after EN. TEST rises 24 periods before the window's end, where
+* the follower's gate is within 5 mV of its peak, so the detector is stressed while any disturbance
+* it gives the pad still counts against settling.
 alterparam force_bias=0
 alterparam rail_initial=0
 alterparam lo_periods=16
 alterparam en_periods=32
-alterparam test_periods=128
-alterparam off_periods=152
+alterparam test_periods=96
+alterparam off_periods=120
 reset
 save $device_nodes
 let run_end = stop_periods*tlo + 0.2e-9
@@ -124,7 +125,7 @@ tran $&tstep $&run_end
 write enable.raw $device_nodes v(rfout) $supplies
 
 let edge = 32*tlo + 0.1e-9
-let settle_end = 152*tlo
+let settle_end = 120*tlo
 echo "lo_hz 915e6" > enable.timing
 echo "load_ohm 50" >> enable.timing
 echo "enable $&edge $&settle_end" >> enable.timing
@@ -141,7 +142,7 @@ echo "current vdd i(vmeter_vdd) 1 $&rail_volts" >> enable.timing
 * its LO runs from the start, so two periods are left for the first edges.
 echo "state sleep enable.raw 0 4" >> enable.timing
 echo "state idle reference.raw 2 8" >> enable.timing
-echo "state transmit enable.raw 96 128" >> enable.timing
+echo "state transmit enable.raw 64 96" >> enable.timing
 echo "device xmp1 v(xdut.xcore.xp) v(xdut.xcore.pgate) v(vbat) v(vbat)" >> enable.timing
 echo "device xmp2 v(xdut.xcore.drain) v(xdut.vcasp) v(xdut.xcore.xp) v(vbat)" >> enable.timing
 echo "device xmn2 v(xdut.xcore.drain) v(xdut.vcasn) v(xdut.xcore.xn) 0" >> enable.timing

@@ -196,18 +196,132 @@ and holds its figures to the end of the run (scratch run ``en3``). The replica b
 0.9 uA to the sleep current, which is now 1.07 to 1.91 uA over the corners (enable bench); the
 divider's 40 uA in transmission are gone.
 
-**C_B settles slowly at ss_cold.** With the gate restored, one slow quantity was left. At ss_cold
-the pad's duty drifted from 49.6 to 48.7 % with a time constant of about 9 LO periods after EN,
-and the drain's high and low levels moved down by 0.15 V on the way (scratch run ``diag1``, drain,
-XN, XP and the gates saved). That is C_B finding its running charge. Its time constant would be
-C_B times about 95 ohm (1.9 ns) with resistive switches, but the stack is in saturation for much of
-each edge at ss_cold, and its incremental resistance is far higher. The idle drain floats, so C_B
-starts from wherever leakage left it, and each deviation step moves its charge by a quarter
-period's current. The transmit bench therefore measures quadrant 0 over periods 24 to 28 (20 to
-24 after EN) and every later quadrant over the last 4 of its 16 periods (12 to 16 after its step).
-Against quadrants of 30 periods these windows were within 0.05 dB of power and 0.7 dB of H2 at
-every corner, ss_cold being the worst (scratch run ``r1``); ``make settled`` compares them with
-quadrants of 114 periods.
+**Two slow modes are left.** With the gate restored, the stage still took tens of LO periods to
+reach its running H2 after EN and after each deviation step. The transmit bench run long at every
+corner and both ends of the cell range (``make settled``, 2026-12-21, trapezoidal rule, pa_core
+extracted, MP1's gate and the cascode gates saved; quadrants of 114 periods) shows two modes:
+
+- After a deviation step, C_B finds its new running charge. The step lengthens or shortens one
+  pulse by a quarter period, which moves C_B's charge, and the pad's mean then decays with a time
+  constant of about 4.3 LO periods at ss_cold (from 20 mV 4 periods after the step to 1.5 mV after
+  16). With resistive switches it would be C_B times about 95 ohm, 1.9 ns, but the stack is in
+  saturation for much of each edge at ss_cold, and its incremental resistance is far higher. H2
+  follows the pad's mean closely: at ss_cold a 1.5 mV offset still moves it by 0.2 dB.
+- After EN, MP1's gate climbs from where C_C leaves it (the top of the swing at the cell) to its
+  running level (the top 0.06 to 0.12 V above the cell). Only the clamp's forward current (about 33
+  times the replica's, 9 to 29 uA) and XRUP lift it, so at sf_hot with a 1.2 V cell its mean rose
+  from 0.722 to 0.802 V over about 30 periods, and H2 from -22.9 to -31.4 dBc.
+
+The error of a 4-period window against the last 8 periods of a 114-period quadrant, worst over the
+eleven conditions of the long run (scratch script ``windows2`` on the run folders of ``make
+settled``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Window ends
+     - Power
+     - H2
+     - Worst case
+   * - 16 periods after a step
+     - 0.062 dB
+     - 0.87 dB
+     - ss_cold, quadrant 3
+   * - 20 periods after a step
+     - 0.024 dB
+     - 0.33 dB
+     - ss_cold, quadrant 3
+   * - 24 periods after EN (quadrant 0 of the old schedule)
+     - 0.088 dB
+     - 1.71 dB
+     - sf_hot, 1.2 V, quadrant 0
+   * - 32 periods after EN
+     - 0.046 dB
+     - 1.07 dB
+     - sf_hot, 1.2 V, quadrant 0
+   * - 36 periods after EN
+     - 0.013 dB
+     - 0.40 dB
+     - sf_hot, 1.2 V, quadrant 0
+
+The old schedule (quadrant 0 read 20 to 24 periods after EN, the others 12 to 16 after their step)
+read H2 1.71 dB high at sf_hot with a 1.2 V cell and 1.02 dB low at ss_cold, so it missed the 1 dB
+bound. The transmit bench now runs quadrants of 20 periods, with EN at period 4 and the first step
+at period 40, and reads each quadrant over its last 4 periods: quadrant 0 32 to 36 periods after
+EN, the others 16 to 20 after their step. The run is 100 periods long in place of 76. The model
+bench's modulator and stage decks keep the same schedule. Against the long run, ``make settled``
+then gives every one of the 44 quadrants within 0.03 dB of power and 0.4 dB of H2 (2026-12-21):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, cell
+     - H2, bench (worst quadrant)
+     - H2, long run
+     - Power, bench
+     - Power, long run
+   * - tt, 1.2 V
+     - -39.8 dBc
+     - -39.9 dBc
+     - 1.79 dBm
+     - 1.79 dBm
+   * - tt, 1.5 V
+     - -40.5 dBc
+     - -40.6 dBc
+     - 4.66 dBm
+     - 4.66 dBm
+   * - tt, 1.55 V
+     - -40.7 dBc
+     - -40.8 dBc
+     - 5.01 dBm
+     - 5.02 dBm
+   * - ss_cold, 1.2 V
+     - -28.5 dBc
+     - -28.6 dBc
+     - -0.34 dBm
+     - -0.33 dBm
+   * - ss_cold, 1.55 V
+     - -28.2 dBc
+     - -28.2 dBc
+     - 3.71 dBm
+     - 3.71 dBm
+   * - ff_hot, 1.2 V
+     - -31.9 dBc
+     - -32.0 dBc
+     - 2.61 dBm
+     - 2.61 dBm
+   * - ff_hot, 1.55 V
+     - -33.8 dBc
+     - -33.8 dBc
+     - 5.48 dBm
+     - 5.48 dBm
+   * - sf_hot, 1.2 V
+     - -31.0 dBc
+     - -31.4 dBc
+     - 1.41 dBm
+     - 1.41 dBm
+   * - sf_hot, 1.55 V
+     - -35.6 dBc
+     - -35.9 dBc
+     - 4.56 dBm
+     - 4.56 dBm
+   * - fs_cold, 1.2 V
+     - -30.2 dBc
+     - -30.2 dBc
+     - 1.70 dBm
+     - 1.71 dBm
+   * - fs_cold, 1.55 V
+     - -36.7 dBc
+     - -36.8 dBc
+     - 5.29 dBm
+     - 5.29 dBm
+
+The table of every quadrant is printed by ``make settled``. The longer bench is the price of the
+two slow modes: a stage that reached its running point within a few periods would let the bench
+read 8 periods per quadrant. Faster C_B recovery needs a stack that stays out of saturation on
+its edges at ss_cold, and a faster start of MP1's gate a stronger lift than the clamp's forward
+current; both change the stage's tuning and are not done here (see the CPU time under
+Simulation).
 
 Corners
 -------
@@ -1589,6 +1703,59 @@ the configuration's. At the first configuration, reltol 1e-3, H2 moved from -37.
 reltol 3e-4. At 3e-4 and 3e-5 H2 reads -39.06 and -39.32 dBc (0.26 dB apart) and the worst step
 error 0.045 and 0.046 deg, with the mean steps within 0.01 deg (scratch runs ``h2_b``, ``h2_d``,
 ``c3_function`` and ``c4_function``).
+
+**Integration method.** With every bench at reltol 3e-4 and Gear's second-order method, the CPU of
+a whole signoff run was well over the 320 CPU minutes that CI may take. The transmit bench was run
+once more at three conditions with the method and the tolerance changed, against Gear at reltol
+3e-5 (scratch runs under ``time/``, pa_core extracted, one run at a time beside other
+simulations; H2 is the worst quadrant):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Method, reltol
+     - tt, 1.5 V: H2, power, CPU
+     - sf_hot, 1.2 V: H2, power, CPU
+     - ss_cold, 1.2 V: H2, power, CPU
+   * - Gear, 3e-5 (reference)
+     - -40.38 dBc, 4.662 dBm, 327 s
+     - -29.87 dBc, 1.410 dBm, 292 s
+     - -28.04 dBc, -0.415 dBm, 322 s
+   * - Gear, 3e-4
+     - -39.66 dBc, 4.662 dBm, 174 s
+     - -29.57 dBc, 1.412 dBm, 150 s
+     - -28.76 dBc, -0.341 dBm, 144 s
+   * - Gear, 5e-4
+     - -40.55 dBc, 4.662 dBm, 139 s
+     -
+     -
+   * - Gear, 1e-3
+     - -39.92 dBc, 4.659 dBm, 111 s
+     -
+     -
+   * - trapezoidal, 3e-4
+     - -40.34 dBc, 4.659 dBm, 129 s
+     - -29.73 dBc, 1.408 dBm, 109 s
+     - -28.28 dBc, -0.356 dBm, 118 s
+   * - trapezoidal, 5e-4
+     - -39.61 dBc, 4.659 dBm, 101 s
+     -
+     -
+   * - trapezoidal, 1e-3
+     - -38.42 dBc, 4.657 dBm, 83 s
+     - -28.79 dBc, 1.401 dBm, 71 s
+     -
+
+Gear at 3e-4 read H2 0.3 to 0.7 dB better than the reference, the trapezoidal rule at the same
+reltol 0.04 to 0.24 dB, in three quarters of the CPU. Its error is no longer one-sided in our
+favour, and looser tolerances scatter by up to 2 dB. Every bench now integrates by the trapezoidal
+rule at reltol 3e-4. Its known fault is ringing after a sharp edge, which would show in the stress
+figures first: the enable bench at fs_cold gave stress_volts 1.2867 V against 1.2866 V with Gear,
+rail_stress_volts 1.436 V against 1.440 V, the same settling time and device, in 404 s of CPU
+(scratch runs ``time/trap_enable_fs`` and ``sim/en4``). The testmode error at tt moved from 0.023
+to 0.021 dB and the worst phase step error from 0.104 to 0.102 deg, in 173 s against 247 s and 151
+s against 220 s (scratch runs ``time/trap_testmode``, ``time/testmode``, ``time/trap_function`` and
+``time/function``).
 
 **Quadrant order.** The transmit bench at tt with its quadrant order rotated by two (``rot=2``) gave
 quadrant powers from 4.357 to 4.367 dBm, 0.010 dB apart, against 0.012 dB in the plain order, and

@@ -53,12 +53,19 @@ def quadrant_figures(folder):
 
 
 def runs(root):
-    """{(corner, cell volts): folder} of every transmit run under root."""
+    """{(corner, cell volts): folder} of every transmit run under root.
+
+    signoff runs a condition once for each way that the rows ask for it (a corner's own cell and the
+    same cell named by a row), so one condition may have two folders. They are the same deck, so
+    their quadrant figures must agree exactly, and the first folder stands for both.
+    """
     found = {}
     for log in sorted(Path(root).rglob("post.log")):
         key = condition(log.parent)
         if key in found:
-            raise MeasureError(f"{root}: two runs at {key[0]} with a {key[1]} V cell")
+            if quadrant_figures(found[key]) != quadrant_figures(log.parent):
+                raise MeasureError(f"{root}: two runs at {key[0]} with a {key[1]} V cell give different figures")
+            continue
         found[key] = log.parent
     if not found:
         raise MeasureError(f"{root}: no run folders with a post.log")

@@ -84,3 +84,19 @@ def test_empty_folder_fails(tmp_path):
     write_run(tmp_path / "long", "tt", 1.5, QUADRANTS)
     with pytest.raises(MeasureError, match="no run folders"):
         settled.compare(tmp_path / "short", tmp_path / "long")
+
+
+def test_same_condition_twice_counts_once_if_identical(tmp_path):
+    write_run(tmp_path / "short", "ss_cold", 1.2, QUADRANTS, name="ss_cold")
+    write_run(tmp_path / "short", "ss_cold", 1.2, QUADRANTS, name="ss_cold_vbat_1.2")
+    write_run(tmp_path / "long", "ss_cold", 1.2, shifted(harmonic=0.5))
+    rows = settled.compare(tmp_path / "short", tmp_path / "long")
+    assert len(rows) == 4 and all(row[-1] for row in rows)
+
+
+def test_same_condition_twice_with_different_figures_fails(tmp_path):
+    write_run(tmp_path / "short", "ss_cold", 1.2, QUADRANTS, name="ss_cold")
+    write_run(tmp_path / "short", "ss_cold", 1.2, shifted(harmonic=0.1), name="ss_cold_vbat_1.2")
+    write_run(tmp_path / "long", "ss_cold", 1.2, QUADRANTS)
+    with pytest.raises(MeasureError, match="different figures"):
+        settled.compare(tmp_path / "short", tmp_path / "long")

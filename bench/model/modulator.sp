@@ -4,14 +4,14 @@
 .include ../../circuit/decoupling.spice
 
 * TIMING
-* Times in LO periods, on the transmit bench's schedule: EN at 4, the first deviation edge at 28
-* and one every 16 periods after it. Each quadrant is measured over its last four periods, as there,
+* Times in LO periods, on the transmit bench's schedule: EN at 4, the first deviation edge at 40
+* and one every 20 periods after it. Each quadrant is measured over its last four periods, as there,
 * so that the stage deck sees Y with the same steps.
 .param tlo={1/915e6}
 .param tedge=0.1n
 .param en_periods=4
-.param first_periods=12
-.param quad_periods=16
+.param first_periods=20
+.param quad_periods=20
 .param measure_periods=4
 .param tquad={quad_periods*tlo}
 .param tfirst={first_periods*tlo}

@@ -8,10 +8,10 @@
 * TIMING
 * Times in LO periods. EN rises at period 4 and Y follows the modulator run, which keeps the
 * transmit bench's schedule, so the edges are measured over its four quadrant windows, the last
-* ending at period 76. The run goes one period further for the last drain edges.
+* ending at period 100. The run goes one period further for the last drain edges.
 .param tlo={1/915e6}
 .param en_periods=4
-.param pulses=77
+.param pulses=101
 .param load_ohm=50
 .param tstep=20p
 
@@ -65,8 +65,8 @@ echo "lo_hz 915e6" > stage.timing
 echo "rail_volts $&rail_volts" >> stage.timing
 let k = 0
 while k < 4
-  let start = 12 + 16 * (k + 1) - 4
-  let stop = 12 + 16 * (k + 1)
+  let start = 20 + 20 * (k + 1) - 4
+  let stop = 20 + 20 * (k + 1)
   echo "window quadrant$&k $&start $&stop" >> stage.timing
   let k = k + 1
 end
