@@ -22,7 +22,7 @@ XMN_NGATE_PU NGATE_PU NPRE VSS VSS sg13_lv_nmos w=4.5u l=0.13u      ; 156 ohm in
 * last devices arrives. Switched off in one step, it let that charge lift PDRV 70 mV over VDRV.
 XMP_PDRV_PU PDRV_PU PPRE VDRV VDRV sg13_lv_pmos w=5u l=0.13u        ; 410 ohm into 108 fF, XMP_PDRV off in 45 ps
 XMN_PDRV_PU PDRV_PU PPRE VSS VSS sg13_lv_nmos w=14u l=0.13u ng=3    ; 49 ohm into 108 fF, MP1 off at once
-XMP_PDRV_PD PDRV_PD PPRE VDRV VDRV sg13_lv_pmos w=14u l=0.13u       ; 146 ohm into 61 fF, sets MP1's turn-on, tuned extracted
+XMP_PDRV_PD PDRV_PD PPRE VDRV VDRV sg13_lv_pmos w=16u l=0.13u       ; 128 ohm into 61 fF, sets MP1's turn-on, tuned extracted
 XMN_PDRV_PD PDRV_PD PPRE VSS VSS sg13_lv_nmos w=7u l=0.13u          ; turns XMN_PDRV off at once
 
 * GATE COUPLING

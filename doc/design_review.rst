@@ -243,10 +243,13 @@ now.
        4 periods after its deviation step.
      - Wrong measurement under harmonic2 and the model's H2
      - MP1's gate is restored to the cell by its clamp, biased from a replica, in place of the
-       divider's target (design notes, Settled stage). The windows sit where the stage has
-       settled: quadrant 0 at 20 to 24 periods after EN, later quadrants 12 to 16 after their step.
-     - ``make settled``: every quadrant of the transmit bench against quadrants of 114 periods at
-       every corner and both ends of the cell range.
+       divider's target (design notes, Settled stage). Two slower modes remain (C_B after a
+       step at ss_cold, MP1's gate after EN at sf_hot with a 1.2 V cell), so the windows sit where
+       the stage has settled: quadrant 0 at 32 to 36 periods after EN, the others 16 to 20 after
+       their step.
+     - ``make settled`` (2026-12-21): all 44 quadrants of the transmit bench within 0.03 dB of
+       power and 0.4 dB of H2 of quadrants 114 periods long, at every corner and both ends of the
+       cell range.
    * - RC2. H2 missed under mismatch at the far end of the cell range: sf_hot with a 1.2 V cell,
        sample 20 of 30 at -24.88 dBc.
      - Blocks harmonic2 over the specification's range

@@ -16,7 +16,7 @@ import gdstk
 DRIVERS = [
     ("XMP_PDRV_PU", "pmos", 5, 1, ("PDRV_PU", "PPRE", "VDRV"), 0),
     ("XMN_PDRV_PU", "nmos", 14, 3, ("PDRV_PU", "PPRE", "VSS"), 0),
-    ("XMP_PDRV_PD", "pmos", 14, 2, ("PDRV_PD", "PPRE", "VDRV"), 1),
+    ("XMP_PDRV_PD", "pmos", 16, 2, ("PDRV_PD", "PPRE", "VDRV"), 1),
     ("XMN_PDRV_PD", "nmos", 7, 1, ("PDRV_PD", "PPRE", "VSS"), 1),
     ("XMP_PDRV", "pmos", 72, 12, ("PDRV", "PDRV_PU", "VDRV"), 2),
     ("XMN_PDRV", "nmos", 36, 6, ("PDRV", "PDRV_PD", "VSS"), 2),
