@@ -3,11 +3,11 @@
 
 * TIMING
 * EN rises at period 4, and the deviation steps at periods 40, 60 and 80. Each quadrant is measured
-* over the last 4 of its 20 periods, 36 periods after EN for quadrant 0 (MP1's gate still climbs
-* to its restored level for about 30 periods after EN at sf_hot with a 1.2 V cell) and 20 periods
-* after its step for the others (C_B settles with a time constant of about 4 periods at ss_cold).
-* Against quadrants of 114 periods these windows read H2 within 0.4 dB and power within 0.02 dB
-* at every corner and both ends of the cell range (make settled).
+* over the last 4 of its 20 periods: up to 36 periods after EN for quadrant 0 (MP1's gate climbs
+* to its restored level for about 30 periods after EN at sf_hot with a 1.2 V cell), and up to 20
+* periods after its step for the others (C_B settles with a time constant of about 4 periods at
+* ss_cold). Against quadrants of 114 periods these windows read H2 within 0.4 dB and power within
+* 0.03 dB at every corner and both ends of the cell range (make settled).
 .param ten={4*tlo}
 .param quad_periods=20
 .param first_periods=20

@@ -5,15 +5,16 @@ Jewpa is an inductorless 915 MHz binary-FSK transmit macro in IHP SG13G2 for a w
 node on a silver-oxide button cell. A digital single-sideband modulator turns a quadrature LO and
 a quadrature 190 kHz deviation tone into one 50 % duty square wave at f_LO + f (TX high) or
 f_LO - f (TX low). A cascoded push-pull stage on the cell drives the pad through an on-chip DC
-block, with a source resistance of 31 to 49 ohm, so no inductor is needed anywhere in the macro.
+block, with a static source resistance of 29 to 59 ohm, so no inductor is needed anywhere in the
+macro.
 A peak detector read against a replica gives production test a DC reading of the output power.
 
-- +4.5 dBm into 50 ohm at a 1.5 V cell, and -0.42 dBm or more at a 1.2 V cell over every corner
+- +4.7 dBm into 50 ohm at a 1.5 V cell, and -0.45 dBm (ss_cold) or more at a 1.2 V cell over every corner
   and mismatch sample
-- 31.6 % efficiency at tt and 1.5 V, 8.2 mA from both rails while transmitting
-- second harmonic -31.4 dBc or better at each corner's own cell voltage (nominal), image sideband -76 dBc or
-  better (model)
-- within 1 dB of final power at most 22 ns after EN at every corner, 1 uA from the cell in sleep
+- 32.0 % efficiency at tt and 1.5 V, 8.6 mA from both rails while transmitting
+- second harmonic -29.6 dBc or better at every corner and both ends of the cell range (nominal),
+  image sideband -86 dBc or better (model)
+- within 1 dB of final power 2.2 ns after EN at every corner, 1.1 to 2.0 uA from the cell in sleep
 - devices sg13_lv_nmos, sg13_lv_pmos, rppd and cap_cmim only; output stage 188.4 x 120.9 um
 
 Block diagram
@@ -27,7 +28,7 @@ Block diagram
                          v
   DEV_I DEV_Q TX --[dev_buffer]-->[xor_rf x4]--A,AB,B,BB-->[setreset_latch]--Y-->[pa_driver]-->[pa_core]--> RFOUT
                                                                                                     |
-  EN gates lo_buffer, pa_driver and MP1's gate divider         TEST: [detector] and replica --> TDET, TREF
+  EN gates lo_buffer and pa_driver; MP1's gate is clamped       TEST: [detector] and replica --> TDET, TREF
 
 .. list-table::
    :header-rows: 1
@@ -55,12 +56,14 @@ Block diagram
        NMOS and PMOS transitions. EN low parks NPRE low and PPRE high, with keepers on the inner nodes.
    * - pa_core
      - Drawn. Last drivers with break-before-make pre-drivers, C_C (5 pF cap_cmim) to MP1's gate, an
-       rppd gate divider with a cascoded NMOS switch on EN, a PMOS gate clamp, the stack MP1, MP2 (gate
-       VCASP), MN2 (gate VCASN), MN1, R_S (four rppd in parallel) and C_B (four 5 pF cap_cmim units,
+       rppd bias of MP1's gate to the cell (15 kohm), a PMOS clamp from the gate to the cell with its
+       gate at VCLAMP, which restores the top of the coupled swing to just over the cell, the stack
+       MP1, MP2 (gate VCASP), MN2 (gate VCASN), MN1, R_S (rppd) and C_B (four 5 pF cap_cmim units,
        20 pF).
    * - pa_bias
-     - Always-on rppd divider of the cell (1 uA) to VCLAMP, VCASN and VCASP, each tap decoupled to
-       VBAT and VSS in the divider's ratio.
+     - Always-on rppd divider of the cell (1 uA) to VCASN and VCASP, each tap decoupled to VBAT and
+       VSS in the divider's ratio, and VCLAMP, one gate voltage of a diode-connected PMOS replica (1/33
+       of the clamp) under the cell, fed by a stack of four long NMOS on VCASN (0.26 to 0.87 uA).
    * - detector
      - NMOS source-follower peak detector on RFOUT through a cap_cmim divider with rppd bias, cap_cmim
        hold and rppd bleed, an identical replica with no RF, and transmission gates to TDET and TREF on
@@ -159,16 +162,17 @@ Operating conditions
      -
 
 Every device that can reach the cell or the pad stays at or under 1.32 V between any two terminals
-over these conditions. Devices on the internal rail do not: the driver devices reach 1.376 V at
-fs_cold from edge overshoot, and the latch and XOR outputs overshoot alike (see the unmet items
-below).
+over these conditions (1.292 V at most, run C). Devices on the internal rail do not: pa_driver's
+input inverter (XMN0) reaches 1.436 V at fs_cold and 1.409 V at ff_hot from edge overshoot at the
+1.3 V rail, and the first device of its N chain (XMN1) 1.332 V at tt as EN falls; the latch and XOR
+outputs overshoot alike (see the unmet items below).
 
 States
 ------
 
 The currents are means over a window of each state in the transient of the enable bench (sleep,
 idle, transmit) and the testmode bench (test), at tt with a 1.5 V cell and a 1.2 V rail, pa_core
-extracted and the other blocks schematic.
+extracted and the other blocks schematic (run C).
 
 .. list-table::
    :header-rows: 1
@@ -184,40 +188,44 @@ extracted and the other blocks schematic.
      - 0 V
      - low
      - low
-     - 1.03 uA
+     - 1.60 uA
      - 0
      - 0
    * - Idle
      - on
      - low
      - low
-     - 1.03 uA
-     - 0.4 uA
-     - under 0.2 uA
+     - 1.58 uA
+     - 0.12 uA
+     - 3.06 uA
    * - Transmit
      - on
      - high
      - low
-     - 4.40 mA
-     - 1.90 mA
-     - 1.86 mA
+     - 4.44 mA
+     - 2.06 mA
+     - 2.06 mA
    * - Test
      - on
      - high
      - high
-     - 4.40 mA
-     - 1.90 mA
-     - 1.93 mA
+     - 4.45 mA
+     - 2.06 mA
+     - 2.13 mA
 
+Over the five corners the sleep current from the cell is 1.07 (ss_cold) to 1.96 uA (ff_hot), and
+the idle current on VDD 2.5 to 3.8 uA, which the parked LO buffers draw as the LO pins toggle
+(run C).
 Sleep is read over the first four LO periods of the enable bench's main run, which starts settled
 from its operating point with the rail at 0. Idle is read over periods 2 to 8 of its reference
 run, which starts with the rail up and EN low, because the main run's short idle stretch still
-carries MP1's gate relaxing after the rail's rise; idle VDRV and VDD are good to about 0.2 uA.
-Transmit is read over the 32 periods before TEST rises in the main run, and test over periods 104
-to 136 of the testmode bench (runs of ``make plot-runs``, 2026-12-20).
+carries MP1's gate relaxing after the rail's rise; the idle VDRV and VDD figures are good to a few
+tenths of a microampere, since they are small means of large switching currents. Transmit is read
+32 to 64 periods after EN in the main run, and test over periods 104 to 112 of the testmode bench.
 
-In sleep and idle only the cascode divider of pa_bias draws from the cell. The drain node floats
-in both, which is safe because both cascode gates stay valid whenever the cell is present.
+In sleep and idle only pa_bias draws from the cell: the cascode divider and the clamp's replica
+branch. The drain node floats in both, which is safe because both cascode gates stay valid whenever
+the cell is present.
 
 Electrical characteristics
 --------------------------
@@ -225,9 +233,9 @@ Electrical characteristics
 Conditions are those of each row's corners (tt: tt, 1.2 V rail, 27 C, 1.5 V cell; ss_cold: ss,
 1.1 V, -20 C, 1.2 V cell, slow passives; ff_hot: ff, 1.3 V, 85 C, 1.55 V, fast passives; sf_hot:
 sf, 1.1 V, 85 C, 1.55 V, slow passives; fs_cold: fs, 1.3 V, -20 C, 1.2 V, fast passives). Min and
-max are over these five corners and over the mismatch samples named. The source says whether a
-figure comes from the model, the transistor-level macro with pa_core extracted (extracted), or a
-block on its schematic. Runs are named in the notes under the table.
+max are over these five corners and over the mismatch samples named. Every figure comes from the
+transistor-level macro with pa_core extracted with its wiring capacitance (extracted), from the
+model, or from the stage's own bench. Runs are named in the notes under the table.
 
 .. list-table::
    :header-rows: 1
@@ -241,33 +249,39 @@ block on its schematic. Runs are named in the notes under the table.
      - Source
    * - Output power, 1.2 V cell
      - five corners, 30 mismatch samples each
-     - -0.42 dBm
-     - 1.34 dBm
-     - 2.20 dBm
+     - -0.45 dBm (ss_cold)
+     - 1.80 dBm
+     - 2.62 dBm (ff_hot)
      - extracted, A
    * - Output power, 1.5 V cell
-     - tt, 30 mismatch samples
-     - 4.49 dBm
-     - 4.52 dBm
-     - 4.53 dBm
-     - extracted, A
-   * - Output power, 1.2 to 1.55 V cell
-     - tt, -20 to 85 C
-     - 1.17 dBm
+     - tt
      -
-     - 5.09 dBm
-     - extracted, B
-   * - Second harmonic
-     - each corner's own cell, 30 mismatch samples
+     - 4.66 dBm
      -
-     - -34.1 dBc
-     - -26.8 dBc (sf_hot)
+     - extracted, C
+   * - Output power, 1.55 V cell
+     - five corners, 30 mismatch samples each
+     - 3.62 dBm (ss_cold)
+     - 5.02 dBm
+     - 5.49 dBm (ff_hot)
      - extracted, A
+   * - Second harmonic, nominal
+     - five corners, both ends of the cell range
+     -
+     - -37.8 dBc
+     - -29.6 dBc (ss_cold, 1.55 V)
+     - extracted, C
    * - Second harmonic, 1.2 V cell
      - five corners, 30 mismatch samples each
      -
-     - -32.9 dBc
-     - -24.9 dBc (sf_hot)
+     -
+     - -24.70 dBc (ss_cold, sample 23)
+     - extracted, A
+   * - Second harmonic, 1.55 V cell
+     - five corners, 30 mismatch samples each
+     -
+     -
+     - -24.19 dBc (ss_cold, sample 23)
      - extracted, A
    * - Third harmonic
      - tt
@@ -276,140 +290,149 @@ block on its schematic. Runs are named in the notes under the table.
      -
      - extracted, C
    * - Efficiency
-     - tt, 1.5 V cell, 30 mismatch samples
-     - 31.4 %
-     - 31.6 %
-     - 31.8 %
-     - extracted, A
+     - tt, 1.5 V cell
+     -
+     - 32.0 %
+     -
+     - extracted, C
+   * - Efficiency, wiring resistance extracted too
+     - tt, 1.5 V cell
+     -
+     - 31.9 %
+     -
+     - extracted RC, R
    * - Supply current, both rails
-     - tt, 1.5 V cell, 30 mismatch samples
+     - tt, 1.5 V cell
      -
-     - 8.22 mA
-     - 8.25 mA
-     - extracted, A
+     - 8.56 mA
+     -
+     - extracted, C
    * - Supply current, both rails
-     - ff_hot, 1.55 V cell
+     - ff_hot, 1.55 V cell, 30 mismatch samples
+     - 9.85 mA
      -
-     -
-     - 9.49 mA
+     - 9.99 mA
      - extracted, A
    * - Enable to within 1 dB of final power
-     - five corners, mismatch at ss_cold
+     - five corners, 4 mismatch samples at ss_cold
      -
-     - 2.2 ns
-     - 28.4 ns (ss_cold)
-     - extracted, A
+     - 2.19 ns
+     - 2.19 ns
+     - extracted, C
    * - Largest terminal voltage, devices on the cell or pad
-     - five corners, 8 mismatch samples each, sleep to disable
+     - five corners, sleep to disable
      -
-     - 1.24 V
-     - 1.303 V
-     - extracted, A
-   * - Largest terminal voltage, driver devices
-     - five corners, 8 mismatch samples each
+     - 1.194 V
+     - 1.292 V (ff_hot)
+     - extracted, C
+   * - Largest terminal voltage, every other device
+     - five corners, sleep to disable
      -
-     - 1.27 V
-     - 1.376 V (fs_cold)
-     - extracted, A
+     - 1.332 V
+     - 1.436 V (fs_cold)
+     - extracted, C
    * - Test-mode prediction error
-     - five corners, mismatch
+     - five corners, 8 mismatch samples at ss_cold and ff_hot
      -
-     - 0.01 dB
-     - 0.80 dB (ss_cold)
-     - extracted, A and C
+     - 0.03 dB
+     - 0.82 dB (ss_cold)
+     - extracted, C
    * - Carrier phase step error
      - five corners
      -
      - 0.10 deg
-     - 0.32 deg
+     - 0.56 deg (ss_cold)
      - extracted, C
    * - Source resistance, up / down
      - five corners, 1.2 V cell, static at 2 mA
-     - 31.4 / 33.9 ohm
-     - 38.2 / 38.9 ohm
-     - 48.8 / 48.0 ohm
-     - extracted, C
+     - 32.0 / 28.9 ohm
+     - 41.2 / 32.7 ohm
+     - 58.9 / 39.3 ohm
+     - stage bench, C
    * - Return loss against 50 ohm
      - five corners
-     - 13.7 dB
-     - 15.8 dB
-     - 20.7 dB
-     - extracted, C
+     - 12.4 dB
+     - 14.9 dB
+     - 20.8 dB
+     - stage bench, C
    * - Image sideband
      - five corners, TX high and low
      -
-     - -92.8 dBc
-     - -76.4 dBc
-     - model, D
+     - -125 dBc
+     - -85.8 dBc (ss_cold)
+     - model, C
    * - Staircase spurs, f_LO - 3f and f_LO + 5f (TX high)
      - five corners
      -
      - -9.54 / -13.98 dBc
      -
-     - model, D
+     - model, C
    * - Edge jitter of the LO path, estimate
      - five corners
-     - 70 fs
-     - 86 fs
-     - 114 fs
-     - model, D
+     - 68 fs
+     - 81 fs
+     - 105 fs
+     - model, C
    * - Model power against transistors
      - five corners
      -
-     - 0.08 dB
-     - 0.12 dB
-     - model, D
+     - 0.09 dB
+     - 0.09 dB (sf_hot)
+     - model, C
 
-Typical values are at tt (1.5 V cell unless the row gives another). The runs:
+Typical values are at tt (1.5 V cell unless the row gives another). The runs, all on the netlist
+of commit f055358:
 
-- A: ``make sweep-mismatch`` of 2026-12-20 (netlist of commit 9400389; the modulator has moved into
-  its own hierarchy level since, with identical figures on the transmit bench at tt). The transmit
-  bench ran 30 samples at every corner, at the corner's own cell voltage and at 1.2 V.
-- B: ``make sweep-supply`` of 2026-12-20 (commit 269d4bb), the transmit bench at tt.
-- C: ``signoff run signoff/jewpa.toml`` and ``signoff run signoff/pa_core.toml`` of 2026-12-20 on a
-  clean clone, with the CI's mismatch samples (H2 12 at every corner, power and enable 4 at ss_cold,
-  test mode 8 at ss_cold and ff_hot).
-- D: the model bench ``model`` at every corner, 2026-12-20, with its parameters from block
-  simulations at the same corner and pa_core extracted.
-- The enable and testmode figures of run A take 8 samples at every corner (the testmode samples
-  at ss_cold and ff_hot from run C, which takes the same 8).
-The second harmonic at a 1.2 V cell at sf_hot is the one figure outside the specification: one of
-the 30 samples reads -24.88 dBc against -25 dBc. The locked corners run sf_hot at 1.55 V, where
-the worst of 30 samples is -26.8 dBc.
+- A: the transmit part of ``make sweep-mismatch``, 2026-12-21: 30 samples at every corner, with
+  the cell at 1.2 V and at 1.55 V. The enable and testmode parts of the target were not run on
+  this netlist.
+- C: ``.ci/run`` on a clean clone, 2026-12-21: ``signoff run signoff/jewpa.toml`` with the CI's
+  mismatch samples (H2 12 at every corner and 12 at sf_hot with a 1.2 V cell, power and enable 4
+  at ss_cold, test mode 8 at ss_cold and ff_hot), and ``signoff run signoff/pa_core.toml``, whose
+  stage bench gives the source resistance. The model figures are those of its bench ``model``
+  in the same run.
+- R: the transmit bench at tt with pa_core extracted with wiring resistance and capacitance, run
+  from a scratch configuration that differs from ``signoff/jewpa.toml`` only in that (2026-12-21).
+- S: ``make settled``, 2026-12-21, on the netlist before XMP_PDRV_PD went from 14 to 16 um: every
+  quadrant of the transmit bench within 0.03 dB of power and 0.4 dB of H2 of quadrants 114 LO
+  periods long.
+
+The return loss is that of the mean of the up and down resistance in series with C_B (20 pF,
+-8.7 ohm at 915 MHz) against 50 ohm, so it describes the match that the module sees only as far
+as a switching source has one.
 
 Plots
 -----
 
-The plots are made by ``make plots`` (``jewpa/plots.py``) from the recorded runs named in each
-caption, and committed with their generator. The model's spectrum was drawn from the parameters of
-the model bench's run at tt (2026-12-20), which ``make plot-runs`` repeats. ``make plot-runs`` remakes the runs at tt that the
-plots read.
+The plots are made by ``jewpa/plots.py`` (``make plots``) from the runs named in each caption, and
+committed with their generator.
 
 .. figure:: power_vs_cell.png
 
    Pad power and efficiency against cell voltage at tt and -20, 27 and 85 C (``make sweep-supply``,
-   2026-12-20, pa_core extracted).
+   2026-12-20, on an earlier netlist with the gate divider and the old transmit windows; not run
+   again on this netlist).
 
 .. figure:: harmonic2_corners.png
 
    Second harmonic at each corner's own cell voltage, nominal and the 12 mismatch samples of the
-   row harmonic2_mismatch (signoff run on a clean clone of 2026-12-20, pa_core extracted). The
-   30-sample sweep is in the table above.
+   row harmonic2_mismatch (run C). The 30-sample sweep at both ends of the cell range is in the
+   table above.
 
 .. figure:: model_spectrum.png
 
    The model's lines around f_LO for TX high and TX low at tt, with parameters from the block
-   simulations of the model bench (``make plot-runs``, 2026-12-20).
+   simulations of the model bench (run C).
 
 .. figure:: enable_transient.png
 
    Pad power in windows of two LO periods against time from the EN edge, at tt (enable bench,
-   ``make plot-runs``, 2026-12-20, pa_core extracted).
+   run C).
 
 .. figure:: testmode_curve.png
 
    Test-mode reading against pad power: the curve fitted at tt (``tables/testmode_curve.csv``) and
-   the five corners (testmode bench, ``make plot-runs``, 2026-12-20, pa_core extracted).
+   the five corners (testmode bench, run C).
 
 .. figure:: pa_core_layout.png
 
@@ -422,28 +445,25 @@ With EN and TEST high the detector's follower charges its hold capacitor to near
 and the replica, which sees no RF, gives the same follower's offset. The tester reads V(TDET) -
 V(TREF) at the DC pins after 100 ns and converts it to pad power with the committed curve
 (``tables/testmode_curve.csv``, fitted at tt by ``make testmode-fit``, generated and committed with
-its generator). No trim is applied. The prediction stays within 0.67 dB of the pad power at every
-corner and within 0.80 dB over the mismatch samples at ss_cold and ff_hot, against the 2 dB that
-the specification allows. The test state adds about 70 uA on VDD.
+its generator). No trim is applied. The prediction stays within 0.65 dB of the pad power at every
+corner and within 0.82 dB over the mismatch samples at ss_cold and ff_hot, against the 2 dB that
+the specification allows (run C). The test state adds about 70 uA on VDD.
 
 Unmet items
 -----------
 
-Every binding row of the specification is met. These items are not:
+These items of the specification are not met, and stand with their figures in
+``signoff/pending``, which CI prints:
 
-- Efficiency stretch row: 31.6 % at tt and 1.5 V against the 32 % stretch (extracted, signoff
-  run). It gates nothing.
-- Device voltage on the internal rail: the specification allows no device over 1.32 V. The devices
-  that can reach the cell or the pad stay under 1.303 V (row device_voltage), but the driver devices
-  on the internal rail see 1.374 V at fs_cold (pa_driver XMP2, gate to drain, 1.376 V over the mismatch samples) and 1.370 V at ff_hot
-  from 50 to 70 mV of edge overshoot on the 1.3 V rail, and the latch and XOR outputs overshoot
-  alike (enable bench, extracted).
+- Device voltage on the internal rails: the specification allows no device over 1.32 V. The
+  devices that can reach the cell or the pad stay at or under 1.292 V (row device_voltage), but
+  over every other device the row device_voltage_rail reads 1.436 V at fs_cold, 1.409 V at ff_hot
+  and 1.332 V at tt (pa_driver's input inverter and its N chain, run C), from edge overshoot on
+  the internal rail; the latch and XOR outputs overshoot alike.
 - A DEV or TX edge within about 0.2 ns of an LO edge cuts one set pulse short, which gives one runt
   latch output or one extra pad pulse (schematic runs at ss_cold, fs_cold and ff_hot). No bench
   sweeps the phase of the deviation edges against the LO.
+- The second harmonic under mismatch: in the 30-sample sweep (run A), sample 23 at ss_cold reads
+  -24.70 dBc with a 1.2 V cell and -24.19 dBc with a 1.55 V cell, against the specification's
+  -25 dBc. The other 298 samples of the sweep and CI's 12 samples at each corner stay under it.
 
-- The second harmonic at sf_hot with a 1.2 V cell: -27.3 dBc nominal and -24.88 dBc in one of 30
-  mismatch samples, against the specification's -25 dBc (run A). The driver widths were tuned at
-  each corner's own cell voltage.
-
-These stand with their figures in ``signoff/pending``, which CI prints.

@@ -5,7 +5,8 @@ These notes keep what we changed against the plan, why, and each failure met on 
 cause and fix. Every figure names the run that made it; all of them come from the schematic
 netlists at tt unless the note says otherwise. Runs named ``scratch`` were made outside signoff
 with the same decks and the kit's models at reltol 1e-3 unless the note says otherwise, and are
-not part of CI.
+not part of CI. Since 2026-12-21 every bench integrates by the trapezoidal rule at reltol 3e-4
+(Simulation, integration method); runs before that used Gear's method.
 
 Modulator
 ---------
@@ -130,6 +131,22 @@ gives +4.52 dBm (2.8 mW) for 4.46 mA from the cell, with 31.6 % efficiency (tran
 signoff run). The cost is 0.7 mA of cell current over the described 3.75 mA. The gain is power
 margin at ss_cold, where the stage gives -0.33 dBm against the specification's -4 dBm, and
 efficiency, which rose with stack width over the whole sweep.
+
+**What limits the efficiency.** In the signoff run of 2026-12-21 (clean clone, pa_core extracted
+with capacitance) the macro gives +4.66 dBm (2.92 mW) at tt and a 1.5 V cell for 4.45 mA from the
+cell (6.67 mW) and 2.06 mA from VDRV (2.47 mW), 32.0 %. With pa_core extracted with its wiring
+resistance too, the same bench gives +4.56 dBm and 31.9 % (scratch run ``rc_tt2``, a configuration
+that differs only in ``parasitics = "rc"``), so the stretch row's 32 % holds only on the
+capacitance extraction. Three shares set the figure. A square wave puts 8/pi^2 (81 %) of its
+power in the fundamental. The source resistance and the 50 ohm load divide that power, 50/(50 +
+33) or 60 % with the 33 ohm that the stage shows at tt and 1.5 V (``new_rc15`` below), which
+together allow 49 % of the cell's power; the pad gets 44 %, the rest going in the crossover of
+the stack and the pad's capacitance. The drivers take the other 27 % of the power drawn. A wider stack
+lowers the source resistance and raises the divider's share, but its gate charge raises the
+drivers' share in proportion, and it moves the stage further from the source resistance near 50
+ohm that the specification describes and closer to the 10 mA supply limit (8.56 mA at tt, and up
+to 9.99 mA at ff_hot with a 1.55 V cell in the mismatch sweep of 2026-12-21). That,
+and not power margin, is why the stack is not wider.
 
 **Rail-rise kick.** With the drain node held at 0 through sleep and rail rise, the first clamp (8 um,
 gate at 0.83 VBAT) let MP1's gate reach 2.07 V while X_P sat at 0.66 V, so MP1 saw 1.41 V from gate
@@ -322,6 +339,86 @@ read 8 periods per quadrant. Faster C_B recovery needs a stack that stays out of
 its edges at ss_cold, and a faster start of MP1's gate a stronger lift than the clamp's forward
 current; both change the stage's tuning and are not done here (see the CPU time under
 Simulation).
+
+H2 over the cell range
+----------------------
+
+**The far end of the cell range.** Each locked corner holds one end of the cell's range, and the
+worse end changes with process: sf is worst at 1.2 V, where its up and down resistances differ
+most (37.4 and 48.0 ohm on the stage bench), and ss at 1.55 V. The 30-sample sweep of 2026-12-20
+gave -24.88 dBc at sf_hot with a 1.2 V cell (sample 20, nominal -27.3 dBc), and the driver widths
+had been tuned at each corner's own cell only. The rows harmonic2_cell_range and
+harmonic2_mismatch_low_cell now take both ends, and the tuning below took every corner at both
+ends at once (transmit bench, pa_core extracted).
+
+**Which block sets the spread.** Sample 20 at sf_hot with a 1.2 V cell was run with the mismatch of
+one block at a time, every other MOS with mm_ok=0. No single block reproduced it. The drivers
+(pa_driver) gave about a third of the shift, most of it from the length draw of their shared input
+PMOS XMP0, then pa_core's pre-drivers, and the modulator's share changed from quadrant to quadrant.
+This attribution is approximate: with mm_ok=0 on some devices the kit draws the remaining devices'
+mismatch in a different order, so a block's draw with the others switched off is not its draw in
+sample 20. XMP0 went from 8 um at 0.13 um (two fingers) to 16 um at 0.26 um (four fingers), which
+drives alike with half the length draw; MN1 and MN2 went to 64 and 69 um for the slow NMOS corners,
+and the turn-on pre-drivers were retuned (XMN_NGATE_PU 4.5 um, XMP_PDRV_PD 14 um), on the old
+transmit windows. The run folders of the intermediate widths of that tuning were not kept, so
+only the kept widths' figures are given here.
+
+**Retuned on the settled bench.** On the settled bench and with the trapezoidal rule, the kept
+widths gave a worst quadrant of -28.5 and -28.2 dBc at ss_cold (1.2 and 1.55 V cell), where the
+old windows had read -28.8 and -28.7, and 12 mismatch samples at ss_cold (1.2 V) reached -25.16
+dBc (sample 2), 0.16 dB inside the limit (scratch run ``mm2``); at sf_hot with a 1.2 V cell the
+12 samples of harmonic2_mismatch_low_cell reached -26.93 dBc (sample 4). The slow P corners want
+MP1 to turn on earlier, and sf and ff want it later. XMP_PDRV_PD sets MP1's turn-on, so it was
+widened (worst quadrant in dBc, both ends of the cell range, scratch runs ``V16`` to ``V20``, each
+a worktree of the settled commit with the one width changed and pa_core drawn again):
+
+.. list-table::
+   :header-rows: 1
+
+   * - XMP_PDRV_PD
+     - tt 1.2 / 1.55 V
+     - ss_cold
+     - ff_hot
+     - sf_hot
+     - fs_cold
+     - Worst
+   * - 14 um
+     - -39.8 / -40.7
+     - -28.5 / -28.2
+     - -31.9 / -33.8
+     - -31.0 / -35.6
+     - -30.2 / -36.7
+     - -28.2
+   * - 16 um (kept)
+     - -37.2 / -37.7
+     - -30.0 / -29.6
+     - -31.1 / -32.8
+     - -30.2 / -34.0
+     - -30.6 / -37.4
+     - -29.6
+   * - 18 um
+     - -35.6 / -36.1
+     - -31.2 / -30.7
+     - -30.6 / -32.1
+     - -29.6 / -32.9
+     - -30.9 / -37.4
+     - -29.6
+   * - 20 um
+     - stopped / -34.8
+     - -32.1 / -31.5
+     - stopped
+     - -29.1 / -32.4
+     - -31.0 / -37.1
+     - -29.1 or worse
+
+The 20 um runs at tt with a 1.2 V cell and at ff_hot were stopped before they ended, to free the
+machine for CI; the trend at sf_hot was already clear.
+18 um and 16 um have the same worst nominal, but the spread under mismatch is larger at sf_hot
+with a 1.2 V cell (4.1 dB from nominal to the worst of 12 samples) than at ss_cold (3.4 dB), and
+16 um leaves the larger margin at both. The -31 dBc aimed for is not reached at ss_cold, sf_hot
+and fs_cold with a 1.2 V cell, nor at ss_cold with 1.55 V. The power moved by 0.02 dB or less.
+The settled comparison of ``make settled`` was run on the 14 um netlist; the change moves MP1's
+turn-on by picoseconds, not the two slow modes above, and it was not repeated.
 
 Corners
 -------
@@ -825,6 +922,16 @@ changes to the plan rather than to sizes. With a 1.2 V rail the probe reads 1.30
 with the combined change (scratch runs ``probe12_base`` and ``probe12_combined``). The netlist
 is unchanged, and this stays open in ``signoff/pending``.
 
+On the netlist as it stands (signoff run of 2026-12-21 on a clean clone, with the drivers' input
+PMOS XMP0 at 16 um and 0.26 um, see H2 over the cell range), the row reads 1.436 V at fs_cold and
+1.409 V at ff_hot, both on pa_driver XMN0, drain to source, about 1.1 ns after EN rises: YB, the
+output of XMP0 and XMN0, is kicked over the 1.3 V rail as Y rises, before XMN0 pulls it down, and
+XMP0's gate-drain overlap is now twice what it was. At tt the worst is 1.332 V on pa_driver XMN1, gate to source, as EN falls:
+XMN2's gate (EN) couples its falling edge into NS, the node between XMN1 and XMN2, while YB is
+high. ss_cold and sf_hot read 1.259 and 1.216 V. XMP0 was made larger for the H2 spread, and that
+trade was taken knowingly: the row was already out of reach at fs_cold and ff_hot (1.419 and
+1.378 V before), and the spread was the row that the design could still meet.
+
 The H2 table above was run before the merge with the clamp rework in pa_bias and the moved
 transmit windows. On the netlist as it stands, whole macro with pa_core extracted (scratch runs
 ``edge_transmit``):
@@ -1203,9 +1310,140 @@ flows then.
 Long sweeps
 -----------
 
-These sweeps run outside CI. Their figures are the transistor-level macro with pa_core extracted,
-on the netlist of commit 9400389; the modulator has moved into its own hierarchy level since, with
-identical figures on the transmit bench at tt.
+These sweeps run outside CI, with the transistor-level macro and pa_core extracted.
+
+**Mismatch sweep of 2026-12-21.** The transmit part of ``make sweep-mismatch`` on the netlist of
+commit f055358 (settled windows, trapezoidal rule): 30 samples at every corner with the cell at
+1.2 V and at 1.55 V, with the seeds of CI's samples (its samples 1 to 12 are CI's samples 1 to 12).
+The enable and testmode parts of the target were not run on this netlist. Worst quadrant of each
+run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, cell
+     - Nominal H2
+     - Worst of the samples
+     - Samples over -25 dBc
+     - Power
+     - Efficiency
+     - Supply
+   * - tt, 1.2 V
+     - -37.2 dBc
+     - -30.66 dBc (sample 4)
+     - none
+     - 1.76 to 1.82 dBm
+     - 23.7 to 24.3 %
+     - 7.24 to 7.35 mA
+   * - tt, 1.55 V
+     - -37.7 dBc
+     - -30.66 dBc (sample 4)
+     - none
+     - 4.99 to 5.03 dBm
+     - 32.6 to 33.1 %
+     - 8.69 to 8.81 mA
+   * - ss_cold, 1.2 V
+     - -30.0 dBc
+     - -24.70 dBc (sample 23)
+     - 23
+     - -0.45 to -0.25 dBm
+     - 19.0 to 19.8 %
+     - 5.80 to 5.86 mA
+   * - ss_cold, 1.55 V
+     - -29.6 dBc
+     - -24.19 dBc (sample 23)
+     - 23
+     - 3.62 to 3.75 dBm
+     - 29.9 to 30.6 %
+     - 7.18 to 7.24 mA
+   * - ff_hot, 1.2 V
+     - -31.1 dBc
+     - -27.73 dBc (sample 20)
+     - none
+     - 2.58 to 2.62 dBm
+     - 24.0 to 24.6 %
+     - 8.39 to 8.54 mA
+   * - ff_hot, 1.55 V
+     - -32.8 dBc
+     - -28.77 dBc (sample 20)
+     - none
+     - 5.45 to 5.49 dBm
+     - 31.7 to 32.2 %
+     - 9.85 to 9.99 mA
+   * - sf_hot, 1.2 V
+     - -30.2 dBc
+     - -26.33 dBc (sample 4)
+     - none
+     - 1.36 to 1.43 dBm
+     - 24.3 to 24.7 %
+     - 6.67 to 6.77 mA
+   * - sf_hot, 1.55 V
+     - -34.0 dBc
+     - -28.13 dBc (sample 14)
+     - none
+     - 4.52 to 4.58 dBm
+     - 32.4 to 32.9 %
+     - 7.98 to 8.08 mA
+   * - fs_cold, 1.2 V
+     - -30.6 dBc
+     - -28.40 dBc (sample 23)
+     - none
+     - 1.66 to 1.74 dBm
+     - 21.4 to 22.1 %
+     - 7.67 to 7.78 mA
+   * - fs_cold, 1.55 V
+     - -37.4 dBc
+     - -32.81 dBc (sample 23)
+     - none
+     - 5.26 to 5.30 dBm
+     - 32.0 to 32.5 %
+     - 9.32 to 9.44 mA
+
+Over -25 dBc: ss_cold with a 1.2 V cell, sample 23, -24.70 dBc; ss_cold with a 1.55 V cell, sample 23, -24.19 dBc. Sample 23 at ss_cold misses at both ends of the cell range, in quadrants 0 and 2 (-24.19 and
+-24.56 dBc at 1.55 V, against -26.23 and -25.96 in quadrants 1 and 3), so its spread comes from the
+I-line half of the modulator more than from the stage. No locked row takes sample 23, and the
+case stands in ``signoff/pending``.
+
+Every run, H2 of the worst quadrant in dBc:
+
+.. csv-table::
+   :header: Sample, tt 1.2 V, tt 1.55 V, ss_cold 1.2 V, ss_cold 1.55 V, ff_hot 1.2 V, ff_hot 1.55 V, sf_hot 1.2 V, sf_hot 1.55 V, fs_cold 1.2 V, fs_cold 1.55 V
+
+   nominal, -37.16, -37.75, -30.00, -29.57, -31.10, -32.79, -30.23, -34.01, -30.63, -37.40
+   1, -35.63, -35.64, -28.65, -28.20, -30.29, -31.69, -29.88, -33.01, -30.48, -37.45
+   2, -41.96, -41.23, -26.09, -25.39, -34.63, -37.52, -34.95, -42.09, -29.00, -34.16
+   3, -35.45, -35.48, -29.33, -28.72, -30.35, -31.84, -29.25, -32.08, -30.87, -38.04
+   4, -30.66, -30.66, -33.45, -33.19, -27.78, -28.92, -26.33, -28.14, -31.08, -35.53
+   5, -33.60, -34.26, -29.31, -28.91, -29.73, -31.27, -28.38, -31.25, -30.33, -36.89
+   6, -33.34, -33.44, -30.86, -30.63, -28.77, -29.96, -28.46, -30.92, -30.91, -37.03
+   7, -34.32, -34.35, -31.50, -30.69, -29.37, -30.82, -28.13, -30.66, -30.80, -37.88
+   8, -38.78, -39.40, -28.06, -27.48, -31.44, -33.13, -31.06, -34.88, -29.90, -36.10
+   9, -40.08, -41.11, -26.32, -25.82, -32.12, -34.21, -31.69, -36.60, -29.65, -35.43
+   10, -32.75, -33.10, -30.29, -29.45, -28.57, -29.81, -27.76, -29.96, -30.52, -36.58
+   11, -37.41, -38.32, -28.43, -28.03, -30.85, -32.50, -31.23, -35.33, -30.25, -36.71
+   12, -37.18, -38.31, -26.27, -25.90, -30.38, -32.14, -31.02, -35.59, -29.89, -35.76
+   13, -34.07, -34.66, -28.07, -27.65, -29.49, -30.92, -28.82, -31.53, -30.07, -36.27
+   14, -31.30, -31.03, -32.48, -31.84, -28.05, -28.93, -26.59, -28.13, -31.10, -35.45
+   15, -34.89, -35.50, -28.96, -28.31, -29.47, -31.04, -28.93, -31.87, -30.81, -37.50
+   16, -37.00, -37.79, -26.95, -26.35, -30.29, -32.02, -29.99, -33.74, -30.13, -36.23
+   17, -35.00, -35.64, -28.69, -27.88, -30.45, -31.93, -29.58, -32.57, -30.23, -36.95
+   18, -35.74, -36.64, -29.09, -28.72, -30.47, -32.13, -30.17, -33.60, -30.30, -36.81
+   19, -32.70, -32.84, -30.28, -29.55, -28.87, -30.20, -27.77, -30.26, -30.49, -36.70
+   20, -31.20, -31.52, -30.21, -29.96, -27.73, -28.77, -26.66, -28.63, -30.87, -36.07
+   21, -41.17, -41.80, -26.07, -25.67, -32.59, -35.12, -33.19, -39.87, -29.34, -34.28
+   22, -31.32, -31.62, -33.84, -33.21, -28.03, -29.07, -26.78, -28.47, -30.77, -36.08
+   23, -38.88, -38.19, -24.70, -24.19, -33.86, -36.58, -34.20, -40.09, -28.40, -32.81
+   24, -34.52, -35.04, -28.06, -27.61, -29.79, -31.31, -28.81, -31.95, -29.75, -35.72
+   25, -32.87, -33.66, -29.86, -28.75, -29.13, -30.72, -28.36, -30.87, -30.56, -36.81
+   26, -31.36, -31.59, -29.46, -29.42, -28.23, -29.31, -27.50, -29.40, -30.69, -36.07
+   27, -32.74, -33.25, -26.75, -26.54, -28.63, -29.94, -28.38, -30.79, -29.99, -36.32
+   28, -36.05, -36.57, -29.64, -29.16, -29.99, -31.27, -29.86, -33.03, -30.24, -37.12
+   29, -37.57, -37.77, -27.04, -26.47, -30.28, -31.80, -30.48, -33.93, -29.85, -36.10
+   30, -34.39, -35.34, -30.61, -29.81, -29.98, -31.77, -28.88, -31.67, -30.81, -37.41
+
+The sweeps below ran on the netlist of commit 9400389, before the gate restore and the settled
+windows; the modulator has moved into its own hierarchy level since, with identical figures on the
+transmit bench at tt.
 
 **Supply.** ``make sweep-supply`` (2026-12-20, commit 269d4bb): the transmit bench at tt with the
 cell at 1.2 to 1.55 V and at -20, 27 and 85 C, 15 runs, all of which ran.
@@ -1821,6 +2059,57 @@ passed with both configurations at SIGNOFF PASS and the same figures as the mode
 above. It took 103 minutes of wall time, but the long sweeps were running beside it with a load
 average near 20 on eight cores, so that time says little about an idle machine. From the CPU
 added, we expect about 50 minutes there.
+
+**CPU of the whole run, 2026-12-21.** ``.ci/run`` on a clean clone of commit f055358 took 413
+minutes of user time and 67 minutes of wall time, and ended with SIGNOFF OPEN (jewpa, only
+device_voltage_rail failing, which stands in ``signoff/pending``) and SIGNOFF PASS (pa_core). A
+mismatch sweep ran beside it at lower priority for its last 33 minutes, so the wall time is longer
+than on an idle machine. The CPU of every ngspice process, read from ``/proc`` every half second
+during the run and summed by bench (scratch script ``cpumon``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU
+     - Per run
+   * - transmit
+     - 91
+     - 227 min
+     - 2.5 min
+   * - testmode
+     - 21
+     - 67 min
+     - 3.2 min
+   * - enable
+     - 9
+     - 42 min
+     - 4.7 min
+   * - model (five decks a corner)
+     - 5 corners
+     - 36 min
+     - 7.3 min
+   * - function
+     - 5
+     - 16 min
+     - 3.1 min
+   * - planted faults (5 transmit, 1 function)
+     - 6
+     - 16 min
+     - 2.6 min
+   * - pa_core's stage
+     - 5
+     - 4 min
+     - 0.8 min
+
+That is 408 minutes of ngspice against the 320 allowed. The trapezoidal rule took a quarter off
+every bench, and the enable bench's main run lost 32 of its 160 periods, but the transmit bench grew from 76 to 100 periods to read a settled stage (Settled
+stage above), and it holds more than half of the total. The runs the rows ask for are fixed by the
+limits (91 transmit runs, five of which repeat a corner's own cell under a row that names it). What
+is left is the stage's settling: with C_B and MP1's gate settled within a few periods, 8 periods a
+quadrant would do and the transmit bench would take about half its time. This stands in
+``signoff/pending``.
 
 **Stress over every device.** The enable bench takes the rail stress over every MOS below Xdut that
 no device line describes, 164 of the 231 devices with pa_core extracted. ``jewpa/netlist.py``

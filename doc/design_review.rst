@@ -254,8 +254,8 @@ now.
        sample 20 of 30 at -24.88 dBc.
      - Blocks harmonic2 over the specification's range
      - MN1 and MN2 wider, the drivers' shared input PMOS twice as long, and the turn-on
-       pre-drivers retuned over both ends of the cell range (design notes, H2 over the cell
-       range).
+       pre-drivers retuned over both ends of the cell range, last on the settled bench (design
+       notes, H2 over the cell range).
      - Rows ``harmonic2_cell_range`` and ``harmonic2_mismatch_low_cell``; ``make sweep-mismatch``
        at both ends of the cell range.
    * - RC3. Devices on the internal rails exceeded 1.32 V (1.374 V at fs_cold on the drivers, more
@@ -263,8 +263,8 @@ now.
      - Specification's device limit
      - The enable bench takes the rail stress over every MOS of the netlist that its device lines
        leave out. MIM capacitors hold the series nodes of the latch, the XORs and the LO buffers.
-       The overshoot of ordinary outputs at the 1.3 V rail corners is not fixed; five further
-       attempts are recorded (design notes, Corners).
+       The overshoot of ordinary outputs at the 1.3 V rail corners is not fixed; the attempts are
+       recorded (design notes, Corners).
      - Row ``device_voltage_rail``, in ``signoff/pending`` with its figure.
    * - RC4. Deviation and data edges near an LO edge glitch the latch.
      - Blocks function at phases no bench visits
@@ -276,10 +276,12 @@ now.
      - The enable bench's rise runs at 10 ns.
    * - RC6. CI took 69.5 minutes (489 CPU-minutes) on a clean clone.
      - Risks the CI limit
-     - Transmit quadrants of 16 periods measured over 4, the enable bench's transmission cut to
-       120 periods after EN, the test-mode window cut to 8 periods, the model bench's decks on the
-       same schedule.
-     - The CPU of each bench and the time of ``.ci/run`` in the design notes (Simulation).
+     - Every bench integrated by the trapezoidal rule (a quarter less CPU, and H2 closer to a ten
+       times tighter run), the enable bench's main run cut from 160 to 128 periods. The transmit
+       bench had to grow from 76 to 100 periods to read a settled stage (RC1), so the whole run
+       still takes 413 CPU minutes.
+     - The CPU of each bench and the time of ``.ci/run`` in the design notes (Simulation); open
+       in ``signoff/pending`` (ci_cpu).
 
 Review of the gate restore
 --------------------------
