@@ -1,6 +1,8 @@
 import cmath
 import math
 import random
+import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -10,7 +12,19 @@ from conftest import LO_HZ, PERIOD, square_wave, uneven_times, write_dat, write_
 from jewpa.measure import (MeasureError, mean, phasor, read_timing, read_waves, settling, stress, stress_by_device,
                            whole_periods, wrap_degrees)
 
-RAW_CASE = Path(__file__).resolve().parent / "cases" / "raw" / "divider.raw"
+RAW_DECK = Path(__file__).resolve().parent / "cases" / "raw" / "divider.sp"
+
+
+@pytest.fixture(scope="module")
+def raw_case(tmp_path_factory):
+    """The binary raw file that ngspice writes for the divider deck, made afresh for each test run.
+    A missing ngspice or a failed run fails the tests that need it."""
+    folder = tmp_path_factory.mktemp("raw")
+    shutil.copy(RAW_DECK, folder / RAW_DECK.name)
+    result = subprocess.run(["ngspice", "-b", RAW_DECK.name], cwd=folder, capture_output=True, text=True)
+    path = folder / "divider.raw"
+    assert result.returncode == 0 and path.exists(), f"ngspice did not write divider.raw: {result.stdout[-500:]}"
+    return path
 
 
 def harmonics(time, values, start, stop):
@@ -254,8 +268,8 @@ def test_read_waves_drops_only_an_exact_repeat(tmp_path):
 
 # BINARY RAW FILES
 
-def test_read_raw_of_ngspice():
-    waves = read_waves(RAW_CASE)
+def test_read_raw_of_ngspice(raw_case):
+    waves = read_waves(raw_case)
     assert waves.names == ["time", "v(in)", "v(out)", "i(v1)"]
     assert (waves.time[0], waves.time[-1]) == pytest.approx((0, 3e-9), abs=1e-18)
     at = lambda name, time: float(np.interp(time, waves.time, waves[name]))
@@ -284,9 +298,9 @@ def test_read_raw_matches_its_writer(tmp_path):
     (lambda data: data.replace(b"Binary:", b"Values:"), "not an ngspice binary raw file"),
     (lambda data: b"", "not an ngspice binary raw file"),
 ])
-def test_read_raw_refuses_damaged_files(tmp_path, damage, message):
+def test_read_raw_refuses_damaged_files(tmp_path, raw_case, damage, message):
     path = tmp_path / "run.raw"
-    path.write_bytes(damage(RAW_CASE.read_bytes()))
+    path.write_bytes(damage(raw_case.read_bytes()))
     with pytest.raises(MeasureError, match=message):
         read_waves(path)
 
