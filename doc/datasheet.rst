@@ -144,6 +144,10 @@ Operating conditions
      - 1.1 V
      - 1.2 V
      - 1.3 V
+   * - Internal rail rise time, 0 V to full (enable bench runs rise_low, rise_high and main)
+     - 10 ns
+     -
+     -
    * - Temperature
      - -20 C
      - 27 C
@@ -162,7 +166,10 @@ Operating conditions
      -
 
 Every device that can reach the cell or the pad stays at or under 1.32 V between any two terminals
-over these conditions (1.292 V at most, run C). Devices on the internal rail do not: pa_driver's
+over these conditions (1.292 V at most, run C). A rail that rises faster than 10 ns fails this
+limit. C_C couples the rise into MP1's gate while the P drive is parked high, faster than the clamp
+can return the gate, which lifts the gate far enough over the cell to put more than 1.32 V from
+MP1's gate to its drain. Devices on the internal rail do not stay under the limit: pa_driver's
 input inverter (XMN0) reaches 1.436 V at fs_cold and 1.409 V at ff_hot from edge overshoot at the
 1.3 V rail, and the first device of its N chain (XMN1) 1.332 V at tt as EN falls; the latch and XOR
 outputs overshoot alike (see the unmet items below).
@@ -214,14 +221,14 @@ extracted and the other blocks schematic (run C).
      - 2.13 mA
 
 Over the five corners the sleep current from the cell is 1.07 (ss_cold) to 1.96 uA (ff_hot), and
-the idle current on VDD 2.5 to 3.8 uA, which the parked LO buffers draw as the LO pins toggle
-(run C).
+the idle current on VDD 2.5 to 3.8 uA (run C).
 Sleep is read over the first four LO periods of the enable bench's main run, which starts settled
 from its operating point with the rail at 0. Idle is read over periods 2 to 8 of its reference
 run, which starts with the rail up and EN low, because the main run's short idle stretch still
-carries MP1's gate relaxing after the rail's rise; the idle VDRV and VDD figures are good to a few
-tenths of a microampere, since they are small means of large switching currents. Transmit is read
-32 to 64 periods after EN in the main run, and test over periods 104 to 112 of the testmode bench.
+carries MP1's gate relaxing after the rail's rise. The LO buffers' inner nodes still charge over
+those first periods of the LO, so the idle VDD and VDRV figures bound the steady idle current from
+above. Transmit is read 32 to 64 periods after EN in the main run, and test over periods 104 to
+112 of the testmode bench.
 
 In sleep and idle only pa_bias draws from the cell: the cascode divider and the clamp's replica
 branch. The drain node floats in both, which is safe because both cascode gates stay valid whenever

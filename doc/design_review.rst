@@ -270,10 +270,10 @@ now.
      - Blocks function at phases no bench visits
      - Not in this change; the retimer comes next.
      - ``signoff/pending`` (deviation_edge_glitch).
-   * - RC5. The rail's rise time is not stated.
-     - May block device_voltage at power-up
-     - Not in this change; comes with the retimer.
-     - The enable bench's rise runs at 10 ns.
+   * - RC5. No rail rise time was stated, and a rise much faster than 10 ns overstresses MP1.
+     - Specification's device limit at power-up
+     - The datasheet states a least rise time of 10 ns.
+     - Enable bench runs ``rise_low``, ``rise_high`` and main (10 ns rises).
    * - RC6. CI took 69.5 minutes (489 CPU-minutes) on a clean clone.
      - Risks the CI limit
      - Every bench integrated by the trapezoidal rule (a quarter less CPU, and H2 closer to a ten

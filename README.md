@@ -148,8 +148,8 @@ that the module sees only as far as a switching source has one.
 | RFOUT | out | into 50 ohm, AC coupled inside |
 | TDET, TREF | out | the reading is V(TDET) - V(TREF) |
 | VBAT | supply | cell, 1.2 to 1.55 V, stack and its bias |
-| VDRV | supply | internal rail, 1.1 to 1.3 V, output drivers only |
-| VDD | supply | internal rail, 1.1 to 1.3 V, buffers, modulator and detector |
+| VDRV | supply | internal rail, 1.1 to 1.3 V, rising from 0 in 10 ns or more, output drivers only |
+| VDD | supply | internal rail, 1.1 to 1.3 V, rising from 0 in 10 ns or more, buffers, modulator and detector |
 | VSS | ground | |
 
 The macro has no synthesised logic. The modulator's gates sit in the RF path and are timed to a
