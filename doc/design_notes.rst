@@ -2111,6 +2111,13 @@ is left is the stage's settling: with C_B and MP1's gate settled within a few pe
 quadrant would do and the transmit bench would take about half its time. This stands in
 ``signoff/pending``.
 
+``.ci/run`` on a clean clone of commit dd12948 (the same netlist, documents changed only), with no
+other run of the project beside it, took 260 minutes of user time and 38 minutes of wall time on
+2026-12-21, with the same results and the same runs. The 413 minutes above were measured with the
+sweep sharing the machine's eight CPUs, which lengthens each process's CPU time, and the split of
+the difference was not measured. The budget is therefore met only on a quiet machine, and the item
+stays open until the transmit bench is shorter.
+
 **Stress over every device.** The enable bench takes the rail stress over every MOS below Xdut that
 no device line describes, 164 of the 231 devices with pa_core extracted. ``jewpa/netlist.py``
 lists them from the deck as run, with its cells and pa_core's extracted netlist, so a device added

@@ -90,7 +90,9 @@ changes tried. This stands open in `signoff/pending`.
 
 `.ci/run` took 413 CPU minutes of user time and 67 minutes of wall time in that run (with a sweep at
 lower priority beside it for half of it), over the 320 CPU minutes aimed for; the transmit bench
-holds 227 of them. The design notes give the CPU of each bench, and `signoff/pending` the item.
+holds 227 of them. On a clean clone of commit dd12948 (same netlist, 2026-12-21) with no other run
+beside it, it took 260 CPU minutes and 38 minutes of wall time. The design notes give the CPU of
+each bench, and `signoff/pending` the item.
 
 The model (`jewpa/model.py`) builds the pad's spectrum over a whole 190 kHz deviation period from
 each quadrant's phasors, with parameters that its bench (`model`, decks in `bench/model/`) takes
