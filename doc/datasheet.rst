@@ -166,7 +166,7 @@ Operating conditions
      -
 
 Every device that can reach the cell or the pad stays at or under 1.32 V between any two terminals
-over these conditions (1.292 V at most, run C). A rail that rises faster than 10 ns fails this
+over these conditions (1.292 V at most, run C). A rail that rises much faster than 10 ns fails this
 limit. C_C couples the rise into MP1's gate while the P drive is parked high, faster than the clamp
 can return the gate, which lifts the gate far enough over the cell to put more than 1.32 V from
 MP1's gate to its drain. Devices on the internal rail do not stay under the limit: pa_driver's
