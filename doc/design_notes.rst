@@ -2115,8 +2115,8 @@ quadrant would do and the transmit bench would take about half its time. This st
 other run of the project beside it, took 260 minutes of user time and 38 minutes of wall time on
 2026-12-21, with the same results and the same runs. The 413 minutes above were measured with the
 sweep sharing the machine's eight CPUs, which lengthens each process's CPU time, and the split of
-the difference was not measured. The budget is therefore met only on a quiet machine, and the item
-stays open until the transmit bench is shorter.
+the difference was not measured. The budget is met on a quiet machine and was missed with the sweep
+beside it, so the item stays open until the transmit bench is shorter.
 
 **Stress over every device.** The enable bench takes the rail stress over every MOS below Xdut that
 no device line describes, 164 of the 231 devices with pa_core extracted. ``jewpa/netlist.py``
